@@ -1,0 +1,89 @@
+"""Design targets read from designs/*.toml."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import device_info, check_kit
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class MatchedArray:
+    """Two matched devices drawn as unit devices in one array."""
+
+    cell: str
+    device: str
+    names: tuple
+    units: int
+    rows: int
+    unit_w_um: float
+    unit_l_um: float
+
+    @property
+    def gate_area_um2(self):
+        return self.units * self.unit_w_um * self.unit_l_um
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: {key} must be a number, got {value!r}")
+    if value <= 0:
+        raise DesignError(f"{where}: {key} must be positive, got {value}")
+    return float(value)
+
+
+def _whole(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DesignError(f"{where}: {key} must be a positive whole number, got {value!r}")
+    return value
+
+
+def _array(table, where):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: missing table")
+    cell = table.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise DesignError(f"{where}: cell must be a plain name, got {cell!r}")
+    device = table.get("device")
+    info = device_info(device)
+    names = table.get("names")
+    if (not isinstance(names, list) or len(names) != 2
+            or not all(isinstance(n, str) and n.isidentifier() for n in names)
+            or names[0] == names[1]):
+        raise DesignError(f"{where}: names must be two different device names, got {names!r}")
+    array = MatchedArray(
+        cell=cell,
+        device=device,
+        names=tuple(names),
+        units=_whole(table, "units", where),
+        rows=_whole(table, "rows", where),
+        unit_w_um=_number(table, "unit_w_um", where),
+        unit_l_um=_number(table, "unit_l_um", where),
+    )
+    if array.unit_l_um < info.l_min_um:
+        raise DesignError(f"{where}: unit_l_um {array.unit_l_um} is under the "
+                          f"{device} minimum of {info.l_min_um}")
+    if array.unit_w_um < info.w_min_um:
+        raise DesignError(f"{where}: unit_w_um {array.unit_w_um} is under the "
+                          f"{device} minimum of {info.w_min_um}")
+    return array
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read design file ({error.strerror})") from error
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from error
+    check_kit(data.get("kit"))
+    return {"kit": data["kit"], "pair": _array(data.get("pair"), f"{path} [pair]")}
