@@ -1,0 +1,3 @@
+kit = "ihp-sg13g2"
+[pair
+cell = "ldo_pair"

@@ -1,0 +1,100 @@
+from dataclasses import replace
+
+import pytest
+
+from amatchsizer import layout, magic, netlist
+from amatchsizer.layout import LayoutError, Rect, Unit
+
+from conftest import ROOT
+
+
+def strips(length):
+    return Rect(-1.0, 0.0, -0.8, length), Rect(0.8, 0.0, 1.0, length)
+
+
+def test_three_tracks_fit_on_strips_just_long_enough():
+    pitch = 3 * (layout.TRACK + layout.TRACK_GAP)
+    tracks = layout._strip_tracks(*strips(pitch))
+    assert tracks == pytest.approx([0.3, 0.9, 1.5])
+
+
+def test_strips_just_too_short_are_refused():
+    pitch = 3 * (layout.TRACK + layout.TRACK_GAP)
+    with pytest.raises(LayoutError, match="no room for three tracks"):
+        layout._strip_tracks(*strips(pitch - 0.01))
+
+
+UNIT = Unit(bbox=Rect(-1.7, -2.7, 1.7, 2.5), source=Rect(0.8, -2.0, 1.1, 1.8),
+            drain=Rect(-1.1, -2.0, -0.8, 1.8), gate=Rect(-0.7, 2.0, 0.7, 2.2))
+
+
+def test_odd_rows_face_their_partner_across_one_channel():
+    rows, top = layout._rows([["D"]] * 2, UNIT)
+    assert [row.flipped for row in rows] == [False, True]
+    lower, upper = rows
+    assert lower.gate_tracks["a"] < lower.gate_tracks["b"] < upper.gate_tracks["b"] < upper.gate_tracks["a"]
+    assert lower.gate_tracks["a"] > lower.base + UNIT.height
+    assert upper.gate_tracks["a"] < upper.base
+    assert top == pytest.approx(upper.base + UNIT.height)
+
+
+def test_a_lone_last_row_faces_up():
+    rows, top = layout._rows([["D"]] * 3, UNIT)
+    assert [row.flipped for row in rows] == [False, True, False]
+    assert top > rows[2].gate_tracks["b"]
+
+
+def test_flipping_mirrors_within_the_bounding_box():
+    flipped = layout._flipped(UNIT.gate, UNIT)
+    assert flipped.y0 == pytest.approx(UNIT.bbox.y0 + UNIT.bbox.y1 - UNIT.gate.y1)
+    assert flipped.x0 == UNIT.gate.x0
+
+
+def test_nmos_arrays_are_not_drawn_yet(pair):
+    with pytest.raises(LayoutError, match="only PMOS"):
+        layout.array_tcl(replace(pair, device="sg13_hv_nmos"), UNIT)
+
+
+def test_rows_of_unequal_length_are_refused(pair):
+    with pytest.raises(LayoutError, match="same length"):
+        layout.array_tcl(pair, UNIT, grid=[["D", "M2", "D"], ["D", "D"]])
+
+
+def test_generated_script_places_every_unit_and_port(pair):
+    script = layout.array_tcl(pair, UNIT)
+    assert script.count("magic::gencell sg13g2::sg13_hv_pmos") == 2 * (pair.units + 2)
+    assert script.count("upsidedown") == pair.units + 2
+    for net in layout.PORTS:
+        assert f"label {net} c metal3" in script
+
+
+def test_magic_script_error_fails(tmp_path):
+    with pytest.raises(magic.MagicError, match="AMATCHSIZER-FAILED"):
+        magic.run("no_such_magic_command 1 2 3", tmp_path, "broken")
+
+
+def test_netlist_has_the_ports_and_both_devices(pair):
+    text = netlist.pair_subckt(pair, "designs/ldo.toml")
+    lines = text.splitlines()
+    assert lines[0].startswith("* ldo_pair: written by amatchsizer.netlist")
+    assert lines[1] == ".subckt ldo_pair s da db ga gb"
+    assert "XM2 da ga s s sg13_hv_pmos w=4u l=1.5u ng=1 m=4" in lines
+    assert "XM3 db gb s s sg13_hv_pmos w=4u l=1.5u ng=1 m=4" in lines
+    assert lines[-1] == ".ends ldo_pair"
+
+
+def test_drawn_centroids_coincide(pair):
+    script = layout.array_tcl(pair, UNIT).splitlines()
+    places = {}
+    for box, call in zip(script, script[1:]):
+        if call.startswith("magic::gencell"):
+            instance = call.split()[2]
+            x, y = (float(v) for v in box.split()[2:4])
+            places.setdefault(instance.split("_")[0], []).append((x, y))
+    assert sorted(places) == ["d", "m2", "m3"]
+    assert len(places["m2"]) == len(places["m3"]) == pair.units
+
+    def mean(points):
+        return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+
+    assert mean(places["m2"]) == pytest.approx(mean(places["m3"]), abs=1e-9)

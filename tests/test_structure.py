@@ -1,0 +1,129 @@
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+
+import klayout.db as kdb
+import pytest
+
+from amatchsizer.checks import structure
+
+from conftest import CASES, ROOT
+
+
+def unit_instances(gds, cell_name):
+    """Unit device instances of the top cell, as (row centre y, x, instance)."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell_name)
+    return layout, top, sorted(
+        ((inst.bbox().center().y, inst.bbox().center().x, inst) for inst in top.each_inst()),
+        key=lambda item: (item[0], item[1]))
+
+
+def end_unit(gds, cell_name, row, end):
+    layout, top, units = unit_instances(gds, cell_name)
+    rows = sorted({round(y, -2) for y, _, _ in units})
+    in_row = [item for item in units if round(item[0], -2) == rows[row]]
+    chosen = in_row[0] if end == "left" else in_row[-1]
+    return layout, top, chosen[2]
+
+
+def without_unit(gds, cell_name, row, end, out):
+    layout, top, inst = end_unit(gds, cell_name, row, end)
+    inst.delete()
+    layout.write(str(out))
+    return out
+
+
+def with_tie_cut(gds, cell_name, row, end, out):
+    """Copy whose end dummy keeps its device but loses the Metal1 drawn over it."""
+    layout, top, inst = end_unit(gds, cell_name, row, end)
+    box = inst.bbox()
+    metal1 = layout.find_layer(8, 0)
+    doomed = [shape for shape in top.shapes(metal1).each() if shape.bbox().overlaps(box)]
+    assert doomed
+    for shape in doomed:
+        top.shapes(metal1).erase(shape)
+    layout.write(str(out))
+    return out
+
+
+def test_cell_as_drawn_passes(pair, pair_gds):
+    report = structure.check_pair(pair_gds, pair)
+    assert report.passed, report.text()
+    assert [line.split(": ")[1] for line in report.lines] == ["DuuuuD", "DuuuuD"]
+
+
+@pytest.mark.parametrize("row, end", [(0, "left"), (0, "right"), (1, "left"), (1, "right")])
+def test_copy_without_one_dummy_fails(pair, pair_gds, tmp_path, row, end):
+    copy = without_unit(pair_gds, pair.cell, row, end, tmp_path / "copy.gds")
+    report = structure.check_pair(copy, pair)
+    assert not report.passed
+    assert report.faults == [f"row {row} lacks its {end} end dummy"]
+
+
+def test_dummy_with_its_tie_cut_fails(pair, pair_gds, tmp_path):
+    copy = with_tie_cut(pair_gds, pair.cell, 1, "left", tmp_path / "copy.gds")
+    report = structure.check_pair(copy, pair)
+    assert report.faults == ["row 1 lacks its left end dummy"]
+
+
+def test_row_count_must_match_the_design(pair, pair_gds):
+    report = structure.check_pair(pair_gds, replace(pair, rows=1))
+    assert report.faults == ["2 rows of units found, the design has 1"]
+
+
+def test_missing_layout_fails(pair, tmp_path):
+    with pytest.raises(structure.StructureError, match="no such layout"):
+        structure.check_pair(tmp_path / "absent.gds", pair)
+
+
+def test_garbled_layout_fails(pair, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    shutil.copy(CASES / "garbled_layout.txt", garbled)
+    with pytest.raises(structure.StructureError, match="cannot read as GDS"):
+        structure.check_pair(garbled, pair)
+
+
+def test_layout_without_the_cell_fails(pair, pair_gds):
+    with pytest.raises(structure.StructureError, match="has no cell"):
+        structure.check_pair(pair_gds, replace(pair, cell="ldo_other"))
+
+
+def test_layout_without_units_fails(pair, tmp_path):
+    layout = kdb.Layout()
+    layout.create_cell(pair.cell)
+    empty = tmp_path / "empty.gds"
+    layout.write(str(empty))
+    report = structure.check_pair(empty, pair)
+    assert not report.passed
+    assert report.faults == ["no unit devices found"]
+
+
+def rect_gate(x, y, height=4000):
+    return kdb.Polygon(kdb.Box(x, y, x + 1500, y + height))
+
+
+@pytest.mark.parametrize("order", [lambda g: g, lambda g: g[::-1]])
+def test_rows_are_grouped_the_same_in_either_order(order):
+    gates = [rect_gate(0, 0), rect_gate(3000, 100), rect_gate(0, 9000, 3000), rect_gate(3000, 9000, 3000)]
+    rows = structure.rows_of(order(gates), tolerance=1500)
+    assert [[g.bbox().left for g in row] for row in rows] == [[0, 3000], [0, 3000]]
+    assert rows[0][0].bbox().bottom == 0 and rows[1][0].bbox().bottom == 9000
+
+
+def run_check(outdir):
+    return subprocess.run([sys.executable, "-m", "amatchsizer", "check", "designs/ldo.toml", str(outdir)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_exit_codes(pair, pair_gds, tmp_path):
+    assert run_check(pair_gds.parent).returncode == 0
+    without_unit(pair_gds, pair.cell, 0, "left", tmp_path / f"{pair.cell}.gds")
+    failed = run_check(tmp_path)
+    assert failed.returncode == 1
+    assert "row 0 lacks its left end dummy" in failed.stdout
+    missing = run_check(tmp_path / "nothing")
+    assert missing.returncode == 2
+    assert "no such layout" in missing.stderr

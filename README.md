@@ -1,0 +1,50 @@
+# amatchsizer
+
+amatchsizer is a gm/ID sizing tool for analog blocks on IHP SG13G2. It writes the Magic Tcl that draws each cell with the kit's device generators, the matching schematic netlist, and the testbenches, and the machine's `signoff` command judges what was built. The first block is a capacitor-less LDO (1.2 V from a 1.8 to 3.3 V input, 0 to 10 mA) that supplies a SiGe low-noise amplifier. Its specification is `signoff/ldo.limits.toml`, a locked copy that the project never edits.
+
+## Set-up on a fresh machine
+
+Run the main job, which installs the Python packages into a virtual environment, builds every cell and netlist, and runs sign-off:
+
+    make setup signoff
+
+Run the tests:
+
+    make setup test
+
+The environment goes to `$HOME/.cache/amatchsizer/venv` unless `VENV` names another folder. CI runs `.ci/run`, which installs what it needs, runs the tests, builds everything from source, runs sign-off and prints the open items.
+
+## Tools
+
+The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows, rebuilt views and planted faults |
+| Magic | drawing the cells from generated Tcl |
+| KLayout (Python module `klayout`) | the project's own structure check on the GDS |
+| Netgen, ngspice | run by `signoff` |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, `signoff/pending`, which also names every row, cell and fault of the specification not built yet. Print it with `make pending`.
+
+## Cells
+
+| Cell | Devices | Layout |
+|---|---|---|
+| `ldo_pair` | input pair M2 and M3, sg13_hv_pmos, 4 units of W = 4 um, L = 1.5 um each | two rows ABBA over BAAB, a dummy at each row end, own n-well tied to the source node, ntap ring |
+
+The pair's ports are `s` (common source and n-well), `da`, `db` (drains of M2 and M3) and `ga`, `gb` (their gates), labelled on Metal3. Sizes come from `designs/ldo.toml` until the matching sizer sets them. The committed netlist `cells/ldo_pair.spice` is written by `python -m amatchsizer netlist`, and sign-off holds it equal to the copy that the build writes under `build/netlist`.
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `layout` | draws every cell with Magic into `build/layout` |
+| `netlist` | writes every cell's schematic netlist into `build/netlist` |
+| `check` | runs the structure check on the drawn pair (end dummies on every row) |
+| `test` | runs the tests with pytest |
+| `signoff` | builds, then runs `signoff run signoff/ldo.toml` |
+
+## Design notes
+
+`doc/ldo.rst` describes the regulator as planned, and `doc/design_review.rst` lists the findings of the plan's design reviews with the test or run that covers each.
