@@ -36,19 +36,6 @@ def without_unit(gds, cell_name, row, end, out):
     return out
 
 
-def with_tie_cut(gds, cell_name, row, end, out):
-    """Copy whose end dummy keeps its device but loses the Metal1 drawn over it."""
-    layout, top, inst = end_unit(gds, cell_name, row, end)
-    box = inst.bbox()
-    metal1 = layout.find_layer(8, 0)
-    doomed = [shape for shape in top.shapes(metal1).each() if shape.bbox().overlaps(box)]
-    assert doomed
-    for shape in doomed:
-        top.shapes(metal1).erase(shape)
-    layout.write(str(out))
-    return out
-
-
 def test_cell_as_drawn_passes(pair, pair_gds):
     report = structure.check_pair(pair_gds, pair)
     assert report.passed, report.text()
@@ -64,9 +51,39 @@ def test_copy_without_one_dummy_fails(pair, pair_gds, tmp_path, row, end):
 
 
 def test_dummy_with_its_tie_cut_fails(pair, pair_gds, tmp_path):
-    copy = with_tie_cut(pair_gds, pair.cell, 1, "left", tmp_path / "copy.gds")
+    copy = without_layer_near(pair_gds, pair.cell, 1, "left", (8, 0), tmp_path / "copy.gds")
     report = structure.check_pair(copy, pair)
     assert report.faults == ["row 1 lacks its left end dummy"]
+
+
+def without_layer_near(gds, cell_name, row, end, layer, out):
+    """Copy with the top cell's shapes of one layer over an end unit removed."""
+    layout, top, inst = end_unit(gds, cell_name, row, end)
+    index = layout.find_layer(*layer)
+    doomed = [shape for shape in top.shapes(index).each() if shape.bbox().overlaps(inst.bbox())]
+    assert doomed
+    for shape in doomed:
+        top.shapes(index).erase(shape)
+    layout.write(str(out))
+    return out
+
+
+def test_dummy_cut_off_the_well_tie_fails(pair, pair_gds, tmp_path):
+    copy = without_layer_near(pair_gds, pair.cell, 0, "right", (19, 0), tmp_path / "copy.gds")
+    report = structure.check_pair(copy, pair)
+    assert report.lines[0].endswith("Duuuus")
+    assert report.faults == ["row 0 lacks its right end dummy (the end unit is shorted off the tie net)"]
+
+
+def test_array_without_a_well_tie_fails(pair, pair_gds, tmp_path):
+    layout, top, _ = unit_instances(pair_gds, pair.cell)
+    activ = layout.find_layer(1, 0)
+    top.shapes(activ).clear()
+    copy = tmp_path / "copy.gds"
+    layout.write(str(copy))
+    report = structure.check_pair(copy, pair)
+    assert "no well or substrate tie found" in report.faults
+    assert len(report.faults) == 5
 
 
 def test_row_count_must_match_the_design(pair, pair_gds):

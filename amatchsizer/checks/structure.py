@@ -1,7 +1,8 @@
 """Structure of matched arrays, read from the GDS that Magic writes.
 
-A dummy is a unit whose gate, source and drain contacts all land on one Metal1
-shape. Every row of the array must begin and end with one.
+A dummy is a unit whose gate, source and drain are all on the net of the
+array's own well or substrate tie. Every row of the array must begin and end
+with one.
 """
 
 from dataclasses import dataclass, field
@@ -10,12 +11,21 @@ from pathlib import Path
 from ..kit import device_info
 
 # SG13G2 GDS layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "psd": (14, 0),
+    "nwell": (31, 0),
+}
+CONDUCTORS = ["sd", "gatpoly", "metal1", "metal2", "metal3"]
+STACK = [("sd", "cont"), ("gatpoly", "cont"), ("cont", "metal1"), ("metal1", "via1"),
+         ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3")]
 
 
 class StructureError(RuntimeError):
@@ -38,7 +48,7 @@ class Report:
         return "\n".join([f"structure {self.cell}: {verdict}"] + [f"  {line}" for line in body])
 
 
-def read_flat(gds, cell_name):
+def read(gds, cell_name):
     import klayout.db as kdb
 
     gds = Path(gds)
@@ -52,45 +62,72 @@ def read_flat(gds, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise StructureError(f"{gds}: has no cell {cell_name}")
-
-    def region(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-    return layout.dbu, {layer: region(layer) for layer in (ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL)}
+    return layout, cell
 
 
-def _units(layers, polarity):
-    """Gate regions of the units, each with its own Activ and poly."""
-    gates = layers[ACTIV] & layers[GATPOLY]
+class Nets:
+    """Connectivity from diffusion and poly up to Metal3."""
+
+    def __init__(self, layout, cell):
+        import klayout.db as kdb
+
+        self.flat = {}
+        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+        self.deep = {}
+        for name, (number, datatype) in LAYERS.items():
+            index = layout.find_layer(number, datatype)
+            if index is None:
+                index = layout.layer(number, datatype)
+            self.deep[name] = self.l2n.make_layer(index, name)
+            self.flat[name] = kdb.Region(cell.begin_shapes_rec(index)).merged()
+        self.deep["sd"] = self.deep["activ"] - self.deep["gatpoly"]
+        self.l2n.register(self.deep["sd"], "sd")
+        self.flat["sd"] = self.flat["activ"] - self.flat["gatpoly"]
+        for name in CONDUCTORS:
+            self.l2n.connect(self.deep[name])
+        for lower, upper in STACK:
+            self.l2n.connect(self.deep[lower], self.deep[upper])
+        self.l2n.extract_netlist()
+
+    def at(self, layer, polygon):
+        """Net under a point inside the polygon, or None where nothing is connected."""
+        for piece in polygon.decompose_trapezoids():
+            net = self.l2n.probe_net(self.deep[layer], piece.bbox().center())
+            if net is not None:
+                return (net.circuit().name, net.cluster_id)
+            break
+        return None
+
+
+def unit_gates(nets, polarity):
+    gates = nets.flat["activ"] & nets.flat["gatpoly"]
     if polarity == "p":
-        gates = gates.inside(layers[NWELL]) & layers[PSD]
+        gates = gates.inside(nets.flat["nwell"]) & nets.flat["psd"]
     else:
-        gates = gates - layers[PSD]
-    return [polygon for polygon in gates.each_merged()]
+        gates = gates - nets.flat["psd"]
+    return list(gates.each_merged())
 
 
-def is_dummy(gate, layers):
-    """True when one Metal1 shape touches the source, drain and gate contacts."""
+def tie_nets(nets):
+    """Nets of the diffusion that carries no gate: the well and substrate ties."""
+    ties = nets.flat["activ"].not_interacting(nets.flat["gatpoly"])
+    found = {nets.at("sd", polygon) for polygon in ties.each()}
+    found.discard(None)
+    return found
+
+
+def unit_mark(gate, nets, ties):
+    """D for a dummy on a tie net, s for one shorted elsewhere, u for a working unit."""
     import klayout.db as kdb
 
-    gate_region = kdb.Region(gate)
-    active = layers[ACTIV].interacting(gate_region)
-    terminals = [kdb.Region(piece) for piece in (active - layers[GATPOLY]).each()]
+    active = nets.flat["activ"].interacting(kdb.Region(gate))
+    terminals = list((active - nets.flat["gatpoly"]).each())
     if len(terminals) != 2:
-        return False
-    poly = layers[GATPOLY].interacting(gate_region)
-    gate_contacts = layers[CONT].inside(poly - layers[ACTIV])
-    contact_sets = [layers[CONT].inside(terminal) for terminal in terminals] + [gate_contacts]
-    if any(contacts.is_empty() for contacts in contact_sets):
-        return False
-    for metal in layers[METAL1].each():
-        metal_region = kdb.Region(metal)
-        if all(not (contacts & metal_region).is_empty() for contacts in contact_sets):
-            return True
-    return False
+        return "u"
+    found = {nets.at("sd", terminal) for terminal in terminals} | {nets.at("gatpoly", gate)}
+    if len(found) != 1 or None in found:
+        return "u"
+    return "D" if found <= ties else "s"
 
 
 def rows_of(gates, tolerance):
@@ -108,25 +145,31 @@ def rows_of(gates, tolerance):
 
 def check_array(gds, array):
     report = Report(array.cell)
-    dbu, layers = read_flat(gds, array.cell)
-    polarity = device_info(array.device).polarity
-    gates = _units(layers, polarity)
+    layout, cell = read(gds, array.cell)
+    nets = Nets(layout, cell)
+    gates = unit_gates(nets, device_info(array.device).polarity)
     if not gates:
         report.faults.append("no unit devices found")
         return report
+    ties = tie_nets(nets)
+    if not ties:
+        report.faults.append("no well or substrate tie found")
     tolerance = min(g.bbox().height() for g in gates) / 2
     rows = rows_of(gates, tolerance)
     if len(rows) != array.rows:
         report.faults.append(f"{len(rows)} rows of units found, the design has {array.rows}")
     for index, row in enumerate(rows):
-        marks = ["D" if is_dummy(g, layers) else "u" for g in row]
-        y = row[0].bbox().center().y * dbu
+        marks = [unit_mark(gate, nets, ties) for gate in row]
+        y = row[0].bbox().center().y * layout.dbu
         report.lines.append(f"row {index} at y = {y:.2f} um: {''.join(marks)}")
         if len(row) < 3:
             report.faults.append(f"row {index} has only {len(row)} units")
             continue
         for end, mark in (("left", marks[0]), ("right", marks[-1])):
-            if mark != "D":
+            if mark == "s":
+                report.faults.append(f"row {index} lacks its {end} end dummy "
+                                     "(the end unit is shorted off the tie net)")
+            elif mark != "D":
                 report.faults.append(f"row {index} lacks its {end} end dummy")
     return report
 
