@@ -292,7 +292,7 @@ def array_tcl(array, unit, grid=None):
 
 
 
-def build(array, outdir):
+def build(array, outdir, grid=None):
     """Draw the array with Magic into outdir and return the GDS path."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
@@ -301,7 +301,7 @@ def build(array, outdir):
     for stale in (gds, outdir / f"{array.cell}.mag", outdir / f"{array.cell}_unit.mag"):
         stale.unlink(missing_ok=True)
     unit = probe_unit(array, outdir)
-    magic.run(array_tcl(array, unit), outdir, array.cell)
+    magic.run(array_tcl(array, unit, grid), outdir, array.cell)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"Magic wrote no GDS for {array.cell}")
     return gds

@@ -6,6 +6,7 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
+from amatchsizer import layout
 from amatchsizer.checks import structure
 
 from conftest import CASES, ROOT
@@ -39,7 +40,7 @@ def without_unit(gds, cell_name, row, end, out):
 def test_cell_as_drawn_passes(pair, pair_gds):
     report = structure.check_pair(pair_gds, pair)
     assert report.passed, report.text()
-    assert [line.split(": ")[1] for line in report.lines] == ["DuuuuD", "DuuuuD"]
+    assert [line.split(": ")[1] for line in report.lines] == ["DABBAD", "DBAABD"]
 
 
 @pytest.mark.parametrize("row, end", [(0, "left"), (0, "right"), (1, "left"), (1, "right")])
@@ -53,7 +54,8 @@ def test_copy_without_one_dummy_fails(pair, pair_gds, tmp_path, row, end):
 def test_dummy_with_its_tie_cut_fails(pair, pair_gds, tmp_path):
     copy = without_layer_near(pair_gds, pair.cell, 1, "left", (8, 0), tmp_path / "copy.gds")
     report = structure.check_pair(copy, pair)
-    assert report.faults == ["row 1 lacks its left end dummy"]
+    assert report.faults == ["row 1 has units wired to neither device",
+                             "row 1 lacks its left end dummy"]
 
 
 def without_layer_near(gds, cell_name, row, end, layer, out):
@@ -71,7 +73,7 @@ def without_layer_near(gds, cell_name, row, end, layer, out):
 def test_dummy_cut_off_the_well_tie_fails(pair, pair_gds, tmp_path):
     copy = without_layer_near(pair_gds, pair.cell, 0, "right", (19, 0), tmp_path / "copy.gds")
     report = structure.check_pair(copy, pair)
-    assert report.lines[0].endswith("Duuuus")
+    assert report.lines[0].endswith("DABBAs")
     assert report.faults == ["row 0 lacks its right end dummy (the end unit is shorted off the tie net)"]
 
 
@@ -84,6 +86,26 @@ def test_array_without_a_well_tie_fails(pair, pair_gds, tmp_path):
     report = structure.check_pair(copy, pair)
     assert "no well or substrate tie found" in report.faults
     assert len(report.faults) == 5
+
+
+@pytest.fixture(scope="module")
+def side_by_side_gds(pair, tmp_path_factory):
+    """The pair drawn as AABB over AABB, which has no common centroid."""
+    grid = [["D", "M2", "M2", "M3", "M3", "D"]] * 2
+    return layout.build(pair, tmp_path_factory.mktemp("side_by_side"), grid=grid)
+
+
+def test_pattern_without_a_common_centroid_fails(pair, side_by_side_gds):
+    report = structure.check_pair(side_by_side_gds, pair)
+    assert [line.split(": ")[1] for line in report.lines] == ["DAABBD", "DAABBD"]
+    assert report.faults == ["centroids of M2 and M3 differ by (-6.840, 0.000) um"]
+
+
+def test_unit_count_must_match_the_design(pair, pair_gds):
+    more = structure.check_pair(pair_gds, replace(pair, units=5))
+    fewer = structure.check_pair(pair_gds, replace(pair, units=3))
+    assert more.faults == ["M2 has 4 units, the design has 5", "M3 has 4 units, the design has 5"]
+    assert fewer.faults == ["M2 has 4 units, the design has 3", "M3 has 4 units, the design has 3"]
 
 
 def test_row_count_must_match_the_design(pair, pair_gds):
@@ -144,3 +166,18 @@ def test_command_exit_codes(pair, pair_gds, tmp_path):
     missing = run_check(tmp_path / "nothing")
     assert missing.returncode == 2
     assert "no such layout" in missing.stderr
+
+
+def marked_units(shift_nm):
+    """Two A units and two B units about one centre, B's moved right by shift_nm."""
+    a = [("A", rect_gate(0, 0)), ("A", rect_gate(9000, 0))]
+    b = [("B", rect_gate(3000 + shift_nm, 0)), ("B", rect_gate(6000 + shift_nm, 0))]
+    return a + b
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_centroids_just_inside_and_just_past_the_tolerance(pair, sign):
+    two = replace(pair, units=2)
+    assert structure.centroid_faults(marked_units(sign * 10), two, 0.001) == []
+    faults = structure.centroid_faults(marked_units(sign * 11), two, 0.001)
+    assert faults == [f"centroids of M2 and M3 differ by ({-sign * 0.011:.3f}, 0.000) um"]

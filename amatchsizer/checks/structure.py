@@ -2,7 +2,8 @@
 
 A dummy is a unit whose gate, source and drain are all on the net of the
 array's own well or substrate tie. Every row of the array must begin and end
-with one.
+with one. The working units are told apart by the port labels on their gate and
+drain nets, and the units of the two devices must share one centroid.
 """
 
 from dataclasses import dataclass, field
@@ -20,9 +21,13 @@ LAYERS = {
     "metal2": (10, 0),
     "via2": (29, 0),
     "metal3": (30, 0),
+    "metal3_label": (30, 25),
     "psd": (14, 0),
     "nwell": (31, 0),
 }
+# port nets of the first and second device
+DEVICE_NETS = [("ga", "da"), ("gb", "db")]
+CENTROID_TOLERANCE_UM = 0.01
 CONDUCTORS = ["sd", "gatpoly", "metal1", "metal2", "metal3"]
 STACK = [("sd", "cont"), ("gatpoly", "cont"), ("cont", "metal1"), ("metal1", "via1"),
          ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3")]
@@ -78,6 +83,9 @@ class Nets:
             index = layout.find_layer(number, datatype)
             if index is None:
                 index = layout.layer(number, datatype)
+            if name.endswith("_label"):
+                self.deep[name] = self.l2n.make_text_layer(index, name)
+                continue
             self.deep[name] = self.l2n.make_layer(index, name)
             self.flat[name] = kdb.Region(cell.begin_shapes_rec(index)).merged()
         self.deep["sd"] = self.deep["activ"] - self.deep["gatpoly"]
@@ -87,16 +95,23 @@ class Nets:
             self.l2n.connect(self.deep[name])
         for lower, upper in STACK:
             self.l2n.connect(self.deep[lower], self.deep[upper])
+        self.l2n.connect(self.deep["metal3"], self.deep["metal3_label"])
         self.l2n.extract_netlist()
+
+    def probe(self, layer, polygon):
+        for piece in polygon.decompose_trapezoids():
+            return self.l2n.probe_net(self.deep[layer], piece.bbox().center())
+        return None
 
     def at(self, layer, polygon):
         """Net under a point inside the polygon, or None where nothing is connected."""
-        for piece in polygon.decompose_trapezoids():
-            net = self.l2n.probe_net(self.deep[layer], piece.bbox().center())
-            if net is not None:
-                return (net.circuit().name, net.cluster_id)
-            break
-        return None
+        net = self.probe(layer, polygon)
+        return None if net is None else (net.circuit().name, net.cluster_id)
+
+    def name(self, layer, polygon):
+        """Port label of the net under the polygon, or None."""
+        net = self.probe(layer, polygon)
+        return None if net is None or not net.name else net.name
 
 
 def unit_gates(nets, polarity):
@@ -117,7 +132,8 @@ def tie_nets(nets):
 
 
 def unit_mark(gate, nets, ties):
-    """D for a dummy on a tie net, s for one shorted elsewhere, u for a working unit."""
+    """D for a dummy on a tie net, s for one shorted elsewhere, A or B for a unit
+    of the first or second device, u for one wired to neither."""
     import klayout.db as kdb
 
     active = nets.flat["activ"].interacting(kdb.Region(gate))
@@ -125,9 +141,33 @@ def unit_mark(gate, nets, ties):
     if len(terminals) != 2:
         return "u"
     found = {nets.at("sd", terminal) for terminal in terminals} | {nets.at("gatpoly", gate)}
-    if len(found) != 1 or None in found:
-        return "u"
-    return "D" if found <= ties else "s"
+    if len(found) == 1 and None not in found:
+        return "D" if found <= ties else "s"
+    gate_name = nets.name("gatpoly", gate)
+    terminal_names = {nets.name("sd", terminal) for terminal in terminals}
+    for mark, (gate_net, drain_net) in zip("AB", DEVICE_NETS):
+        if gate_name == gate_net and terminal_names == {"s", drain_net}:
+            return mark
+    return "u"
+
+
+def centroid_faults(marked, array, dbu):
+    """marked holds (mark, gate) for every unit of the array."""
+    faults = []
+    centres = {}
+    for mark, name in zip("AB", array.names):
+        places = [gate.bbox().center() for m, gate in marked if m == mark]
+        if len(places) != array.units:
+            faults.append(f"{name} has {len(places)} units, the design has {array.units}")
+        if places:
+            centres[name] = (sum(p.x for p in places) * dbu / len(places),
+                             sum(p.y for p in places) * dbu / len(places))
+    if len(centres) == 2:
+        (ax, ay), (bx, by) = centres.values()
+        if max(abs(ax - bx), abs(ay - by)) > CENTROID_TOLERANCE_UM:
+            faults.append(f"centroids of {array.names[0]} and {array.names[1]} differ by "
+                          f"({ax - bx:.3f}, {ay - by:.3f}) um")
+    return faults
 
 
 def rows_of(gates, tolerance):
@@ -158,10 +198,14 @@ def check_array(gds, array):
     rows = rows_of(gates, tolerance)
     if len(rows) != array.rows:
         report.faults.append(f"{len(rows)} rows of units found, the design has {array.rows}")
+    marked = []
     for index, row in enumerate(rows):
         marks = [unit_mark(gate, nets, ties) for gate in row]
+        marked.extend(zip(marks, row))
         y = row[0].bbox().center().y * layout.dbu
         report.lines.append(f"row {index} at y = {y:.2f} um: {''.join(marks)}")
+        if "u" in marks:
+            report.faults.append(f"row {index} has units wired to neither device")
         if len(row) < 3:
             report.faults.append(f"row {index} has only {len(row)} units")
             continue
@@ -171,6 +215,7 @@ def check_array(gds, array):
                                      "(the end unit is shorted off the tie net)")
             elif mark != "D":
                 report.faults.append(f"row {index} lacks its {end} end dummy")
+    report.faults.extend(centroid_faults(marked, array, layout.dbu))
     return report
 
 
