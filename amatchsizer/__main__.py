@@ -27,7 +27,7 @@ def main(argv=None):
             print(path)
         else:
             from .checks import structure
-            report = structure.check_pair(outdir / f"{pair.cell}.gds", pair)
+            report = structure.check_array(outdir / f"{pair.cell}.gds", pair)
             print(report.text())
             return 0 if report.passed else 1
     except (ValueError, RuntimeError, OSError) as error:

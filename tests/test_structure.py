@@ -38,7 +38,7 @@ def without_unit(gds, cell_name, row, end, out):
 
 
 def test_cell_as_drawn_passes(pair, pair_gds):
-    report = structure.check_pair(pair_gds, pair)
+    report = structure.check_array(pair_gds, pair)
     assert report.passed, report.text()
     assert [line.split(": ")[1] for line in report.lines] == ["DABBAD", "DBAABD"]
 
@@ -46,14 +46,14 @@ def test_cell_as_drawn_passes(pair, pair_gds):
 @pytest.mark.parametrize("row, end", [(0, "left"), (0, "right"), (1, "left"), (1, "right")])
 def test_copy_without_one_dummy_fails(pair, pair_gds, tmp_path, row, end):
     copy = without_unit(pair_gds, pair.cell, row, end, tmp_path / "copy.gds")
-    report = structure.check_pair(copy, pair)
+    report = structure.check_array(copy, pair)
     assert not report.passed
     assert report.faults == [f"row {row} lacks its {end} end dummy"]
 
 
 def test_dummy_with_its_tie_cut_fails(pair, pair_gds, tmp_path):
     copy = without_layer_near(pair_gds, pair.cell, 1, "left", (8, 0), tmp_path / "copy.gds")
-    report = structure.check_pair(copy, pair)
+    report = structure.check_array(copy, pair)
     assert report.faults == ["row 1 has units wired to neither device",
                              "row 1 lacks its left end dummy"]
 
@@ -72,7 +72,7 @@ def without_layer_near(gds, cell_name, row, end, layer, out):
 
 def test_dummy_cut_off_the_well_tie_fails(pair, pair_gds, tmp_path):
     copy = without_layer_near(pair_gds, pair.cell, 0, "right", (19, 0), tmp_path / "copy.gds")
-    report = structure.check_pair(copy, pair)
+    report = structure.check_array(copy, pair)
     assert report.lines[0].endswith("DABBAs")
     assert report.faults == ["row 0 lacks its right end dummy (the end unit is shorted off the tie net)"]
 
@@ -83,7 +83,7 @@ def test_array_without_a_well_tie_fails(pair, pair_gds, tmp_path):
     top.shapes(activ).clear()
     copy = tmp_path / "copy.gds"
     layout.write(str(copy))
-    report = structure.check_pair(copy, pair)
+    report = structure.check_array(copy, pair)
     assert "no well or substrate tie found" in report.faults
     assert len(report.faults) == 5
 
@@ -96,38 +96,38 @@ def side_by_side_gds(pair, tmp_path_factory):
 
 
 def test_pattern_without_a_common_centroid_fails(pair, side_by_side_gds):
-    report = structure.check_pair(side_by_side_gds, pair)
+    report = structure.check_array(side_by_side_gds, pair)
     assert [line.split(": ")[1] for line in report.lines] == ["DAABBD", "DAABBD"]
     assert report.faults == ["centroids of M2 and M3 differ by (-6.840, 0.000) um"]
 
 
 def test_unit_count_must_match_the_design(pair, pair_gds):
-    more = structure.check_pair(pair_gds, replace(pair, units=5))
-    fewer = structure.check_pair(pair_gds, replace(pair, units=3))
+    more = structure.check_array(pair_gds, replace(pair, units=5))
+    fewer = structure.check_array(pair_gds, replace(pair, units=3))
     assert more.faults == ["M2 has 4 units, the design has 5", "M3 has 4 units, the design has 5"]
     assert fewer.faults == ["M2 has 4 units, the design has 3", "M3 has 4 units, the design has 3"]
 
 
 def test_row_count_must_match_the_design(pair, pair_gds):
-    report = structure.check_pair(pair_gds, replace(pair, rows=1))
+    report = structure.check_array(pair_gds, replace(pair, rows=1))
     assert report.faults == ["2 rows of units found, the design has 1"]
 
 
 def test_missing_layout_fails(pair, tmp_path):
     with pytest.raises(structure.StructureError, match="no such layout"):
-        structure.check_pair(tmp_path / "absent.gds", pair)
+        structure.check_array(tmp_path / "absent.gds", pair)
 
 
 def test_garbled_layout_fails(pair, tmp_path):
     garbled = tmp_path / "garbled.gds"
     shutil.copy(CASES / "garbled_layout.txt", garbled)
     with pytest.raises(structure.StructureError, match="cannot read as GDS"):
-        structure.check_pair(garbled, pair)
+        structure.check_array(garbled, pair)
 
 
 def test_layout_without_the_cell_fails(pair, pair_gds):
     with pytest.raises(structure.StructureError, match="has no cell"):
-        structure.check_pair(pair_gds, replace(pair, cell="ldo_other"))
+        structure.check_array(pair_gds, replace(pair, cell="ldo_other"))
 
 
 def test_layout_without_units_fails(pair, tmp_path):
@@ -135,7 +135,7 @@ def test_layout_without_units_fails(pair, tmp_path):
     layout.create_cell(pair.cell)
     empty = tmp_path / "empty.gds"
     layout.write(str(empty))
-    report = structure.check_pair(empty, pair)
+    report = structure.check_array(empty, pair)
     assert not report.passed
     assert report.faults == ["no unit devices found"]
 

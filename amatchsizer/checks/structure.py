@@ -1,10 +1,4 @@
-"""Structure of matched arrays, read from the GDS that Magic writes.
-
-A dummy is a unit whose gate, source and drain are all on the net of the
-array's own well or substrate tie. Every row of the array must begin and end
-with one. The working units are told apart by the port labels on their gate and
-drain nets, and the units of the two devices must share one centroid.
-"""
+"""Structure of matched arrays, read from the GDS that Magic writes."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -132,8 +126,13 @@ def tie_nets(nets):
 
 
 def unit_mark(gate, nets, ties):
-    """D for a dummy on a tie net, s for one shorted elsewhere, A or B for a unit
-    of the first or second device, u for one wired to neither."""
+    """Role of one unit, read from the nets of its gate, source and drain.
+
+    D is a dummy, with all three on the array's well or substrate tie, and s is a
+    unit shorted on any other net. A and B are working units of the first and
+    second device, told apart by the port labels of their gate and drain nets.
+    u is a unit wired to neither.
+    """
     import klayout.db as kdb
 
     active = nets.flat["activ"].interacting(kdb.Region(gate))
@@ -218,6 +217,3 @@ def check_array(gds, array):
     report.faults.extend(centroid_faults(marked, array, layout.dbu))
     return report
 
-
-def check_pair(gds, array):
-    return check_array(gds, array)
