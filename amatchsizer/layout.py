@@ -218,7 +218,7 @@ def array_tcl(array, unit, grid=None):
         tcl.text(f"# row {row_index}: {' '.join(row.names)}")
         shape = (lambda r: _flipped(r, unit)) if row.flipped else (lambda r: r)
         source, drain, gate = shape(unit.source), shape(unit.drain), shape(unit.gate)
-        y_source, y_da, y_db = (row.base - unit.bbox.y0 + y for y in _strip_tracks(source, drain))
+        y_da, y_source, y_db = (row.base - unit.bbox.y0 + y for y in _strip_tracks(source, drain))
         tracks["s"].append(y_source)
         tracks["da"].append(y_da)
         tracks["db"].append(y_db)

@@ -1,0 +1,174 @@
+Design review of the plan
+=========================
+
+The plan of the regulator has had two design reviews before any regulator part
+was built. This table names each finding, its severity, the fix now in the plan
+or the reason for none, and the test or run that covers it. Nearly every such
+test belongs to a part that is not built yet, and the row says so; those cases
+are on the pending list.
+
+First design review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The drop_cgg fault cannot fail the proof. At tt, 27 C, zero load and
+       100 pF, leaving C2 out moves the predicted margin by only 1 to 6
+       degrees, and the fault had no rebuild, so the patched prediction was
+       held against an unchanged netlist.
+     - blocker
+     - The fault rebuilds sizing and schematic, so ngspice measures what the
+       patched tool designs. The proof also holds the gain margin and the
+       frequency of -180 degrees, which move with C2, and runs at 100 pF.
+     - Not built yet: the drop_cgg fault and the proof (``make proof``).
+   * - 2
+     - The quiescent-current allowance is too small for a constant-gm bias. At
+       fast_hot, 3.3 V and zero load, an rhigh reference gives 78 to 140 uA
+       against the 80 uA row.
+     - serious
+     - The reference resistor is rppd, the bias-scaled current is budgeted at
+       1.8 times typical (about 60 uA worst), and sizing evaluates the
+       quiescent current at every corner of the limits file with that corner's
+       resistor and capacitor sections. The ss, bcs, 120 C, 3.3 V crossing runs
+       outside CI.
+     - Not built yet: the iq row on the dc bench, the sizing's quiescent-current
+       print and the crossing run outside CI.
+   * - 3
+     - The quarter_pair fault clears the mismatch row by a thin margin. At the
+       typical corner with 40 samples, the quartered pair gave 13.8 to 14.7 mV
+       at 3 sigma and escaped with a probability of 6 to 18 %, and a rebuild
+       that stops at the schematic leaves the extracted pair at full size.
+     - serious
+     - The pair takes at least 80 % of the variance at a 9 mV total, which
+       gives about 16.6 mV for the quartered pair. The sizing report prints the
+       clean and quartered 3 sigma, and the quartered figure must be at least
+       16 mV. The fault rebuilds through the layout. The row judges sigma
+       against 4 mV, as the locked limits now state.
+     - Not built yet: the quarter_pair fault, the sizing's offset report and
+       the vout_mismatch row on the extracted netlist.
+   * - 4
+     - The Butterworth placement cannot hold in both load cases. At 10 mA and
+       10 pF, case II puts p2 at 80 to 130 times GBW, while p1 does not depend
+       on the load.
+     - serious
+     - p1 = 2 GBW at every load, p2 = 4 GBW at the worst point (zero load,
+       100 pF, the corner with the lowest p2), and p2 >= 4 GBW asserted at
+       every other load.
+     - Not built yet: the sizing's placement and assertion, and the proof.
+   * - 5
+     - The pass-width rule leaves the pass gate on the second stage's floor. At
+       ss, -40 C, 1.8 V and 10 mA, M14 and M15 sit at the edge of saturation
+       when the booster raises the M14 current.
+     - serious
+     - The floor is computed from M14 and M15 at the same corner with the
+       boosted current, and the 10 mA gate voltage must lie at least 0.15 V
+       above it. The dc and loadstep benches print the pass gate's minimum at
+       the slow corners.
+     - Not built yet: the sizing's pass-width rule and the gate minimum in the
+       dc and loadstep benches.
+   * - 6
+     - The load step fails on the plan's own estimate at slow_hot. At 1.8 V,
+       0.1 to 10 mA in 1 us and 50 pF, the estimated dip is 0.29 V against
+       150 mV.
+     - serious
+     - The boosters M14 and M20 first, then gm2 and gmt1 sized together near
+       60 uS (about 0.12 V at slow_hot). The minimum-current lever is dropped.
+       The sizing report prints the estimated dip at every corner, and the
+       loadstep bench runs both directions at slow_hot 1.8 V and fast_hot
+       3.3 V on the schematic first.
+     - Not built yet: the sizing's dip estimate and the load_step_undershoot
+       and load_step_overshoot rows.
+   * - 7
+     - The rebuilt check compares the sized schematic with itself. When the
+       design targets change and the schematic is not regenerated, CI wrote the
+       new sizes over the committed file and then compared that file with
+       itself, so a stale schematic could land.
+     - minor
+     - The build writes its copies under ``build/`` and never over committed
+       files, and ``[[rebuilt]]`` compares the committed copy with the built
+       one.
+     - The ``[[rebuilt]]`` entry in ``signoff/ldo.toml`` holds
+       ``cells/ldo_pair.spice`` equal to ``build/netlist/ldo_pair.spice``,
+       which the build writes, in every CI run. In a trial run with the unit
+       width of ``designs/ldo.toml`` changed from 4.0 to 4.5 um and the
+       committed netlist left as it was, both the rebuilt check and LVS failed.
+       The regulator's own schematics are not built yet and have no entry.
+   * - 8
+     - The stability numbers disagree with the kit and with each other. At
+       zero load, 100 pF and tt, C2 = 0.7 pF left out Cgd, so p2 lies near
+       1.4 MHz rather than 2 MHz, Cm grows to about 7.6 pF, Cm + Ct nears the
+       10 pF load, and the MIM area was too small.
+     - minor
+     - The closed forms use Cgg with Cgd at the operating point, Cm and the
+       MIM area come from the same numbers, and the nodal model judges
+       CL = 10 pF. The current-density check also counts contacts. The plan's
+       budget values still disagree: with gm1 = 24 uS, Cm = 7.6 pF gives a
+       GBW of 503 kHz rather than 0.35 MHz, and with gm2 = gmt1 = 60 uS,
+       Ct = 2 pF puts p1 (2.39 MHz) above p2 (1.40 MHz), by the closed forms
+       that ``python3 studies/review2/probe_loops.py`` prints. The sizing
+       sets the values.
+     - Not built yet: the sizing, the test of the closed forms against the
+       nodal solution, and the current-density check.
+
+Second design review
+--------------------
+
+Three cases, found by reading the plan and the specification. Each held for the
+plan. The figures of case 1 come from a linear model of the plan, run by
+``python3 studies/review2/probe_loops.py`` (Loop probes on the regulator's
+small-signal model); cases 2 and 3 were decided by reading, because the bias
+core, the first stage and the start-up bench do not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - No.
+     - Case
+     - What was found
+     - Status
+   * - 1
+     - The loop probe between VOUT and VSENSE leaves the loops that Cm and Ct
+       close through the second stage and the pass device closed, so a loop
+       that rings or oscillates there can still pass the phase_margin row.
+     - Held in the model. The VOUT-VSENSE probe reads 85.7 to 86.6 degrees at
+       250 to 255 kHz at 0 A and 10 mA, 10 and 100 pF. A probe in the
+       pass-gate line reads 25.9, 18.8, 45.1 and 20.6 degrees at 0 A 10 pF,
+       0 A 100 pF, 10 mA 10 pF and 10 mA 100 pF with no mirror node. With a
+       mirror node of 60 uS into 0.2 pF in both second-stage paths, the model
+       oscillates at 20.5 MHz at 10 mA and 100 pF while the VOUT-VSENSE probe
+       reads 86.6 degrees. The worst point is 100 pF, not the 10 pF of the
+       case.
+     - Not built yet. The rules (a pass-gate probe with 45 degrees at every
+       load and CL, the mirror node in the model, load steps at 10 and 100 pF
+       as well as 50 pF) are in Capacitor-less LDO for the LNA supply, section
+       Loop measurement. The plan's budget values miss the pass-gate rule in
+       the model, so the sizing must meet it.
+   * - 2
+     - At power-up VOUT can follow VIN well above 1.2 V before the input pair
+       conducts, and the start-up row reads only the settled value.
+     - Held by reading. Nothing in the plan holds the pass device off before
+       the pair conducts, near 1.6 V of VIN at ss and -40 C, and the start-up
+       bench reads VOUT 100 us after the ramp, when any peak has decayed. The
+       size of the peak was not simulated.
+     - Not built yet. The rules (pass gate held at VIN until the pair carries
+       current, peak VOUT printed and held under 1.4 V at zero load with 10 to
+       100 pF) are in Capacitor-less LDO for the LNA supply, section Start-up.
+   * - 3
+     - The only start-up test is a 10 us ramp, whose coupling current can start
+       the bias core without a working start-up branch.
+     - Held by reading. A constant-gm core has a zero-current state, the ramp
+       pushes 0.09 to 0.17 uA through 0.5 pF of bias-line capacitance, and no
+       run tests a slow ramp, a dip or a start from zero current.
+     - Not built yet. The rules (a start-up branch that works at DC, and at
+       every corner a 10 ms ramp, a VIN dip and return, and a run from the
+       core's zero-current state) are in Capacitor-less LDO for the LNA
+       supply, section Start-up.

@@ -1,0 +1,255 @@
+Capacitor-less LDO for the LNA supply
+=====================================
+
+The regulator makes 1.20 V for a SiGe HBT low-noise amplifier from an input of
+1.8 to 3.3 V, at 0 to 10 mA, with no capacitor at its output beyond the load's
+own 10 to 100 pF. It follows chapter 4 of Capacitor-less LDO Design Techniques
+for Portable Applications in Nanometer CMOS: a folded-cascode first stage, a
+non-inverting second stage with the common-gate devices gmt and gmt1, a PMOS
+pass device with a feed-forward NMOS beside it, and two compensation capacitors,
+Cm from VOUT to the first stage's output n1 and Ct from VOUT to the source node
+nt of gmt1. Every MOS device is an hv (3.3 V) device of SG13G2, because any
+node can see the full input.
+
+This note describes the regulator as planned. Of its cells only the input pair,
+``ldo_pair``, is drawn. The bias core, both stages, the pass device, the
+divider, the capacitors, the sizing and the benches are not built, and nothing
+here was simulated on transistors. The loop figures below come from a linear
+model of the plan, run by ``python3 studies/review2/probe_loops.py``.
+
+Ports
+-----
+
+======  =========  ==================  ==========================================
+Port    Direction  Range               Meaning
+======  =========  ==================  ==========================================
+VIN     supply     1.8 to 3.3 V        input, a battery or I/O rail
+VOUT    output     1.20 V, 0 to 10 mA  regulated supply for the LNA
+VSENSE  input      tied to VOUT        top of the feedback divider
+VREF    input      0.6 V               reference, an ideal source in every bench
+VSS     ground     0 V                 substrate and return
+======  =========  ==================  ==========================================
+
+VSENSE is a port of its own so that a bench can break the loop there without
+touching the block.
+
+Circuit
+-------
+
+The bias is a constant-gm reference with an rppd resistor and a start-up
+branch, giving a unit current of 2 uA from VIN. rppd rather than rhigh, because
+rhigh falls to 0.6 of typical at the bcs corner and 120 C and would more than
+double the bias current.
+
+The first stage is a folded cascode with a PMOS input pair, M2 and M3. The pair
+is PMOS because the input common mode is 0.6 V and the hv NMOS threshold is
+about 0.62 V. It sits in its own n-well tied to the tail node, so it has no body
+effect. Its output n1 rises with FB.
+
+The second stage is non-inverting: n2 rises with n1 and with nt. The pass
+device inverts: its current into VOUT falls as its gate n2 rises. The main loop
+is therefore negative. The second stage's device-level connections, and those
+of the boosters M14 and M20, are rebuilt from the thesis's sections 4.1 to 4.3,
+because its schematic figure is not legible in our copy; they are recorded here
+with their reasons when that cell is drawn. The loop study assumes that the gm2
+path reaches n2 through a current mirror, which a non-inverting path from n1
+needs, and that the common-gate gmt1 device drains into n2, directly or through
+a mirror.
+
+The feedback divider is two equal rppd resistors of 120 kOhm, so FB is VSENSE/2.
+
+Small-signal model and pole placement
+-------------------------------------
+
+The model is the one of Capacitor-less LDO Design Techniques for Portable
+Applications in Nanometer CMOS, section 4.1.2 (figure 4.4): nodes n1, nt, n2
+and VOUT, transconductances gm1, gm2, gmt1, gmp and gmf, Cm and Ct, and the
+divider with beta = 0.5. The pass device's Cgd is a capacitor between n2 and
+VOUT, and C2 is its gate capacitance at the operating point of each load.
+
+Sizing sets p1 = 2 GBW, which holds at every load, and p2 = 4 GBW at the worst
+point (zero load, CL = 100 pF, the corner with the lowest p2), and asserts
+p2 >= 4 GBW at every other load. The nodal solution, not the closed forms,
+judges CL = 10 pF, where Cm + Ct is close to the load.
+
+The model also carries the mirror node of the non-inverting second stage, with
+the mirror's transconductance and capacitance from the sizing, because a pole
+there falls into the inner loops described below.
+
+The budget values of the plan are not such a placement. With gm1 = 24 uS,
+gm2 = gmt1 = 60 uS, Cm = 7.6 pF, Ct = 2 pF and C2 = 1.0 pF, the closed forms
+give a GBW of 503 kHz, p1 = 2.39 MHz and p2 = 1.40 MHz at zero load and
+100 pF, so p1 lies above p2. The rule with these transconductances gives
+Ct = 3.69 pF and Cm = 5.91 pF. Both sets of figures are printed by
+``python3 studies/review2/probe_loops.py``. The sizing sets the final values.
+
+Loop measurement
+----------------
+
+The loop bench measures the loop gain with a probe between VOUT and VSENSE.
+That probe cuts only the divider path. Cm, Ct and the second stage still close
+loops from VOUT through n1 and nt to n2 and back through the pass device, and
+at 10 mA these cross near sqrt((gm2 + gmt1) gmp / (C2 CL)), tens of MHz. The
+VOUT-VSENSE probe reads the main loop's crossing near 250 kHz and is blind to
+them.
+
+The linear model of the plan shows this (Middlebrook double injection at both
+places; every figure from ``python3 studies/review2/probe_loops.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, CL
+     - Mirror node
+     - VOUT-VSENSE probe
+     - Pass-gate probe
+     - Least damped closed-loop pair
+   * - 0 A, 10 pF
+     - none
+     - 251 kHz, 86.5 deg
+     - 7.14 MHz, 25.9 deg
+     - 7.58 MHz, zeta 0.251
+   * - 0 A, 100 pF
+     - none
+     - 255 kHz, 85.7 deg
+     - 1.93 MHz, 18.8 deg
+     - 1.89 MHz, zeta 0.190
+   * - 10 mA, 10 pF
+     - none
+     - 250 kHz, 86.6 deg
+     - 58.8 MHz, 45.1 deg
+     - 69.8 MHz, zeta 0.409
+   * - 10 mA, 100 pF
+     - none
+     - 250 kHz, 86.6 deg
+     - 21.6 MHz, 20.6 deg
+     - 22.3 MHz, zeta 0.179
+   * - 10 mA, 100 pF
+     - gm2 path
+     - 250 kHz, 86.6 deg
+     - 20.6 MHz, 10.5 deg
+     - 21.1 MHz, zeta 0.085
+   * - 10 mA, 100 pF
+     - both paths
+     - 250 kHz, 86.6 deg
+     - 20.6 MHz, -1.9 deg
+     - grows at 20.5 MHz
+
+"Mirror" is a mirror node of 60 uS into 0.2 pF (47.7 MHz) in the gm2 path, or
+in both the gm2 and gmt1 paths. In the last row the model oscillates, and the
+VOUT-VSENSE probe still reads 86.6 degrees. The model is linear and ideal;
+Loop probes on the regulator's small-signal model, section What the model leaves
+out, lists what it does not hold.
+
+The loop is therefore measured by these rules:
+
+- A second probe sits in the pass-gate line, between the second stage's output
+  n2 and the pass device's gate, where every loop through the pass device
+  crosses. It must read at least 45 degrees at every unity crossing, at every
+  load and CL of the phase_margin row and at every corner, as the VOUT-VSENSE
+  probe must.
+- A Bode margin at either probe is a test of stability only where the circuit
+  with that loop opened is stable. The load steps below are the closed-loop
+  check.
+- The model carries the mirror node, and the proof holds the model's margin at
+  the pass-gate probe against ngspice, as it does for the VOUT-VSENSE probe.
+- The load step, 0.1 to 10 mA and back with 1 us edges, runs at CL = 10 and
+  100 pF as well as the specification's 50 pF, with the same 150 mV limits as
+  project rows, and VOUT must lie within 5 mV of its settled value 10 us after
+  each edge, which an oscillating loop fails. A loop that only rings is left to
+  the pass-gate probe's 45 degrees.
+
+With the plan's budget values the model misses the 45 degrees at the pass-gate
+probe at three of the four load and CL points, so the sizing has to meet this
+rule rather than only the placement above.
+
+Start-up
+--------
+
+At power-up the input pair conducts only once VIN exceeds VREF plus its
+source-gate voltage plus the tail's headroom, about 1.6 V at ss and -40 C by the
+plan's headroom figures (the pair source at 1.46 V). Nothing in the plan holds
+the pass device off before then. If the folding sinks conduct before the pair,
+they pull n1 low, the non-inverting second stage pulls n2 low and the pass
+device turns fully on, so VOUT follows VIN above 1.2 V, and the first stage
+must then slew Cm before the loop takes over. The start-up bench of
+the plan reads VOUT only 100 us after a 10 us ramp, by which time the divider
+has discharged any peak, so the start-up row cannot see it. This was decided by
+reading the plan; no circuit exists to simulate, and the size of the peak is
+not known.
+
+A constant-gm core also has a stable state with no current. A 10 us ramp pushes
+current through the gate capacitance of the bias lines (0.5 pF at 0.18 to
+0.33 V/us is 0.09 to 0.17 uA) and can start the core by itself, while an input
+that rises in 10 ms gives under 0.2 nA. A start-up branch that is too weak, or
+that works only through that coupling, passes the plan's single fast ramp.
+
+Start-up follows these rules:
+
+- The pass gate is held at VIN until the input pair carries current. The
+  start-up bench prints the largest source-gate voltage of the pass device while
+  the tail current is below half its settled value, and it must stay below the
+  pass device's threshold at that corner.
+- The start-up bench prints the peak of VOUT from the start of the ramp to the
+  end of the run, at zero load with CL of 10, 50 and 100 pF, and the peak must
+  not exceed 1.4 V. The limit is the npn13G2 HBT's minimum collector-emitter
+  breakdown voltage in the kit's SG13G2 Process Specification (section 3.1,
+  NPN13G2_BVCEO), which is also below the 1.65 V gate-voltage condition of the
+  thin-oxide MOS devices (sections 2.1 and 2.2) and above the 1.374 V that the
+  output row and the overshoot row allow together.
+- The start-up branch works at DC: an operating point started from the core's
+  zero-current state (by node sets) ends at the working current, at every
+  corner.
+- At every corner, besides the 10 us ramp, the bench runs a 10 ms ramp, a dip of
+  VIN to 0.5 V for 100 us and its return, and a run with VIN already at its
+  final value that starts with the core held at zero current by initial
+  conditions. Each must end with VOUT inside the start-up row's 1.176 to
+  1.224 V and keep the peak under 1.4 V.
+
+A 10 ms ramp is about 90 times the 110 us start-up transient that is to be
+timed on the extracted netlist before the bench list grows, so it runs on the
+schematic netlist first and joins CI once its time on the extracted netlist is
+known.
+
+Input pair layout
+-----------------
+
+``ldo_pair`` holds M2 and M3 as four sg13_hv_pmos units each (W = 4 um,
+L = 1.5 um, 24 um2 of gate per device), drawn by the kit's Magic generator and
+placed in two rows, ABBA over BAAB, so both devices share one centroid. The
+upper row is turned upside down, so the gates of both rows face one channel
+that carries their gate lines. Each row ends in a dummy unit whose gate, source
+and drain are tied on Metal1 to the source node, which keeps it off and lets
+LVS drop it. The pair has its own n-well, tied to the source node by an hv ntap
+ring, so the pair has no body effect.
+
+======  ===============================================
+Port    Net
+======  ===============================================
+s       common source, n-well and dummies
+da, db  drains of M2 and M3
+ga, gb  gates of M2 and M3
+======  ===============================================
+
+Metal2 runs across the rows, with the source line between the two drain lines
+of each row, and one Metal3 column per net carries its port label. The
+extracted wiring capacitance of the CI sign-off run gives 5.7 fF from da to s
+and 4.7 fF from db to s. The coupling from each drain to the other device's
+gate is not balanced (0.24 fF from da to gb, 1.7 fF from db to ga), which
+matters for the loop's balance at high frequency and not for the offset.
+
+The project's structure check reads the GDS that Magic writes. It follows the
+connectivity from diffusion and poly up to Metal3, marks each unit as a dummy
+(gate, source and drain on the n-well tie's net) or as a unit of M2 or M3 (by
+the port labels of its gate and drain nets), and fails when a row lacks a
+dummy at either end, when the unit counts differ from the design, or when the
+two devices' centroids lie more than 0.01 um apart.
+
+What is built
+-------------
+
+The input pair cell ``ldo_pair`` is drawn from generated Tcl, with its
+structure check and a ``[[rebuilt]]`` entry for its netlist. Every rule in this
+note belongs to a part that is not built yet: the sizing, the model and its
+proof, the regulator's schematic, its benches and the other layout cells. Each
+stays on the pending list until that part exists and meets it.
