@@ -233,8 +233,8 @@ ga, gb  gates of M2 and M3
 
 Metal2 runs across the rows, with the source line between the two drain lines
 of each row, and one Metal3 column per net carries its port label. The
-extracted wiring capacitance of the CI sign-off run gives 5.7 fF from da to s
-and 4.7 fF from db to s. The coupling from each drain to the other device's
+netlist extracted by ``signoff run signoff/ldo.toml`` gives 5.7 fF of wiring
+capacitance from da to s and 4.7 fF from db to s. The coupling from each drain to the other device's
 gate is not balanced (0.24 fF from da to gb, 1.7 fF from db to ga), which
 matters for the loop's balance at high frequency and not for the offset.
 

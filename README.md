@@ -47,4 +47,4 @@ The pair's ports are `s` (common source and n-well), `da`, `db` (drains of M2 an
 
 ## Design notes
 
-`doc/ldo.rst` describes the regulator as planned, and `doc/design_review.rst` lists the findings of the plan's design reviews with the test or run that covers each.
+The folder `doc` holds the regulator's design note, Capacitor-less LDO for the LNA supply, which describes the regulator as planned and the input pair as drawn, and the table Design review of the plan, which lists the findings of the plan's two design reviews with the test or run that covers each. The study Loop probes on the regulator's small-signal model, under `studies`, gives the figures of the second review's first case.
