@@ -148,7 +148,7 @@ def _flipped(rect, unit):
 
 
 def _strip_tracks(source, drain):
-    """Heights of the source track and the two drain tracks across a unit's strips."""
+    """Heights of three tracks across a unit's source and drain strips, lowest first."""
     low = max(source.y0, drain.y0)
     high = min(source.y1, drain.y1)
     step = (high - low) / 3
@@ -288,8 +288,6 @@ def array_tcl(array, unit, grid=None):
     tcl.text("select top cell")
     tcl.text(f"gds write {array.cell}.gds")
     return "\n".join(tcl.lines)
-
-
 
 
 def build(array, outdir, grid=None):
