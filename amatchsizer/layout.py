@@ -9,6 +9,8 @@ from .pattern import DUMMY, common_centroid, with_end_dummies
 
 GRID = 0.005
 PORTS = ["s", "da", "db", "ga", "gb"]
+# gate and drain ports of the first and second device
+DEVICE_PORTS = [("ga", "da"), ("gb", "db")]
 
 # routing widths and gaps (um)
 TRACK = 0.30
@@ -200,9 +202,10 @@ def array_tcl(array, unit, grid=None):
     columns = len(grid[0])
     if any(len(row) != columns for row in grid):
         raise LayoutError("every row of the array must have the same length")
-    first, second = array.names
-    drain_net = {first: "da", second: "db"}
-    gate_net = {first: "ga", second: "gb"}
+    second = array.names[1]
+    strangers = {name for row in grid for name in row} - {DUMMY, *array.names}
+    if strangers:
+        raise LayoutError(f"the grid names devices the design lacks: {sorted(strangers)}")
 
     tcl = Tcl()
     tcl.text(f"load {array.cell} -silent")
@@ -245,8 +248,8 @@ def array_tcl(array, unit, grid=None):
                     else:
                         tcl.paint("metal1", Rect(strip.x0, strip.y1 - 0.2, strip.x1, g.y1))
                 continue
-            tcl.via("via1", d.xc, y_da if drain_net[name] == "da" else y_db, "metal1", "metal2")
-            y_gate = row.gate_tracks["a" if gate_net[name] == "ga" else "b"]
+            tcl.via("via1", d.xc, y_db if name == second else y_da, "metal1", "metal2")
+            y_gate = row.gate_tracks["b" if name == second else "a"]
             tcl.paint("metal1", Rect(g.xc - PAD / 2, min(g.y0, y_gate), g.xc + PAD / 2, max(g.y1, y_gate)))
             tcl.via("via1", g.xc, y_gate, "metal1", "metal2")
 

@@ -60,6 +60,11 @@ def test_rows_of_unequal_length_are_refused(pair):
         layout.array_tcl(pair, UNIT, grid=[["D", "M2", "D"], ["D", "D"]])
 
 
+def test_grid_with_a_device_the_design_lacks_is_refused(pair):
+    with pytest.raises(LayoutError, match="M9"):
+        layout.array_tcl(pair, UNIT, grid=[["D", "M2", "M9", "D"]])
+
+
 def test_generated_script_places_every_unit_and_port(pair):
     script = layout.array_tcl(pair, UNIT)
     assert script.count("magic::gencell sg13g2::sg13_hv_pmos") == 2 * (pair.units + 2)

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import device_info
+from ..layout import DEVICE_PORTS
 
 # SG13G2 GDS layers
 LAYERS = {
@@ -19,8 +20,6 @@ LAYERS = {
     "psd": (14, 0),
     "nwell": (31, 0),
 }
-# port nets of the first and second device
-DEVICE_NETS = [("ga", "da"), ("gb", "db")]
 CENTROID_TOLERANCE_UM = 0.01
 CONDUCTORS = ["sd", "gatpoly", "metal1", "metal2", "metal3"]
 STACK = [("sd", "cont"), ("gatpoly", "cont"), ("cont", "metal1"), ("metal1", "via1"),
@@ -144,7 +143,7 @@ def unit_mark(gate, nets, ties):
         return "D" if found <= ties else "s"
     gate_name = nets.name("gatpoly", gate)
     terminal_names = {nets.name("sd", terminal) for terminal in terminals}
-    for mark, (gate_net, drain_net) in zip("AB", DEVICE_NETS):
+    for mark, (gate_net, drain_net) in zip("AB", DEVICE_PORTS):
         if gate_name == gate_net and terminal_names == {"s", drain_net}:
             return mark
     return "u"
