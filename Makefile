@@ -4,10 +4,13 @@ VENV ?= $(HOME)/.cache/amatchsizer/venv
 PYTHON ?= $(VENV)/bin/python
 DESIGN := designs/ldo.toml
 CELLS := ldo_pair
+TABLE_SPEC := designs/tables.toml
+TABLES := build/tables/sg13_hv_nmos.npz build/tables/sg13_hv_pmos.npz
+TABLE_SOURCES := $(TABLE_SPEC) amatchsizer/tables.py amatchsizer/spice.py amatchsizer/plots.py
 
-.PHONY: all setup layout netlist check test signoff pending clean
+.PHONY: all setup layout netlist check tables tables-check test signoff pending clean
 
-all: layout netlist
+all: tables layout netlist
 
 setup: $(VENV)/.installed
 
@@ -26,7 +29,15 @@ netlist:
 check:
 	$(PYTHON) -m amatchsizer check $(DESIGN) build/layout
 
-test:
+tables: $(TABLES)
+
+$(TABLES) &: $(TABLE_SOURCES)
+	$(PYTHON) -m amatchsizer tables $(TABLE_SPEC) build/tables
+
+tables-check: tables
+	$(PYTHON) -m amatchsizer tables-check tests/cases/table_points.toml build/tables
+
+test: tables
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout netlist

@@ -17,3 +17,24 @@ def pair():
 def pair_gds(pair, tmp_path_factory):
     """The pair cell as the generator draws it, built afresh with Magic."""
     return layout.build(pair, tmp_path_factory.mktemp("layout"))
+
+
+TABLES = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="session")
+def device_tables():
+    """The tables that make tables built; a missing table fails the tests that read it."""
+    from amatchsizer.lookup import Tables
+
+    tables = Tables(TABLES)
+    for device in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        tables.device(device)
+    return tables
+
+
+@pytest.fixture(scope="session")
+def table_spec():
+    from amatchsizer import tables
+
+    return tables.load_spec(ROOT / "designs" / "tables.toml")

@@ -1,0 +1,192 @@
+"""Operating points from the device tables: give VGS, gm/ID or ID/W, get the rest."""
+
+import math
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.optimize import brentq
+
+from .kit import KIT, check_kit, device_info
+from .tables import QUANTITIES, TableError, table_path
+
+AXES = ("corners", "temps", "l_um", "vds", "vsb", "vgs")
+
+
+class Tables:
+    """The tables of one build folder, for the kit amatchsizer supports."""
+
+    def __init__(self, folder, kit=KIT):
+        check_kit(kit)
+        self.folder = Path(folder)
+        self.kit = kit
+        self._devices = {}
+
+    def device(self, name):
+        device_info(name)
+        if name not in self._devices:
+            self._devices[name] = DeviceTable(table_path(self.folder, name), name, self.kit)
+        return self._devices[name]
+
+    def point(self, device, corner, temp, l_um, vds, vsb, **given):
+        return self.device(device).point(corner, temp, l_um, vds, vsb, **given)
+
+
+class DeviceTable:
+    def __init__(self, path, device, kit=KIT):
+        self.path = Path(path)
+        self.device = device
+        if not self.path.is_file():
+            raise TableError(f"no table for {device} at {self.path}; run make tables")
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                stored = {key: data[key] for key in data.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{self.path}: not a readable table ({error})") from error
+
+        missing = [key for key in ("kit", "device", "w_um", "ng", *AXES, *QUANTITIES)
+                   if key not in stored]
+        if missing:
+            raise TableError(f"{self.path}: missing {', '.join(missing)}")
+        if str(stored["kit"]) != kit:
+            raise TableError(f"{self.path}: made for kit {stored['kit']}, not {kit}")
+        if str(stored["device"]) != device:
+            raise TableError(f"{self.path}: holds {stored['device']}, not {device}")
+
+        self.w_um = float(stored["w_um"])
+        self.ng = int(stored["ng"])
+        self.corners = [str(c) for c in stored["corners"]]
+        self.temps = [float(t) for t in stored["temps"]]
+        self.l_um = np.asarray(stored["l_um"], dtype=float)
+        self.vds = np.asarray(stored["vds"], dtype=float)
+        self.vsb = np.asarray(stored["vsb"], dtype=float)
+        self.vgs = np.asarray(stored["vgs"], dtype=float)
+        shape = (len(self.corners), len(self.temps), self.l_um.size, self.vds.size,
+                 self.vsb.size, self.vgs.size)
+        for axis in (self.l_um, self.vds, self.vsb, self.vgs):
+            if axis.ndim != 1 or axis.size < 2 or np.any(np.diff(axis) <= 0):
+                raise TableError(f"{self.path}: an axis is not a rising list of two or more values")
+        self.data = {}
+        for q in QUANTITIES:
+            values = np.asarray(stored[q], dtype=float)
+            if values.shape != shape:
+                raise TableError(f"{self.path}: {q} has shape {values.shape}, expected {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{self.path}: {q} is not finite everywhere")
+            self.data[q] = values
+        if np.any(self.data["id_w"] <= 0):
+            raise TableError(f"{self.path}: ID/W is not positive everywhere")
+
+    # ------------------------------------------------------------ one curve
+
+    def _index(self, corner, temp):
+        if corner not in self.corners:
+            raise TableError(f"{self.device}: no corner {corner!r}; the tables hold {', '.join(self.corners)}")
+        for t, value in enumerate(self.temps):
+            if math.isclose(value, float(temp), abs_tol=1e-9):
+                return self.corners.index(corner), t
+        raise TableError(f"{self.device}: no table at {temp} C; the tables hold "
+                         f"{', '.join(f'{t:g}' for t in self.temps)} C")
+
+    def _inside(self, name, value, axis):
+        if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+            raise TableError(f"{self.device}: {name} = {value:g} lies outside the table's "
+                             f"{axis[0]:g} to {axis[-1]:g}")
+        return min(max(value, axis[0]), axis[-1])
+
+    def curve(self, corner, temp, l_um, vds, vsb):
+        """Every quantity against VGS at one corner, temperature, L, VDS and VSB."""
+        c, t = self._index(corner, temp)
+        point = (math.log(self._inside("L", l_um, self.l_um)),
+                 self._inside("VDS", vds, self.vds),
+                 self._inside("VSB", vsb, self.vsb))
+        axes = (np.log(self.l_um), self.vds, self.vsb)
+        values = {}
+        for q in QUANTITIES:
+            grid = self.data[q][c, t]
+            if q == "id_w":
+                grid = np.log(grid)
+            values[q] = RegularGridInterpolator(axes, grid, method="linear")(np.array([point]))[0]
+        return Curve(self.device, self.vgs, values)
+
+    def point(self, corner, temp, l_um, vds, vsb, **given):
+        return self.curve(corner, temp, l_um, vds, vsb).at(**given)
+
+
+class Curve:
+    """Quantities against VGS, with ID/W held as its logarithm for interpolation."""
+
+    def __init__(self, device, vgs, values):
+        self.device = device
+        self.vgs = vgs
+        self.values = values
+        self.splines = {q: PchipInterpolator(vgs, v) for q, v in values.items()}
+
+        # the usable branch: ID rises with VGS from here to the top of the sweep
+        rising = values["gm_id"] > 0
+        start = len(vgs) - 1
+        while start > 0 and rising[start - 1]:
+            start -= 1
+        if not rising[-1]:
+            raise TableError(f"{device}: ID does not rise with VGS at the top of the sweep")
+        self.start = start
+
+    def _value(self, q, vgs):
+        value = float(self.splines[q](vgs))
+        return math.exp(value) if q == "id_w" else value
+
+    def _solve(self, q, target, branch_rises):
+        """VGS at which q meets target, on the part of the branch where q is monotonic."""
+        values = self.values[q]
+        key = math.log(target) if q == "id_w" and target > 0 else target
+        if q == "id_w" and target <= 0:
+            raise TableError(f"{self.device}: ID/W must be positive, got {target:g}")
+        # walk down from the top while the quantity keeps its sense
+        end = len(self.vgs) - 1
+        first = end
+        while first > self.start:
+            step = values[first] - values[first - 1]
+            if (step > 0) != branch_rises or step == 0:
+                break
+            first -= 1
+        low, high = sorted((values[first], values[end]))
+        if not low <= key <= high:
+            shown = (math.exp(low), math.exp(high)) if q == "id_w" else (low, high)
+            raise TableError(f"{self.device}: {q} = {target:g} lies outside the table's "
+                             f"{shown[0]:.4g} to {shown[1]:.4g} at this L, VDS and VSB")
+        k = int(np.searchsorted(values[first:end + 1] if branch_rises
+                                else -values[first:end + 1],
+                                key if branch_rises else -key)) + first
+        k = min(max(k, first + 1), end)
+        a, b = self.vgs[k - 1], self.vgs[k]
+        spline = self.splines[q]
+        if spline(a) == key:
+            return float(a)
+        if spline(b) == key:
+            return float(b)
+        return brentq(lambda v: spline(v) - key, a, b, xtol=1e-9)
+
+    def at(self, vgs=None, gm_id=None, id_w=None):
+        given = {name: value for name, value in (("vgs", vgs), ("gm_id", gm_id), ("id_w", id_w))
+                 if value is not None}
+        if len(given) != 1:
+            raise TableError(f"give exactly one of vgs, gm_id and id_w, got {sorted(given) or 'none'}")
+        (name, value), = given.items()
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"{name} must be a finite number, got {value!r}")
+
+        if name == "vgs":
+            low = self.vgs[self.start]
+            if not low - 1e-12 <= value <= self.vgs[-1] + 1e-12:
+                raise TableError(f"{self.device}: VGS = {value:g} lies outside {low:g} to "
+                                 f"{self.vgs[-1]:g}, where ID rises with VGS")
+            point = float(value)
+        elif name == "gm_id":
+            point = self._solve("gm_id", value, branch_rises=False)
+        else:
+            point = self._solve("id_w", value, branch_rises=True)
+
+        result = {"vgs": point}
+        result.update({q: self._value(q, point) for q in QUANTITIES})
+        return result

@@ -1,0 +1,12 @@
+# Bias points with a bias left out
+kit = "ihp-sg13g2"
+
+[[point]]
+name = "nmos_op"
+device = "sg13_hv_nmos"
+corner = "tt"
+temp = 27
+l_um = 1.0
+vgs = 0.8
+vsb = 0.0
+figures = ["gm_id"]

@@ -1,0 +1,155 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from amatchsizer.kit import KitError
+from amatchsizer.lookup import DeviceTable, Tables
+from amatchsizer.tables import QUANTITIES, TableError, table_path
+
+from conftest import CASES, TABLES
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_each_input_gives_the_same_point(device_tables, device):
+    bias = ("tt", 27, 1.0, 1.0, 0.6)
+    by_vgs = device_tables.point(device, *bias, vgs=1.0)
+    by_gm_id = device_tables.point(device, *bias, gm_id=by_vgs["gm_id"])
+    by_id_w = device_tables.point(device, *bias, id_w=by_vgs["id_w"])
+    assert set(by_vgs) == {"vgs", *QUANTITIES}
+    assert by_gm_id["vgs"] == pytest.approx(1.0, abs=1e-6)
+    assert by_id_w["vgs"] == pytest.approx(1.0, abs=1e-6)
+    for q in QUANTITIES:
+        assert by_gm_id[q] == pytest.approx(by_vgs[q], rel=1e-5)
+
+
+def test_higher_gm_id_means_lower_vgs_and_current(device_tables):
+    weak = device_tables.point(NMOS, "tt", 27, 0.45, 1.0, 0.0, gm_id=20)
+    strong = device_tables.point(NMOS, "tt", 27, 0.45, 1.0, 0.0, gm_id=5)
+    assert weak["vgs"] < strong["vgs"]
+    assert weak["id_w"] < strong["id_w"]
+    assert weak["gm_id"] == pytest.approx(20, rel=1e-6)
+
+
+def test_length_between_grid_values_lies_between_them(device_tables):
+    table = device_tables.device(NMOS)
+    short, middle, long = (table.point("tt", 27, length, 1.0, 0.0, vgs=1.2)["id_w"]
+                           for length in (0.6, 0.7, 0.8))
+    assert long < middle < short
+
+
+def test_pmos_leakage_region_is_off_limits(device_tables):
+    # gate-induced drain leakage makes gm negative near VGS = 0 at high VDS
+    curve = device_tables.device(PMOS).curve("tt", 27, 0.4, 3.3, 1.2)
+    assert curve.start > 0
+    with pytest.raises(TableError, match="where ID rises with VGS"):
+        curve.at(vgs=0.0)
+    assert curve.at(vgs=float(curve.vgs[curve.start]))["gm_id"] > 0
+
+
+@pytest.mark.parametrize("bias, given", [
+    (("tt", 27, 10.0, 1.0, 0.0), {"vgs": 1.0}),
+    (("tt", 27, 0.45, 3.3, 1.2), {"vgs": 3.3}),
+    (("tt", 27, 0.45, 0.1, 0.0), {"vgs": 0.0}),
+])
+def test_edges_of_the_table_are_inside(device_tables, bias, given):
+    assert device_tables.point(NMOS, *bias, **given)["id_w"] > 0
+
+
+@pytest.mark.parametrize("bias, given, words", [
+    (("tt", 27, 10.01, 1.0, 0.0), {"vgs": 1.0}, "L = 10.01 lies outside"),
+    (("tt", 27, 0.449, 1.0, 0.0), {"vgs": 1.0}, "L = 0.449 lies outside"),
+    (("tt", 27, 1.0, 3.31, 0.0), {"vgs": 1.0}, "VDS = 3.31 lies outside"),
+    (("tt", 27, 1.0, 0.09, 0.0), {"vgs": 1.0}, "VDS = 0.09 lies outside"),
+    (("tt", 27, 1.0, 1.0, -0.01), {"vgs": 1.0}, "VSB = -0.01 lies outside"),
+    (("tt", 27, 1.0, 1.0, 1.21), {"vgs": 1.0}, "VSB = 1.21 lies outside"),
+    (("tt", 25, 1.0, 1.0, 0.0), {"vgs": 1.0}, "no table at 25 C"),
+    (("typical", 27, 1.0, 1.0, 0.0), {"vgs": 1.0}, "no corner 'typical'"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"vgs": 3.301}, "VGS = 3.301 lies outside"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"gm_id": 40.0}, "gm_id = 40 lies outside"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"gm_id": 0.1}, "gm_id = 0.1 lies outside"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"id_w": 1.0}, "id_w = 1 lies outside"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"id_w": -1e-6}, "must be positive"),
+    (("tt", 27, 1.0, 1.0, 0.0), {}, "exactly one"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"vgs": 1.0, "gm_id": 10.0}, "exactly one"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"gm_id": "10"}, "finite number"),
+    (("tt", 27, 1.0, 1.0, 0.0), {"vgs": float("nan")}, "finite number"),
+])
+def test_queries_outside_the_table_fail(device_tables, bias, given, words):
+    with pytest.raises(TableError, match=words):
+        device_tables.point(NMOS, *bias, **given)
+
+
+def test_gm_id_just_inside_the_peak_is_found(device_tables):
+    curve = device_tables.device(NMOS).curve("tt", 27, 1.0, 1.0, 0.0)
+    peak = float(np.max(curve.values["gm_id"]))
+    assert curve.at(gm_id=peak * 0.999)["gm_id"] == pytest.approx(peak * 0.999, rel=1e-6)
+    with pytest.raises(TableError, match="lies outside"):
+        curve.at(gm_id=peak * 1.001)
+
+
+# ---------------------------------------------------------------- table files
+
+def rewritten(tmp_path, device, change):
+    with np.load(table_path(TABLES, device)) as data:
+        stored = {key: data[key] for key in data.files}
+    change(stored)
+    np.savez(table_path(tmp_path, device), **stored)
+    return tmp_path
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="no table for sg13_hv_nmos"):
+        Tables(tmp_path).device(NMOS)
+
+
+def test_garbled_table_fails(tmp_path):
+    shutil.copy(CASES / "garbled_table.npz", table_path(tmp_path, NMOS))
+    with pytest.raises(TableError, match="not a readable table"):
+        Tables(tmp_path).device(NMOS)
+
+
+def test_table_without_a_quantity_fails(tmp_path):
+    folder = rewritten(tmp_path, NMOS, lambda stored: stored.pop("ft"))
+    with pytest.raises(TableError, match="missing ft"):
+        Tables(folder).device(NMOS)
+
+
+def test_table_with_a_hole_fails(tmp_path):
+    def hole(stored):
+        stored["cgg_w"][0, 0, 0, 0, 0, 5] = np.nan
+    with pytest.raises(TableError, match="cgg_w is not finite"):
+        Tables(rewritten(tmp_path, NMOS, hole)).device(NMOS)
+
+
+def test_table_cut_short_fails(tmp_path):
+    def cut(stored):
+        stored["gm_id"] = stored["gm_id"][..., :-1]
+    with pytest.raises(TableError, match="gm_id has shape"):
+        Tables(rewritten(tmp_path, NMOS, cut)).device(NMOS)
+
+
+def test_table_of_another_kit_fails(tmp_path):
+    def other_kit(stored):
+        stored["kit"] = np.array("nokit")
+    with pytest.raises(TableError, match="made for kit nokit"):
+        Tables(rewritten(tmp_path, NMOS, other_kit)).device(NMOS)
+
+
+def test_table_of_another_device_fails(tmp_path):
+    shutil.copy(table_path(TABLES, NMOS), table_path(tmp_path, PMOS))
+    with pytest.raises(TableError, match="holds sg13_hv_nmos, not sg13_hv_pmos"):
+        DeviceTable(table_path(tmp_path, PMOS), PMOS)
+
+
+def test_unknown_device_fails(device_tables):
+    with pytest.raises(KitError, match="unknown device"):
+        device_tables.device("sg13_lv_nmos_nosuch")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        Tables(TABLES, kit="nokit")
