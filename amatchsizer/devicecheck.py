@@ -1,10 +1,4 @@
-"""Second simulations of the device tables: one device at one bias, run afresh.
-
-The decks here are built apart from the table generator. A PMOS sits under a
-supply rail rather than under ground, and the gate capacitances come from the AC
-current into the gate, so neither the generator's polarity nor PSP's operating-point
-capacitances are taken on trust.
-"""
+"""Second simulations of the device tables: one device at one bias, run afresh."""
 
 import math
 import tomllib
@@ -15,7 +9,7 @@ import numpy as np
 
 from . import spice
 from .kit import check_kit, device_info
-from .tables import CORNER_LIBRARY, TableError
+from .tables import CORNER_LIBRARY
 
 # agreement asked of each figure, as a fraction of the direct value
 LIMITS = {
@@ -95,12 +89,15 @@ def load_cases(path):
 
 # ---------------------------------------------------------------- decks
 
+# These decks are built apart from the generator's. A PMOS hangs from a rail rather
+# than from ground, and capacitances come from AC currents, never from PSP's
+# operating point, so neither is taken on trust.
+
 def _terminals(point):
     """Node voltages of drain, gate, source and bulk for the point's bias."""
     if device_info(point.device).polarity == "n":
         return point.vds, point.vgs, 0.0, -point.vsb
-    rail = PMOS_RAIL
-    return rail - point.vds, rail - point.vgs, rail, rail + point.vsb
+    return (PMOS_RAIL - point.vds, PMOS_RAIL - point.vgs, PMOS_RAIL, PMOS_RAIL + point.vsb)
 
 
 def _header(point, title):

@@ -1,7 +1,5 @@
 """gm/ID tables of the kit's hv MOS devices from batch ngspice DC sweeps."""
 
-import hashlib
-import json
 import math
 import os
 import tomllib
@@ -43,10 +41,6 @@ class TableSpec:
                 for device in self.lengths
                 for corner in self.corners
                 for temp in self.temps]
-
-    def digest(self):
-        text = json.dumps(self.__dict__, sort_keys=True, default=list)
-        return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def _numbers(data, key, where, minimum=None):
@@ -234,7 +228,7 @@ def build(spec, outdir, workers=None, executable=None):
     never leave a table behind.
     """
     outdir = Path(outdir)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     runs = spec.runs()
     for device in spec.lengths:
         table_path(outdir, device).unlink(missing_ok=True)
@@ -257,7 +251,7 @@ def build(spec, outdir, workers=None, executable=None):
         path = table_path(outdir, device)
         np.savez(
             path,
-            kit=np.array(spec.kit), device=np.array(device), digest=np.array(spec.digest()),
+            kit=np.array(spec.kit), device=np.array(device),
             w_um=np.array(spec.w_um), ng=np.array(spec.ng),
             corners=np.array(spec.corners), temps=np.array(spec.temps),
             l_um=np.array(spec.lengths[device]), vds=np.array(spec.vds),

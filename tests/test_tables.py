@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import subprocess
 import sys
 
@@ -123,8 +124,8 @@ def patched_build(tmp_path, patch):
         "sys.exit(0 if all(r.passed for r in results) else 1)",
     ])
     return subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
-                          env={"PATH": __import__("os").environ["PATH"], "PYTHONPATH": str(copy),
-                               "PDK_ROOT": __import__("os").environ["PDK_ROOT"]})
+                          env={"PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"],
+                               "PYTHONPATH": str(copy)})
 
 
 def test_overlap_left_out_is_caught(tmp_path):

@@ -111,3 +111,29 @@ vsb = 0.0
 figures = ["ft_row", "ft"]
 misses = ["ft"]
 reason = "the current gain with the drain at AC ground carries the drain's Cdg current, which gm/(2 pi Cgg) leaves out"
+
+[[point]]
+name = "nmos_ft_long"
+device = "sg13_hv_nmos"
+corner = "tt"
+temp = 27
+l_um = 2.5
+vgs = 1.2
+vds = 1.0
+vsb = 0.0
+figures = ["ft_row", "ft"]
+misses = ["ft"]
+reason = "the current gain with the drain at AC ground carries the drain's Cdg current, which gm/(2 pi Cgg) leaves out"
+
+[[point]]
+name = "pmos_ft_long"
+device = "sg13_hv_pmos"
+corner = "tt"
+temp = 27
+l_um = 1.5
+vgs = 1.0
+vds = 1.0
+vsb = 0.0
+figures = ["ft_row", "ft"]
+misses = ["ft"]
+reason = "the current gain with the drain at AC ground carries the drain's Cdg current, which gm/(2 pi Cgg) leaves out"

@@ -1,6 +1,6 @@
 # amatchsizer
 
-amatchsizer is a gm/ID sizing tool for analog blocks on IHP SG13G2. It writes the Magic Tcl that draws each cell with the kit's device generators, the matching schematic netlist, and the testbenches, and the machine's `signoff` command judges what was built. The first block is a capacitor-less LDO (1.2 V from a 1.8 to 3.3 V input, 0 to 10 mA) that supplies a SiGe low-noise amplifier. Its specification is `signoff/ldo.limits.toml`, a locked copy that the project never edits.
+amatchsizer is a gm/ID sizing tool for analog blocks on IHP SG13G2. It sizes from device tables that it sweeps from the kit's models in ngspice, and it writes the Magic Tcl that draws each cell with the kit's device generators, the matching schematic netlist, and the testbenches, and the machine's `signoff` command judges what was built. The first block is a capacitor-less LDO (1.2 V from a 1.8 to 3.3 V input, 0 to 10 mA) that supplies a SiGe low-noise amplifier. Its specification is `signoff/ldo.limits.toml`, a locked copy that the project never edits.
 
 ## Set-up on a fresh machine
 
@@ -11,6 +11,8 @@ Run the main job, which installs the Python packages into a virtual environment,
 Run the tests:
 
     make setup test
+
+The tests read the device tables, so `make test` builds them first.
 
 The environment goes to `$HOME/.cache/amatchsizer/venv` unless `VENV` names another folder. CI runs `.ci/run`, which installs what it needs, runs the tests, builds everything from source, runs sign-off and prints the open items.
 
@@ -23,7 +25,8 @@ The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows, rebuilt views and planted faults |
 | Magic | drawing the cells from generated Tcl |
 | KLayout (Python module `klayout`) | the project's own structure check on the GDS |
-| Netgen, ngspice | run by `signoff` |
+| ngspice 45 | the device tables and their second simulations, run through the Python package spicelib; also run by `signoff` |
+| Netgen | run by `signoff` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, `signoff/pending`, which also names every row, cell and fault of the specification not built yet. Print it with `make pending`.
 
@@ -39,12 +42,14 @@ The pair's ports are `s` (common source and n-well), `da`, `db` (drains of M2 an
 
 | Target | Does |
 |---|---|
+| `tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into `build/tables`, with plots |
+| `tables-check` | runs the tables' bias points afresh in ngspice and prints each figure against the table |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
 | `check` | runs the structure check on the drawn pair (end dummies on every row) |
-| `test` | runs the tests with pytest |
+| `test` | builds the tables, then runs the tests with pytest |
 | `signoff` | builds, then runs `signoff run signoff/ldo.toml` |
 
 ## Design notes
 
-The folder `doc` holds the regulator's design note, Capacitor-less LDO for the LNA supply, which describes the regulator as planned and the input pair as drawn, and the table Design review of the plan, which lists the findings of the plan's two design reviews with the test or run that covers each. The study Loop probes on the regulator's small-signal model, under `studies`, gives the figures of the second review's first case.
+The note Device tables (`doc/tables.rst`) describes how the gm/ID tables are swept, what they store, how the lookup answers, and how they compare with fresh ngspice runs. The folder `doc` also holds the regulator's design note, Capacitor-less LDO for the LNA supply, which describes the regulator as planned and the input pair as drawn, and the table Design review of the plan, which lists the findings of the plan's two design reviews with the test or run that covers each. The study Loop probes on the regulator's small-signal model, under `studies`, gives the figures of the second review's first case.
