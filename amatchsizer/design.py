@@ -1,9 +1,9 @@
 """Design targets read from designs/*.toml."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .files import read_toml
 from .kit import device_info, check_kit
 
 
@@ -77,13 +77,6 @@ def _array(table, where):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read design file ({error.strerror})") from error
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from error
+    data = read_toml(path, DesignError, "design file")
     check_kit(data.get("kit"))
     return {"kit": data["kit"], "pair": _array(data.get("pair"), f"{path} [pair]")}

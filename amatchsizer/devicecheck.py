@@ -1,13 +1,13 @@
 """Second simulations of the device tables: one device at one bias, run afresh."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import spice
+from .files import read_toml
 from .kit import check_kit, device_info
 from .tables import CORNER_LIBRARY
 
@@ -44,13 +44,7 @@ class BiasPoint:
 
 
 def load_cases(path):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CheckError(f"{path}: cannot read cases ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: not valid TOML ({error})") from error
+    data = read_toml(path, CheckError, "cases")
     check_kit(data.get("kit"))
     rows = data.get("point")
     if not isinstance(rows, list) or not rows:

@@ -2,7 +2,6 @@
 
 import math
 import os
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .files import read_toml
 from .kit import KIT, check_kit, device_info
 
 CORNER_LIBRARY = "cornerMOShv.lib"
@@ -64,13 +64,7 @@ def _number(data, key, where):
 
 
 def load_spec(path):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise TableError(f"{path}: cannot read table file ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: not valid TOML ({error})") from error
+    data = read_toml(path, TableError, "table file")
     where = str(path)
     check_kit(data.get("kit"))
 
