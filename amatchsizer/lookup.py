@@ -139,9 +139,9 @@ class Curve:
     def _solve(self, q, target, branch_rises):
         """VGS at which q meets target, on the part of the branch where q is monotonic."""
         values = self.values[q]
-        key = math.log(target) if q == "id_w" and target > 0 else target
         if q == "id_w" and target <= 0:
             raise TableError(f"{self.device}: ID/W must be positive, got {target:g}")
+        key = math.log(target) if q == "id_w" else target
         # walk down from the top while the quantity keeps its sense
         end = len(self.vgs) - 1
         first = end
