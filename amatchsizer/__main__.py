@@ -1,4 +1,4 @@
-"""Command line: python -m amatchsizer STEP SOURCE OUTDIR."""
+"""Command line: python -m amatchsizer STEP PATH..."""
 
 import argparse
 import sys
@@ -10,7 +10,11 @@ STEPS = {
     "check": "design file, folder of the drawn GDS",
     "tables": "table file -> folder for the device tables and their plots",
     "tables-check": "case file, folder of the device tables",
+    "resistor-mismatch": "-> table file of rppd and rhigh mismatch from kit Monte Carlo",
 }
+
+# how many paths each step takes
+PATHS = {"resistor-mismatch": 1}
 
 
 def cell_step(step, source, outdir):
@@ -53,23 +57,39 @@ def tables_check_step(source, outdir):
     return 0 if all(r.passed for r in results) else 1
 
 
+def resistor_mismatch_step(outfile, workers):
+    from . import resmismatch
+
+    print(resmismatch.build(outfile, workers=workers))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="amatchsizer",
         epilog="\n".join(f"{step}: {text}" for step, text in STEPS.items()),
         formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("step", choices=list(STEPS))
-    parser.add_argument("source", help="design, table or case file")
-    parser.add_argument("outdir", help="folder that the step writes or reads")
+    parser.add_argument("paths", nargs="+", metavar="PATH",
+                        help="design, table or case file, then the folder that the step writes or reads")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs of resistor-mismatch "
+                        "(default: every CPU that this process may use)")
     args = parser.parse_args(argv)
-    outdir = Path(args.outdir)
+    count = PATHS.get(args.step, 2)
+    if len(args.paths) != count:
+        parser.error(f"{args.step} takes {count} path{'s' if count > 1 else ''}, got {len(args.paths)}")
+    if args.workers is not None and args.workers < 1:
+        parser.error("--workers must be at least 1")
 
     try:
+        if args.step == "resistor-mismatch":
+            return resistor_mismatch_step(Path(args.paths[0]), args.workers)
+        source, outdir = args.paths[0], Path(args.paths[1])
         if args.step == "tables":
-            return tables_step(args.source, outdir)
+            return tables_step(source, outdir)
         if args.step == "tables-check":
-            return tables_check_step(args.source, outdir)
-        return cell_step(args.step, args.source, outdir)
+            return tables_check_step(source, outdir)
+        return cell_step(args.step, source, outdir)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"amatchsizer: {error}", file=sys.stderr)
         return 2
