@@ -7,10 +7,12 @@ CELLS := ldo_pair
 TABLE_SPEC := designs/tables.toml
 TABLES := build/tables/sg13_hv_nmos.npz build/tables/sg13_hv_pmos.npz
 TABLE_SOURCES := $(TABLE_SPEC) amatchsizer/tables.py amatchsizer/spice.py amatchsizer/plots.py
+MISMATCH_TABLE := build/mismatch/resistor_mismatch.toml
+MISMATCH_SOURCES := amatchsizer/resmismatch.py amatchsizer/spice.py amatchsizer/kit.py
 
-.PHONY: all setup layout netlist check tables tables-check test signoff pending clean
+.PHONY: all setup layout netlist check tables tables-check resistor-mismatch test signoff pending clean
 
-all: tables layout netlist
+all: tables resistor-mismatch layout netlist
 
 setup: $(VENV)/.installed
 
@@ -37,10 +39,16 @@ $(TABLES) &: $(TABLE_SOURCES)
 tables-check: tables
 	$(PYTHON) -m amatchsizer tables-check tests/cases/table_points.toml build/tables
 
+# WORKERS caps the parallel ngspice runs, and the table does not depend on it
+resistor-mismatch: $(MISMATCH_TABLE)
+
+$(MISMATCH_TABLE): $(MISMATCH_SOURCES)
+	$(PYTHON) -m amatchsizer resistor-mismatch $@ $(if $(WORKERS),--workers $(WORKERS))
+
 test: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout netlist
+signoff: layout netlist resistor-mismatch
 	signoff run signoff/ldo.toml
 
 pending:
