@@ -38,17 +38,22 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 The pair's ports are `s` (common source and n-well), `da`, `db` (drains of M2 and M3) and `ga`, `gb` (their gates), labelled on Metal3. Sizes come from `designs/ldo.toml` until the matching sizer sets them. The committed netlist `cells/ldo_pair.spice` is written by `python -m amatchsizer netlist`, and sign-off holds it equal to the copy that the build writes under `build/netlist`.
 
+## Resistor mismatch
+
+The sizer takes the mismatch of rppd and rhigh from the committed table `designs/resistor_mismatch.toml`. It is written by `python -m amatchsizer resistor-mismatch` (the module `amatchsizer/resmismatch.py`) from kit Monte Carlo runs of the resistors' mismatch sections at 27 C, with 2000 instances at each of 40 sizes (W from 0.5 to 4 um, L from 2 to 2000 um). The relative sigma of one resistor is fitted as a law in drawn W and L, with one term for each of the model's sheet, width and length draws, and the nominal resistance is fitted from the typical section as R = Rsheet L / (W + dW) plus an end term, so the sizer can find the length for a resistance at a chosen width. The generator fails unless the law holds at every size within 10 %, the reader refuses a size outside the grid, and the tests hold the law against a separate Monte Carlo run of a divider whose arms lie off the grid. Sign-off holds the committed table equal to the one that `make resistor-mismatch` builds, so after a change to the generator or the kit the built table must be copied over the committed one.
+
 ## Make targets
 
 | Target | Does |
 |---|---|
 | `tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into `build/tables`, with plots |
 | `tables-check` | runs the tables' bias points afresh in ngspice and prints each figure against the table |
+| `resistor-mismatch` | runs the resistor Monte Carlo and writes the fitted laws to `build/mismatch/resistor_mismatch.toml` (`WORKERS=N` caps the parallel ngspice runs) |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
 | `check` | runs the structure check on the drawn pair (end dummies on every row) |
 | `test` | builds the tables, then runs the tests with pytest |
-| `signoff` | builds, then runs `signoff run signoff/ldo.toml` |
+| `signoff` | builds the cells, netlists and resistor table, then runs `signoff run signoff/ldo.toml` |
 
 ## Design notes
 
