@@ -75,8 +75,24 @@ def _array(table, where):
     return array
 
 
+# matched arrays of the regulator, in the order they are built and checked
+ARRAYS = ("pair", "fold", "mirror")
+
+
+def arrays(data, source="design"):
+    """The regulator's matched arrays from a parsed design or sizing, in ARRAYS order."""
+    found = [_array(data.get(key), f"{source} [{key}]") for key in ARRAYS]
+    cells = [array.cell for array in found]
+    if len(set(cells)) != len(cells):
+        raise DesignError(f"{source}: two arrays share a cell name ({', '.join(cells)})")
+    names = [name for array in found for name in array.names]
+    if len(set(names)) != len(names):
+        raise DesignError(f"{source}: a device name is used in two arrays ({', '.join(names)})")
+    return found
+
+
 def load(path):
     path = Path(path)
     data = read_toml(path, DesignError, "design file")
     check_kit(data.get("kit"))
-    return {"kit": data["kit"], "pair": _array(data.get("pair"), f"{path} [pair]")}
+    return {"kit": data["kit"], **dict(zip(ARRAYS, arrays(data, str(path))))}

@@ -1,16 +1,60 @@
 import pytest
 
 from amatchsizer import design
+from amatchsizer.files import read_toml
 from amatchsizer.kit import KitError
 
 from conftest import CASES, ROOT
 
 
 def test_regulator_design_loads():
-    pair = design.load(ROOT / "designs" / "ldo.toml")["pair"]
+    loaded = design.load(ROOT / "designs" / "ldo.toml")
+    assert list(loaded) == ["kit", "pair", "fold", "mirror"]
+    pair, fold, mirror = (loaded[key] for key in design.ARRAYS)
     assert pair.device == "sg13_hv_pmos"
     assert pair.names == ("M2", "M3")
     assert pair.gate_area_um2 == pytest.approx(24.0)
+    assert (fold.cell, fold.device, fold.names) == ("ldo_fold", "sg13_hv_nmos", ("M4", "M5"))
+    assert (mirror.cell, mirror.device, mirror.names) == ("ldo_mirror", "sg13_hv_pmos", ("M8", "M9"))
+    assert fold.rows == mirror.rows == 1
+
+
+def regulator_tables():
+    return read_toml(ROOT / "designs" / "ldo.toml", design.DesignError, "design file")
+
+
+def test_arrays_come_in_a_fixed_order_whatever_the_file_order():
+    tables = regulator_tables()
+    backward = {key: tables[key] for key in reversed(design.ARRAYS)}
+    assert [array.cell for array in design.arrays(backward)] == ["ldo_pair", "ldo_fold", "ldo_mirror"]
+
+
+def test_a_design_without_the_fold_table_fails():
+    with pytest.raises(design.DesignError, match=r"\[fold\]: missing table"):
+        design.load(CASES / "design_no_fold.toml")
+
+
+def test_garbled_mirror_table_fails():
+    tables = regulator_tables()
+    tables["mirror"]["units"] = "two"
+    with pytest.raises(design.DesignError, match=r"\[mirror\]: units must be a positive whole number"):
+        design.arrays(tables)
+
+
+@pytest.mark.parametrize("first, second", [("pair", "mirror"), ("mirror", "pair")])
+def test_two_arrays_with_one_cell_name_fail(first, second):
+    tables = regulator_tables()
+    tables[second]["cell"] = tables[first]["cell"]
+    with pytest.raises(design.DesignError, match="share a cell name"):
+        design.arrays(tables)
+
+
+@pytest.mark.parametrize("first, second", [("fold", "mirror"), ("mirror", "fold")])
+def test_a_device_name_in_two_arrays_fails(first, second):
+    tables = regulator_tables()
+    tables[second]["names"] = [tables[first]["names"][0], "M99"]
+    with pytest.raises(design.DesignError, match="used in two arrays"):
+        design.arrays(tables)
 
 
 def test_minimum_channel_length_is_accepted():

@@ -8,3 +8,21 @@ units = 3
 rows = 2
 unit_w_um = 4.0
 unit_l_um = 1.5
+
+[fold]
+cell = "ldo_fold"
+device = "sg13_hv_nmos"
+names = ["M4", "M5"]
+units = 4
+rows = 1
+unit_w_um = 5.0
+unit_l_um = 4.0
+
+[mirror]
+cell = "ldo_mirror"
+device = "sg13_hv_pmos"
+names = ["M8", "M9"]
+units = 2
+rows = 1
+unit_w_um = 4.0
+unit_l_um = 3.0

@@ -1,0 +1,19 @@
+kit = "ihp-sg13g2"
+
+[pair]
+cell = "ldo_pair"
+device = "sg13_hv_pmos"
+names = ["M2", "M3"]
+units = 4
+rows = 2
+unit_w_um = 4.0
+unit_l_um = 1.5
+
+[mirror]
+cell = "ldo_mirror"
+device = "sg13_hv_pmos"
+names = ["M8", "M9"]
+units = 2
+rows = 1
+unit_w_um = 4.0
+unit_l_um = 3.0
