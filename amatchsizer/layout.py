@@ -21,6 +21,12 @@ COLUMN_PITCH = 0.80
 RING_GAP = 0.60
 WELL_MARGIN = 0.90
 RING_WIDTH = 0.44
+PROBE_ASIDE = 100.0
+
+# tie ring of each polarity as (contact, diffusion): an ntap in the array's own
+# n-well, or a ptap to the substrate. Both are the hv kind, because a thin-oxide
+# tap beside hv devices breaks TGO.b.
+TIES = {"p": ("hvnsc", "hvnsd"), "n": ("hvpsc", "hvpsd")}
 
 
 class LayoutError(RuntimeError):
@@ -59,7 +65,7 @@ def square(x, y, size):
 
 @dataclass(frozen=True)
 class Unit:
-    """One generated unit device, in its own coordinates (um)."""
+    """One generated unit device as Magic places it from a box at the origin (um)."""
 
     bbox: Rect
     source: Rect
@@ -74,6 +80,17 @@ class Unit:
     def height(self):
         return self.bbox.y1 - self.bbox.y0
 
+    def moved(self, dx, dy):
+        return Unit(*(rect.moved(dx, dy) for rect in (self.bbox, self.source, self.drain, self.gate)))
+
+
+@dataclass(frozen=True)
+class Probe:
+    """The unit upright and turned upside down, each generated from the origin."""
+
+    upright: Unit
+    flipped: Unit
+
 
 def generator_call(array, instance):
     return (f"magic::gencell sg13g2::{array.device} {instance} "
@@ -82,48 +99,67 @@ def generator_call(array, instance):
 
 
 def probe_unit(array, workdir):
-    """Draw one unit alone and read back where its terminals lie."""
+    """Draw the unit upright and upside down and read back where its terminals land."""
     import klayout.db as kdb
 
+    # Magic places a generated cell by its own bounding box, which leaves out layers
+    # that only the GDS carries (the NMOS thick-oxide margin), and turns it over about
+    # that box. Reading both placements from the GDS avoids guessing either offset.
+    # Magic refuses a second copy on the same spot, so the flipped one is drawn aside.
     workdir = Path(workdir)
     gds = workdir / f"{array.cell}_unit.gds"
     magic.run("\n".join([
         f"load {array.cell}_unit -silent",
         "units microns",
         "box values 0 0 0 0",
-        generator_call(array, "unit"),
+        generator_call(array, "upright"),
+        f"box values {PROBE_ASIDE:g} 0 {PROBE_ASIDE:g} 0",
+        generator_call(array, "flipped"),
+        "select cell flipped",
+        "upsidedown",
+        "select clear",
         f"gds write {gds.name}",
     ]), workdir, f"{array.cell}_unit")
 
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    children = [layout.cell(index) for index in top.each_child_cell()]
-    if len(children) != 1:
-        raise LayoutError(f"{gds}: expected one generated device, found {len(children)}")
-    cell = children[0]
-    dbu = layout.dbu
+    instances = list(top.each_inst())
+    if len(instances) != 2:
+        raise LayoutError(f"{gds}: expected two generated devices, found {len(instances)}")
     metal1 = layout.find_layer(8, 0)
     labels = layout.find_layer(8, 25)
     if metal1 is None or labels is None:
         raise LayoutError(f"{gds}: the generated device has no Metal1 or no terminal labels")
 
-    def rect(box):
-        return Rect(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
+    placed = {}
+    for instance in instances:
+        cell = layout.cell(instance.cell_index)
+        to_top = instance.dcplx_trans * kdb.DCplxTrans(layout.dbu)
 
-    terminals = {}
-    for shape in cell.shapes(labels).each():
-        if shape.is_text():
-            point = kdb.Point(shape.text.x, shape.text.y)
-            owners = [s for s in cell.shapes(metal1).each()
-                      if not s.is_text() and s.bbox().contains(point)]
-            if len(owners) != 1:
-                raise LayoutError(f"{gds}: label {shape.text.string} is not on one Metal1 shape")
-            terminals[shape.text.string] = rect(owners[0].bbox())
-    missing = {"S", "D", "G"} - set(terminals)
-    if missing:
-        raise LayoutError(f"{gds}: generated device lacks terminals {sorted(missing)}")
-    return Unit(rect(cell.bbox()), terminals["S"], terminals["D"], terminals["G"])
+        def rect(box):
+            box = to_top * kdb.DBox(box.left, box.bottom, box.right, box.top)
+            return Rect(box.left, box.bottom, box.right, box.top)
+
+        terminals = {}
+        for shape in cell.shapes(labels).each():
+            if shape.is_text():
+                point = kdb.Point(shape.text.x, shape.text.y)
+                owners = [s for s in cell.shapes(metal1).each()
+                          if not s.is_text() and s.bbox().contains(point)]
+                if len(owners) != 1:
+                    raise LayoutError(f"{gds}: label {shape.text.string} is not on one Metal1 shape")
+                terminals[shape.text.string] = rect(owners[0].bbox())
+        missing = {"S", "D", "G"} - set(terminals)
+        if missing:
+            raise LayoutError(f"{gds}: generated device lacks terminals {sorted(missing)}")
+        unit = Unit(rect(cell.bbox()), terminals["S"], terminals["D"], terminals["G"])
+        if instance.trans.is_mirror():
+            unit = unit.moved(-PROBE_ASIDE, 0)
+        placed[instance.trans.is_mirror()] = unit
+    if set(placed) != {False, True}:
+        raise LayoutError(f"{gds}: expected one upright and one upside-down device")
+    return Probe(upright=placed[False], flipped=placed[True])
 
 
 class Tcl:
@@ -143,18 +179,13 @@ class Tcl:
         self.lines.append(line)
 
 
-def _flipped(rect, unit):
-    """rect after the unit is turned upside down within its own bounding box."""
-    axis = unit.bbox.y0 + unit.bbox.y1
-    return Rect(rect.x0, axis - rect.y1, rect.x1, axis - rect.y0)
-
-
 def _strip_tracks(source, drain):
     """Heights of three tracks across a unit's source and drain strips, lowest first."""
     low = max(source.y0, drain.y0)
     high = min(source.y1, drain.y1)
     step = (high - low) / 3
-    if step < TRACK + TRACK_GAP:
+    # strips lie on the drawing grid, so half a grid step only absorbs rounding
+    if high - low < 3 * (TRACK + TRACK_GAP) - GRID / 2:
         raise LayoutError(
             f"unit strips of {high - low:.2f} um leave no room for three tracks; "
             f"the unit width must give at least {3 * (TRACK + TRACK_GAP):.2f} um of strip")
@@ -191,11 +222,9 @@ def _rows(grid, unit):
     return rows, y
 
 
-def array_tcl(array, unit, grid=None):
-    """Tcl body that draws the array, its well, ring, wiring and ports."""
-    info = device_info(array.device)
-    if info.polarity != "p":
-        raise LayoutError(f"{array.device}: only PMOS arrays in their own n-well are drawn so far")
+def array_tcl(array, probe, grid=None):
+    """Tcl body that draws the array, its tie ring (and n-well for PMOS), wiring and ports."""
+    polarity = device_info(array.device).polarity
     if grid is None:
         grid = with_end_dummies(common_centroid(
             {array.names[0]: array.units, array.names[1]: array.units}, array.rows))
@@ -207,37 +236,43 @@ def array_tcl(array, unit, grid=None):
     if strangers:
         raise LayoutError(f"the grid names devices the design lacks: {sorted(strangers)}")
 
+    upright, flipped = probe.upright, probe.flipped
+    if (abs(upright.width - flipped.width) > GRID / 2
+            or abs(upright.height - flipped.height) > GRID / 2):
+        raise LayoutError("the unit turned upside down has another size than upright")
+
     tcl = Tcl()
     tcl.text(f"load {array.cell} -silent")
     tcl.text("units microns")
     tcl.text("snap user")
 
-    rows, top = _rows(grid, unit)
-    right = columns * unit.width
+    rows, top = _rows(grid, upright)
+    right = columns * upright.width
     tracks = {net: [] for net in PORTS}
 
-    # unit devices and their local wiring
+    # unit devices and their local wiring, each unit's bounding box at its slot
     for row_index, row in enumerate(rows):
         tcl.text(f"# row {row_index}: {' '.join(row.names)}")
-        shape = (lambda r: _flipped(r, unit)) if row.flipped else (lambda r: r)
-        source, drain, gate = shape(unit.source), shape(unit.drain), shape(unit.gate)
-        y_da, y_source, y_db = (row.base - unit.bbox.y0 + y for y in _strip_tracks(source, drain))
+        unit = flipped if row.flipped else upright
+        y_box = row.base - unit.bbox.y0
+        first = unit.moved(0, y_box)
+        y_da, y_source, y_db = _strip_tracks(first.source, first.drain)
         tracks["s"].append(y_source)
         tracks["da"].append(y_da)
         tracks["db"].append(y_db)
         tracks["ga"].append(row.gate_tracks["a"])
         tracks["gb"].append(row.gate_tracks["b"])
         for column, name in enumerate(row.names):
-            x = column * unit.width
+            x_box = column * unit.width - unit.bbox.x0
             instance = f"{name.lower()}_{row_index}_{column}"
-            tcl.text(f"box values {snap(x):g} {snap(row.base):g} {snap(x):g} {snap(row.base):g}")
+            tcl.text(f"box values {snap(x_box):g} {snap(y_box):g} {snap(x_box):g} {snap(y_box):g}")
             tcl.text(generator_call(array, instance))
             if row.flipped:
                 tcl.text(f"select cell {instance}")
                 tcl.text("upsidedown")
                 tcl.text("select clear")
-            dx, dy = x - unit.bbox.x0, row.base - unit.bbox.y0
-            s, d, g = source.moved(dx, dy), drain.moved(dx, dy), gate.moved(dx, dy)
+            placed = unit.moved(x_box, y_box)
+            s, d, g = placed.source, placed.drain, placed.gate
             tcl.via("via1", s.xc, y_source, "metal1", "metal2")
             if name == DUMMY:
                 # gate, source and drain tied on Metal1, so the unit is off and LVS drops it
@@ -253,19 +288,23 @@ def array_tcl(array, unit, grid=None):
             tcl.paint("metal1", Rect(g.xc - PAD / 2, min(g.y0, y_gate), g.xc + PAD / 2, max(g.y1, y_gate)))
             tcl.via("via1", g.xc, y_gate, "metal1", "metal2")
 
-    # well tie ring, inside the array's own n-well
+    # tie ring, inside the array's own n-well for PMOS, on the substrate for NMOS
     ring = Rect(-RING_GAP, -RING_GAP, right + RING_GAP, top + RING_GAP)
-    tcl.text("# n-well tie ring")
-    tcl.paint("nwell", Rect(ring.x0 - WELL_MARGIN, ring.y0 - WELL_MARGIN,
-                            ring.x1 + WELL_MARGIN, ring.y1 + WELL_MARGIN))
+    contact, diffusion = TIES[polarity]
+    if polarity == "p":
+        tcl.text("# n-well tie ring")
+        tcl.paint("nwell", Rect(ring.x0 - WELL_MARGIN, ring.y0 - WELL_MARGIN,
+                                ring.x1 + WELL_MARGIN, ring.y1 + WELL_MARGIN))
+    else:
+        tcl.text("# substrate tie ring")
     half = RING_WIDTH / 2
     for side in (Rect(ring.x0 - half, ring.y0 - half, ring.x1 + half, ring.y0 + half),
                  Rect(ring.x0 - half, ring.y1 - half, ring.x1 + half, ring.y1 + half),
                  Rect(ring.x0 - half, ring.y0 - half, ring.x0 + half, ring.y1 + half),
                  Rect(ring.x1 - half, ring.y0 - half, ring.x1 + half, ring.y1 + half)):
-        tcl.paint("hvnsd", side)
+        tcl.paint(diffusion, side)
     tcl.text(f"box values {ring.tcl()}")
-    tcl.text("sg13g2::guard_ring_draw hvnsc hvnsd")
+    tcl.text(f"sg13g2::guard_ring_draw {contact} {diffusion}")
 
     # horizontal Metal2 tracks out to one vertical Metal3 column per net
     column_x = {net: ring.x1 + WELL_MARGIN + COLUMN_PITCH * (k + 1) for k, net in enumerate(PORTS)}
@@ -301,8 +340,8 @@ def build(array, outdir, grid=None):
     # Magic would load a stale view of the same name instead of starting afresh
     for stale in (gds, outdir / f"{array.cell}.mag", outdir / f"{array.cell}_unit.mag"):
         stale.unlink(missing_ok=True)
-    unit = probe_unit(array, outdir)
-    magic.run(array_tcl(array, unit, grid), outdir, array.cell)
+    probe = probe_unit(array, outdir)
+    magic.run(array_tcl(array, probe, grid), outdir, array.cell)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"Magic wrote no GDS for {array.cell}")
     return gds

@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from amatchsizer import layout, magic, netlist
-from amatchsizer.layout import LayoutError, Rect, Unit
+from amatchsizer.layout import LayoutError, Probe, Rect, Unit
 
 from conftest import ROOT
 
@@ -24,8 +24,10 @@ def test_strips_just_too_short_are_refused():
         layout._strip_tracks(*strips(pitch - 0.01))
 
 
-UNIT = Unit(bbox=Rect(-1.7, -2.7, 1.7, 2.5), source=Rect(0.8, -2.0, 1.1, 1.8),
-            drain=Rect(-1.1, -2.0, -0.8, 1.8), gate=Rect(-0.7, 2.0, 0.7, 2.2))
+UNIT = Unit(bbox=Rect(0.0, 0.0, 3.4, 5.2), source=Rect(2.5, 0.7, 2.8, 4.5),
+            drain=Rect(0.6, 0.7, 0.9, 4.5), gate=Rect(1.0, 4.7, 2.4, 4.9))
+FLIPPED = Unit(bbox=UNIT.bbox, source=UNIT.source, drain=UNIT.drain, gate=Rect(1.0, 0.3, 2.4, 0.5))
+PROBE = Probe(UNIT, FLIPPED)
 
 
 def test_odd_rows_face_their_partner_across_one_channel():
@@ -44,29 +46,33 @@ def test_a_lone_last_row_faces_up():
     assert top > rows[2].gate_tracks["b"]
 
 
-def test_flipping_mirrors_within_the_bounding_box():
-    flipped = layout._flipped(UNIT.gate, UNIT)
-    assert flipped.y0 == pytest.approx(UNIT.bbox.y0 + UNIT.bbox.y1 - UNIT.gate.y1)
-    assert flipped.x0 == UNIT.gate.x0
+def test_nmos_arrays_get_a_substrate_ring_and_no_well(pair):
+    nmos = layout.array_tcl(replace(pair, device="sg13_hv_nmos"), PROBE)
+    pmos = layout.array_tcl(pair, PROBE)
+    assert "sg13g2::guard_ring_draw hvpsc hvpsd" in nmos
+    assert "paint nwell" not in nmos and "hvn" not in nmos
+    assert "sg13g2::guard_ring_draw hvnsc hvnsd" in pmos
+    assert pmos.count("paint nwell") == 1 and "hvp" not in pmos
 
 
-def test_nmos_arrays_are_not_drawn_yet(pair):
-    with pytest.raises(LayoutError, match="only PMOS"):
-        layout.array_tcl(replace(pair, device="sg13_hv_nmos"), UNIT)
+def test_a_flipped_unit_of_another_size_is_refused(pair):
+    taller = Unit(Rect(0.0, 0.0, 3.4, 5.3), FLIPPED.source, FLIPPED.drain, FLIPPED.gate)
+    with pytest.raises(LayoutError, match="another size"):
+        layout.array_tcl(pair, Probe(UNIT, taller))
 
 
 def test_rows_of_unequal_length_are_refused(pair):
     with pytest.raises(LayoutError, match="same length"):
-        layout.array_tcl(pair, UNIT, grid=[["D", "M2", "D"], ["D", "D"]])
+        layout.array_tcl(pair, PROBE, grid=[["D", "M2", "D"], ["D", "D"]])
 
 
 def test_grid_with_a_device_the_design_lacks_is_refused(pair):
     with pytest.raises(LayoutError, match="M9"):
-        layout.array_tcl(pair, UNIT, grid=[["D", "M2", "M9", "D"]])
+        layout.array_tcl(pair, PROBE, grid=[["D", "M2", "M9", "D"]])
 
 
 def test_generated_script_places_every_unit_and_port(pair):
-    script = layout.array_tcl(pair, UNIT)
+    script = layout.array_tcl(pair, PROBE)
     assert script.count("magic::gencell sg13g2::sg13_hv_pmos") == 2 * (pair.units + 2)
     assert script.count("upsidedown") == pair.units + 2
     for net in layout.PORTS:
@@ -89,7 +95,7 @@ def test_netlist_has_the_ports_and_both_devices(pair):
 
 
 def test_drawn_centroids_coincide(pair):
-    script = layout.array_tcl(pair, UNIT).splitlines()
+    script = layout.array_tcl(pair, PROBE).splitlines()
     places = {}
     for box, call in zip(script, script[1:]):
         if call.startswith("magic::gencell"):
