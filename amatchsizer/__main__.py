@@ -22,7 +22,7 @@ def cell_step(step, source, outdir):
     elif step == "netlist":
         outdir.mkdir(parents=True, exist_ok=True)
         path = outdir / f"{pair.cell}.spice"
-        path.write_text(netlist.pair_subckt(pair, source))
+        path.write_text(netlist.array_subckt(pair, source))
         print(path)
     else:
         from .checks import structure

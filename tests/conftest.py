@@ -9,14 +9,25 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="session")
-def pair():
-    return design.load(ROOT / "designs" / "ldo.toml")["pair"]
+def regulator():
+    return design.load(ROOT / "designs" / "ldo.toml")
 
 
 @pytest.fixture(scope="session")
-def pair_gds(pair, tmp_path_factory):
-    """The pair cell as the generator draws it, built afresh with Magic."""
-    return layout.build(pair, tmp_path_factory.mktemp("layout"))
+def pair(regulator):
+    return regulator["pair"]
+
+
+@pytest.fixture(scope="session")
+def drawn(regulator, tmp_path_factory):
+    """Every matched array of the regulator as the generator draws it, built afresh with Magic."""
+    folder = tmp_path_factory.mktemp("layout")
+    return {key: layout.build(regulator[key], folder) for key in design.ARRAYS}
+
+
+@pytest.fixture(scope="session")
+def pair_gds(drawn):
+    return drawn["pair"]
 
 
 TABLES = ROOT / "build" / "tables"

@@ -84,14 +84,23 @@ def test_magic_script_error_fails(tmp_path):
         magic.run("no_such_magic_command 1 2 3", tmp_path, "broken")
 
 
-def test_netlist_has_the_ports_and_both_devices(pair):
-    text = netlist.pair_subckt(pair, "designs/ldo.toml")
+def test_netlist_repeats_every_unit(pair):
+    text = netlist.array_subckt(pair, "designs/ldo.toml")
     lines = text.splitlines()
     assert lines[0].startswith("* ldo_pair: written by amatchsizer.netlist")
     assert lines[1] == ".subckt ldo_pair s da db ga gb"
-    assert "XM2 da ga s s sg13_hv_pmos w=4u l=1.5u ng=1 m=4" in lines
-    assert "XM3 db gb s s sg13_hv_pmos w=4u l=1.5u ng=1 m=4" in lines
+    assert lines[2:-1] == (
+        [f"XM2_{k} da ga s s sg13_hv_pmos w=4u l=1.5u ng=1 m=1" for k in range(1, 5)]
+        + [f"XM3_{k} db gb s s sg13_hv_pmos w=4u l=1.5u ng=1 m=1" for k in range(1, 5)])
     assert lines[-1] == ".ends ldo_pair"
+
+
+def test_nmos_netlist_ties_the_bulk_to_the_source(regulator):
+    lines = netlist.array_subckt(regulator["fold"], "designs/ldo.toml").splitlines()
+    units = [line for line in lines if line.startswith("X")]
+    assert len(units) == 8
+    assert units[0] == "XM4_1 da ga s s sg13_hv_nmos w=5u l=4u ng=1 m=1"
+    assert units[-1] == "XM5_4 db gb s s sg13_hv_nmos w=5u l=4u ng=1 m=1"
 
 
 def test_drawn_centroids_coincide(pair):
