@@ -3,7 +3,7 @@
 VENV ?= $(HOME)/.cache/amatchsizer/venv
 PYTHON ?= $(VENV)/bin/python
 DESIGN := designs/ldo.toml
-CELLS := ldo_pair
+CELLS := ldo_pair ldo_fold ldo_mirror
 TABLE_SPEC := designs/tables.toml
 TABLES := build/tables/sg13_hv_nmos.npz build/tables/sg13_hv_pmos.npz
 TABLE_SOURCES := $(TABLE_SPEC) amatchsizer/tables.py amatchsizer/spice.py amatchsizer/plots.py
@@ -20,11 +20,14 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
 
+# every cell of CELLS must come out of the design file's arrays
 layout:
 	$(PYTHON) -m amatchsizer layout $(DESIGN) build/layout
+	@for cell in $(CELLS); do test -s build/layout/$$cell.gds || { echo "make: no layout of $$cell" >&2; exit 1; }; done
 
 netlist:
 	$(PYTHON) -m amatchsizer netlist $(DESIGN) build/netlist
+	@for cell in $(CELLS); do test -s build/netlist/$$cell.spice || { echo "make: no netlist of $$cell" >&2; exit 1; }; done
 
 check:
 	$(PYTHON) -m amatchsizer check $(DESIGN) build/layout

@@ -16,19 +16,22 @@ STEPS = {
 def cell_step(step, source, outdir):
     from . import design, layout, netlist
 
-    pair = design.load(source)["pair"]
+    loaded = design.load(source)
+    arrays = [loaded[key] for key in design.ARRAYS]
     if step == "layout":
-        print(layout.build(pair, outdir))
+        for array in arrays:
+            print(layout.build(array, outdir))
     elif step == "netlist":
         outdir.mkdir(parents=True, exist_ok=True)
-        path = outdir / f"{pair.cell}.spice"
-        path.write_text(netlist.array_subckt(pair, source))
-        print(path)
+        for array in arrays:
+            path = outdir / f"{array.cell}.spice"
+            path.write_text(netlist.array_subckt(array, source))
+            print(path)
     else:
         from .checks import structure
-        report = structure.check_array(outdir / f"{pair.cell}.gds", pair)
-        print(report.text())
-        return 0 if report.passed else 1
+        reports = [structure.check_array(outdir / f"{array.cell}.gds", array) for array in arrays]
+        print("\n".join(report.text() for report in reports))
+        return 0 if all(report.passed for report in reports) else 1
     return 0
 
 

@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from amatchsizer import layout, magic, netlist
+from amatchsizer import design, layout, magic, netlist
 from amatchsizer.layout import LayoutError, Probe, Rect, Unit
 
 from conftest import ROOT
@@ -101,6 +101,13 @@ def test_nmos_netlist_ties_the_bulk_to_the_source(regulator):
     assert len(units) == 8
     assert units[0] == "XM4_1 da ga s s sg13_hv_nmos w=5u l=4u ng=1 m=1"
     assert units[-1] == "XM5_4 db gb s s sg13_hv_nmos w=5u l=4u ng=1 m=1"
+
+
+@pytest.mark.parametrize("key", design.ARRAYS)
+def test_committed_netlists_are_the_generated_ones(regulator, key):
+    array = regulator[key]
+    committed = ROOT / "cells" / f"{array.cell}.spice"
+    assert committed.read_text() == netlist.array_subckt(array, "designs/ldo.toml")
 
 
 def test_drawn_centroids_coincide(pair):

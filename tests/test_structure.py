@@ -6,7 +6,7 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
-from amatchsizer import layout
+from amatchsizer import design, layout
 from amatchsizer.checks import structure
 
 from conftest import CASES, ROOT
@@ -37,25 +37,36 @@ def without_unit(gds, cell_name, row, end, out):
     return out
 
 
-def test_cell_as_drawn_passes(pair, pair_gds):
-    report = structure.check_array(pair_gds, pair)
+MARKS = {"pair": ["DABBAD", "DBAABD"], "fold": ["DABABBABAD"], "mirror": ["DABBAD"]}
+ENDS = [(key, row, end) for key, marks in MARKS.items()
+        for row in range(len(marks)) for end in ("left", "right")]
+
+
+@pytest.mark.parametrize("key", design.ARRAYS)
+def test_cell_as_drawn_passes(regulator, drawn, key):
+    report = structure.check_array(drawn[key], regulator[key])
+    print(report.text())
     assert report.passed, report.text()
-    assert [line.split(": ")[1] for line in report.lines] == ["DABBAD", "DBAABD"]
+    assert [line.split(": ")[1] for line in report.lines] == MARKS[key]
 
 
-@pytest.mark.parametrize("row, end", [(0, "left"), (0, "right"), (1, "left"), (1, "right")])
-def test_copy_without_one_dummy_fails(pair, pair_gds, tmp_path, row, end):
-    copy = without_unit(pair_gds, pair.cell, row, end, tmp_path / "copy.gds")
-    report = structure.check_array(copy, pair)
+@pytest.mark.parametrize("key, row, end", ENDS)
+def test_copy_without_one_dummy_fails(regulator, drawn, tmp_path, key, row, end):
+    array = regulator[key]
+    copy = without_unit(drawn[key], array.cell, row, end, tmp_path / "copy.gds")
+    report = structure.check_array(copy, array)
     assert not report.passed
     assert report.faults == [f"row {row} lacks its {end} end dummy"]
 
 
-def test_dummy_with_its_tie_cut_fails(pair, pair_gds, tmp_path):
-    copy = without_layer_near(pair_gds, pair.cell, 1, "left", (8, 0), tmp_path / "copy.gds")
-    report = structure.check_array(copy, pair)
-    assert report.faults == ["row 1 has units wired to neither device",
-                             "row 1 lacks its left end dummy"]
+@pytest.mark.parametrize("key", design.ARRAYS)
+def test_dummy_with_its_tie_cut_fails(regulator, drawn, tmp_path, key):
+    array = regulator[key]
+    row = len(MARKS[key]) - 1
+    copy = without_layer_near(drawn[key], array.cell, row, "left", (8, 0), tmp_path / "copy.gds")
+    report = structure.check_array(copy, array)
+    assert report.faults == [f"row {row} has units wired to neither device",
+                             f"row {row} lacks its left end dummy"]
 
 
 def without_layer_near(gds, cell_name, row, end, layer, out):
@@ -70,10 +81,12 @@ def without_layer_near(gds, cell_name, row, end, layer, out):
     return out
 
 
-def test_dummy_cut_off_the_well_tie_fails(pair, pair_gds, tmp_path):
-    copy = without_layer_near(pair_gds, pair.cell, 0, "right", (19, 0), tmp_path / "copy.gds")
-    report = structure.check_array(copy, pair)
-    assert report.lines[0].endswith("DABBAs")
+@pytest.mark.parametrize("key", design.ARRAYS)
+def test_dummy_cut_off_the_tie_ring_fails(regulator, drawn, tmp_path, key):
+    array = regulator[key]
+    copy = without_layer_near(drawn[key], array.cell, 0, "right", (19, 0), tmp_path / "copy.gds")
+    report = structure.check_array(copy, array)
+    assert report.lines[0].endswith(MARKS[key][0][:-1] + "s")
     assert report.faults == ["row 0 lacks its right end dummy (the end unit is shorted off the tie net)"]
 
 
@@ -157,15 +170,23 @@ def run_check(outdir):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def test_command_exit_codes(pair, pair_gds, tmp_path):
-    assert run_check(pair_gds.parent).returncode == 0
-    without_unit(pair_gds, pair.cell, 0, "left", tmp_path / f"{pair.cell}.gds")
+def test_command_exit_codes(regulator, drawn, tmp_path):
+    clean = run_check(drawn["pair"].parent)
+    assert clean.returncode == 0
+    assert [line for line in clean.stdout.splitlines() if line.startswith("structure")] == [
+        "structure ldo_pair: PASS", "structure ldo_fold: PASS", "structure ldo_mirror: PASS"]
+    for key in ("pair", "mirror"):
+        shutil.copy(drawn[key], tmp_path)
+    fold = regulator["fold"]
+    without_unit(drawn["fold"], fold.cell, 0, "left", tmp_path / f"{fold.cell}.gds")
     failed = run_check(tmp_path)
     assert failed.returncode == 1
+    assert "structure ldo_fold: FAIL" in failed.stdout
     assert "row 0 lacks its left end dummy" in failed.stdout
-    missing = run_check(tmp_path / "nothing")
+    (tmp_path / "ldo_mirror.gds").unlink()
+    missing = run_check(tmp_path)
     assert missing.returncode == 2
-    assert "no such layout" in missing.stderr
+    assert "ldo_mirror.gds: no such layout" in missing.stderr
 
 
 def marked_units(shift_nm):
@@ -181,3 +202,4 @@ def test_centroids_just_inside_and_just_past_the_tolerance(pair, sign):
     assert structure.centroid_faults(marked_units(sign * 10), two, 0.001) == []
     faults = structure.centroid_faults(marked_units(sign * 11), two, 0.001)
     assert faults == [f"centroids of M2 and M3 differ by ({-sign * 0.011:.3f}, 0.000) um"]
+

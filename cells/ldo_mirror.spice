@@ -1,0 +1,7 @@
+* ldo_mirror: written by amatchsizer.netlist from designs/ldo.toml
+.subckt ldo_mirror s da db ga gb
+XM8_1 da ga s s sg13_hv_pmos w=4u l=3u ng=1 m=1
+XM8_2 da ga s s sg13_hv_pmos w=4u l=3u ng=1 m=1
+XM9_1 db gb s s sg13_hv_pmos w=4u l=3u ng=1 m=1
+XM9_2 db gb s s sg13_hv_pmos w=4u l=3u ng=1 m=1
+.ends ldo_mirror
