@@ -3,9 +3,13 @@ from dataclasses import replace
 import pytest
 
 from amatchsizer import design, layout, magic, netlist
+from amatchsizer.checks import structure
+from amatchsizer.design import MatchedArray
+from amatchsizer.kit import device_info
 from amatchsizer.layout import LayoutError, Probe, Rect, Unit
+from amatchsizer.pattern import PatternError, common_centroid
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 
 def strips(length):
@@ -125,3 +129,77 @@ def test_drawn_centroids_coincide(pair):
         return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
 
     assert mean(places["m2"]) == pytest.approx(mean(places["m3"]), abs=1e-9)
+
+
+# sizes the matching sizer may pick
+W_MIN = 1.94
+SIZES = {"smallest": (W_MIN, None), "largest": (10.0, 10.0), "too_narrow": (W_MIN - 0.01, None)}
+DEVICES = ["sg13_hv_nmos", "sg13_hv_pmos"]
+
+
+def sized(device, size, units=2, rows=1):
+    width, length = SIZES[size]
+    length = length or device_info(device).l_min_um
+    return MatchedArray(f"{size}_{device[-4:]}_{units}x{rows}", device, ("MA", "MB"),
+                        units, rows, width, length)
+
+
+@pytest.fixture(scope="session")
+def probes(tmp_path_factory):
+    """Units of both devices at the edges of the sizer's range, probed once with Magic."""
+    folder = tmp_path_factory.mktemp("probes")
+    return {(device, size): layout.probe_unit(sized(device, size), folder)
+            for device in DEVICES for size in SIZES}
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("size", ["smallest", "largest"])
+@pytest.mark.parametrize("rows", [1, 2])
+def test_every_unit_count_draws_where_the_pattern_allows(probes, device, size, rows):
+    drawn = []
+    for units in range(1, 9):
+        array = sized(device, size, units, rows)
+        try:
+            common_centroid({"MA": units, "MB": units}, rows)
+        except PatternError:
+            with pytest.raises(PatternError, match="common centroid"):
+                layout.array_tcl(array, probes[device, size])
+            continue
+        script = layout.array_tcl(array, probes[device, size])
+        assert script.count(f"magic::gencell sg13g2::{device}") == 2 * units + 2 * rows
+        assert script.count("upsidedown") == (2 * units // rows + 2 if rows == 2 else 0)
+        drawn.append(units)
+    # two devices of equal odd count never share a centroid in rows of equal share
+    assert drawn == [2, 4, 6, 8]
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_units_just_under_three_tracks_of_strip_are_refused(probes, device):
+    with pytest.raises(LayoutError, match="no room for three tracks"):
+        layout.array_tcl(sized(device, "too_narrow"), probes[device, "too_narrow"])
+
+
+def test_three_tracks_fit_despite_rounding():
+    pitch = 3 * (layout.TRACK + layout.TRACK_GAP)
+    assert len(layout._strip_tracks(*strips(pitch - 1e-9))) == 3
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("size, units, rows, marks", [
+    ("smallest", 2, 1, ["DABBAD"]),
+    ("smallest", 2, 2, ["DABD", "DBAD"]),
+    ("largest", 8, 1, ["DABABABABBABABABAD"]),
+    ("largest", 8, 2, ["DABABBABAD", "DBABAABABD"]),
+])
+def test_arrays_at_the_edges_of_the_range_build_and_pass(tmp_path, device, size, units, rows, marks):
+    array = sized(device, size, units, rows)
+    report = structure.check_array(layout.build(array, tmp_path), array)
+    print(report.text())
+    assert report.passed, report.text()
+    assert [line.split(": ")[1] for line in report.lines] == marks
+
+
+def test_narrow_design_is_refused_by_the_generator(tmp_path):
+    pair = design.load(CASES / "design_narrow_unit.toml")["pair"]
+    with pytest.raises(LayoutError, match="no room for three tracks"):
+        layout.build(pair, tmp_path)
