@@ -2,6 +2,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import replace
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -203,3 +204,31 @@ def test_centroids_just_inside_and_just_past_the_tolerance(pair, sign):
     faults = structure.centroid_faults(marked_units(sign * 11), two, 0.001)
     assert faults == [f"centroids of M2 and M3 differ by ({-sign * 0.011:.3f}, 0.000) um"]
 
+
+def project_copy(destination):
+    """The project's sources without build output, for planting a fault."""
+    skip = shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache", "*.egg-info")
+    return Path(shutil.copytree(ROOT, destination, ignore=skip))
+
+
+def test_planted_fold_without_its_right_dummy_is_caught(tmp_path):
+    copy = project_copy(tmp_path / "project")
+    patch = ROOT / "tests" / "faults" / "no_fold_dummy.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    def step(name):
+        return subprocess.run([sys.executable, "-m", "amatchsizer", name, "designs/ldo.toml", "build/layout"],
+                              cwd=copy, capture_output=True, text=True)
+
+    built = step("layout")
+    assert built.returncode == 0, built.stderr
+    checked = step("check")
+    print(checked.stdout)
+    assert checked.returncode == 1
+    reports = checked.stdout.split("structure ")[1:]
+    assert [report.splitlines()[0] for report in reports] == [
+        "ldo_pair: PASS", "ldo_fold: FAIL", "ldo_mirror: PASS"]
+    fold = reports[1].splitlines()
+    assert fold[1].endswith(": " + MARKS["fold"][0][:-1])
+    assert fold[2:] == ["  fault: row 0 lacks its right end dummy"]
