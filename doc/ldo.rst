@@ -11,10 +11,11 @@ Cm from VOUT to the first stage's output n1 and Ct from VOUT to the source node
 nt of gmt1. Every MOS device is an hv (3.3 V) device of SG13G2, because any
 node can see the full input.
 
-This note describes the regulator as planned. Of its cells only the input pair,
-``ldo_pair``, is drawn. The bias core, both stages, the pass device, the
-divider, the capacitors, the sizing and the benches are not built, and nothing
-here was simulated on transistors. The loop figures below come from a linear
+This note describes the regulator as planned. Of its cells only the input pair
+(``ldo_pair``), the folding sinks (``ldo_fold``) and the first stage's mirror
+load (``ldo_mirror``) are drawn. The bias core, the rest of both stages, the
+pass device, the divider, the capacitors, the sizing and the benches are not
+built, and nothing here was simulated on transistors. The loop figures below come from a linear
 model of the plan, run by ``python3 studies/review2/probe_loops.py``.
 
 Ports
@@ -238,18 +239,70 @@ capacitance from da to s and 4.7 fF from db to s. The coupling from each drain t
 gate is not balanced (0.24 fF from da to gb, 1.7 fF from db to ga), which
 matters for the loop's balance at high frequency and not for the offset.
 
+Folding sinks and mirror load
+-----------------------------
+
+``ldo_fold`` holds the folding sinks M4 and M5 as four sg13_hv_nmos units each
+(W = 5 um, L = 4 um) in one interdigitated row, ABABBABA. ``ldo_mirror`` holds
+the mirror load M8 and M9 as two sg13_hv_pmos units each (W = 4 um, L = 3 um)
+in one row, ABBA. These sizes are provisional until the matching sizer sets
+them. Both cells come from the pair's generator and have the pair's five ports,
+with ``s`` on the sources, which is VSS for the sinks and VIN for the mirror.
+The parent ties ``ga`` to ``gb`` where the two gates are common. Each row ends
+in a dummy at either side, tied to ``s``.
+
+The mirror sits in its own n-well with an hv ntap ring, as the pair does. The
+sinks have no well, and their ring is an hv ptap (hvpsd under hvpsc contacts)
+tied to ``s``. A thin-oxide tap beside hv devices breaks TGO.b of the kit's
+DRC deck, so the ring must be the hv kind. Magic's own rules hold every hv
+gate 0.43 um from a tap, and its full DRC found nothing in the three cells.
+
+Magic places a generated device by its own bounding box and turns it over
+about that box, but the NMOS device's GDS carries a thick-oxide margin outside
+it, 0.27 um at each side and 0.09 um below the poly. The generator therefore
+draws each unit once upright and once upside down, reads both placements back
+from the GDS, and places every unit by its GDS outline.
+
+The generator draws every size that the sizer may pick: 2, 4, 6 or 8 units per
+device in one or two rows, unit widths from 1.94 um, the narrowest whose source
+and drain strips hold three Metal2 tracks, up to 10 um, and lengths from the
+device minimum up to 10 um. Two devices of equal odd unit count have no common
+centroid in rows of equal share, so odd counts are refused. Eight arrays at
+both edges of this range, NMOS and PMOS in one and two rows, passed the kit's
+DRC deck, LVS and extraction in a ``signoff`` run outside CI, and Magic's full
+DRC found nothing in them. The tests build the same edges with Magic and run
+the structure check on them, but do not run DRC or LVS there.
+
+The schematic netlists list every unit as its own instance (``XM4_1`` to
+``XM4_4`` and so on), because the kit's mismatch model draws one deviation per
+instance and the extracted netlist has one device per unit.
+
+Structure check
+---------------
+
 The project's structure check reads the GDS that Magic writes. It follows the
 connectivity from diffusion and poly up to Metal3, marks each unit as a dummy
-(gate, source and drain on the n-well tie's net) or as a unit of M2 or M3 (by
-the port labels of its gate and drain nets), and fails when a row lacks a
-dummy at either end, when the unit counts differ from the design, or when the
-two devices' centroids lie more than 0.01 um apart.
+(gate, source and drain on the net of the tie ring, in the n-well or on the
+substrate) or as a unit of the first or second device (by the port labels of
+its gate and drain nets), and fails when a row lacks a dummy at either end,
+when the unit counts differ from the design, or when the two devices'
+centroids lie more than 0.01 um apart. It prints each row as a string of
+marks, D for a dummy and A and B for units of the first and second device:
+
+==========  ================  =======
+Cell        Row marks         A, B
+==========  ================  =======
+ldo_pair    DABBAD, DBAABD    M2, M3
+ldo_fold    DABABBABAD        M4, M5
+ldo_mirror  DABBAD            M8, M9
+==========  ================  =======
 
 What is built
 -------------
 
-The input pair cell ``ldo_pair`` is drawn from generated Tcl, with its
-structure check and a ``[[rebuilt]]`` entry for its netlist. Every rule in this
+The cells ``ldo_pair``, ``ldo_fold`` and ``ldo_mirror`` are drawn from
+generated Tcl, each with its structure check and a ``[[rebuilt]]`` entry for
+its netlist. Every rule in this
 note belongs to a part that is not built yet: the sizing, the model and its
 proof, the regulator's schematic, its benches and the other layout cells. Each
 stays on the pending list until that part exists and meets it.

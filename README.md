@@ -35,8 +35,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | Cell | Devices | Layout |
 |---|---|---|
 | `ldo_pair` | input pair M2 and M3, sg13_hv_pmos, 4 units of W = 4 um, L = 1.5 um each | two rows ABBA over BAAB, a dummy at each row end, own n-well tied to the source node, ntap ring |
+| `ldo_fold` | folding sinks M4 and M5, sg13_hv_nmos, 4 units of W = 5 um, L = 4 um each | one row ABABBABA, a dummy at each end, hv ptap ring tied to the source node (VSS) |
+| `ldo_mirror` | mirror load M8 and M9, sg13_hv_pmos, 2 units of W = 4 um, L = 3 um each | one row ABBA, a dummy at each end, own n-well tied to the source node (VIN), ntap ring |
 
-The pair's ports are `s` (common source and n-well), `da`, `db` (drains of M2 and M3) and `ga`, `gb` (their gates), labelled on Metal3. Sizes come from `designs/ldo.toml` until the matching sizer sets them. The committed netlist `cells/ldo_pair.spice` is written by `python -m amatchsizer netlist`, and sign-off holds it equal to the copy that the build writes under `build/netlist`.
+Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `da`, `db` (drains of the first and second device) and `ga`, `gb` (their gates), labelled on Metal3. The parent ties `ga` to `gb` where the gates are common. Sizes come from `designs/ldo.toml` until the matching sizer sets them. The committed netlists `cells/CELL.spice` are written by `python -m amatchsizer netlist`, with one instance for every unit, and sign-off holds each equal to the copy that the build writes under `build/netlist`.
 
 ## Make targets
 
@@ -46,7 +48,7 @@ The pair's ports are `s` (common source and n-well), `da`, `db` (drains of M2 an
 | `tables-check` | runs the tables' bias points afresh in ngspice and prints each figure against the table |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
-| `check` | runs the structure check on the drawn pair (end dummies on every row) |
+| `check` | runs the structure check on every drawn cell (end dummies on every row, one centroid for both devices) |
 | `test` | builds the tables, then runs the tests with pytest |
 | `signoff` | builds, then runs `signoff run signoff/ldo.toml` |
 
