@@ -167,6 +167,49 @@ class Curve:
             return float(b)
         return brentq(lambda v: spline(v) - key, a, b, xtol=1e-9)
 
+    def _branch(self):
+        """VGS on a 0.1 mV grid and log ID/W, where ID/W rises up to the top of the sweep."""
+        if not hasattr(self, "_fine"):
+            fine = np.arange(self.vgs[self.start], self.vgs[-1] + 5e-5, 1e-4)
+            fine = fine[fine <= self.vgs[-1] + 1e-12]
+            log_id = self.splines["id_w"](fine)
+            rising = np.diff(log_id) > 0
+            first = len(rising)
+            while first > 0 and rising[first - 1]:
+                first -= 1
+            self._fine = (fine[first:], log_id[first:])
+        return self._fine
+
+    def id_w_span(self):
+        """Least and greatest ID/W that at_id_w answers."""
+        _, log_id = self._branch()
+        return math.exp(log_id[0]), math.exp(log_id[-1])
+
+    def at_id_w(self, id_w):
+        """Every quantity at many ID/W values at once, as arrays.
+
+        The branch is sampled on a 0.1 mV VGS grid and inverted by linear
+        interpolation of log ID/W, which stays within a few microvolts of at().
+        """
+        targets = np.asarray(id_w, dtype=float)
+        if targets.ndim != 1 or targets.size == 0 or not np.all(np.isfinite(targets)) \
+                or np.any(targets <= 0):
+            raise TableError(f"{self.device}: ID/W values must be a list of positive numbers")
+        fine, log_id = self._branch()
+        keys = np.log(targets)
+        outside = (keys < log_id[0]) | (keys > log_id[-1])
+        if np.any(outside):
+            bad = targets[outside][0]
+            raise TableError(f"{self.device}: id_w = {bad:g} lies outside the table's "
+                             f"{math.exp(log_id[0]):.4g} to {math.exp(log_id[-1]):.4g} "
+                             "at this L, VDS and VSB")
+        vgs = np.interp(keys, log_id, fine)
+        result = {"vgs": vgs}
+        for q in QUANTITIES:
+            values = self.splines[q](vgs)
+            result[q] = targets.copy() if q == "id_w" else values
+        return result
+
     def at(self, vgs=None, gm_id=None, id_w=None):
         given = {name: value for name, value in (("vgs", vgs), ("gm_id", gm_id), ("id_w", id_w))
                  if value is not None}

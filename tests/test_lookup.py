@@ -153,3 +153,26 @@ def test_unknown_device_fails(device_tables):
 def test_unknown_kit_fails():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         Tables(TABLES, kit="nokit")
+
+
+@pytest.mark.parametrize("device, corner, temp, l_um", [
+    (NMOS, "ss", -40, 10.0), (PMOS, "ff", 120, 0.8), (PMOS, "tt", 27, 2.2),
+])
+def test_many_widths_at_once_match_one_at_a_time(device_tables, device, corner, temp, l_um):
+    curve = device_tables.device(device).curve(corner, temp, l_um, 0.6, 0.0)
+    id_w = np.geomspace(1e-10, 2e-6, 9)
+    many = curve.at_id_w(id_w)
+    for k, value in enumerate(id_w):
+        one = curve.at(id_w=float(value))
+        assert many["vgs"][k] == pytest.approx(one["vgs"], abs=1e-5)
+        for q in ("gm_id", "vdsat", "cgg_w"):
+            assert many[q][k] == pytest.approx(one[q], rel=1e-4)
+
+
+def test_many_widths_refuse_a_value_off_the_table(device_tables):
+    curve = device_tables.device(NMOS).curve("tt", 27, 1.0, 0.6, 0.0)
+    low, high = curve.id_w_span()
+    curve.at_id_w([low * 1.001, high * 0.999])
+    for bad in ([high * 1.01], [low * 0.99], [0.0], [], [float("nan")]):
+        with pytest.raises(TableError):
+            curve.at_id_w(bad)
