@@ -9,10 +9,14 @@ TABLES := build/tables/sg13_hv_nmos.npz build/tables/sg13_hv_pmos.npz
 TABLE_SOURCES := $(TABLE_SPEC) amatchsizer/tables.py amatchsizer/spice.py amatchsizer/plots.py
 MISMATCH_TABLE := build/mismatch/resistor_mismatch.toml
 MISMATCH_SOURCES := amatchsizer/resmismatch.py amatchsizer/spice.py amatchsizer/kit.py
+SIZING := build/ldo/sizing.json
+SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py \
+	amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py $(TABLES)
 
-.PHONY: all setup layout netlist check tables tables-check resistor-mismatch test signoff pending clean
+.PHONY: all setup layout netlist check tables tables-check resistor-mismatch sizing mc-stage1 \
+	test signoff pending clean
 
-all: tables resistor-mismatch layout netlist
+all: tables resistor-mismatch sizing layout netlist
 
 setup: $(VENV)/.installed
 
@@ -22,17 +26,17 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
 
-# every cell of CELLS must come out of the design file's arrays
-layout:
-	$(PYTHON) -m amatchsizer layout $(DESIGN) build/layout
+# every cell of CELLS must come out of the sizer's arrays
+layout: $(SIZING)
+	$(PYTHON) -m amatchsizer layout $(SIZING) build/layout
 	@for cell in $(CELLS); do test -s build/layout/$$cell.gds || { echo "make: no layout of $$cell" >&2; exit 1; }; done
 
-netlist:
-	$(PYTHON) -m amatchsizer netlist $(DESIGN) build/netlist
+netlist: $(SIZING)
+	$(PYTHON) -m amatchsizer netlist $(SIZING) build/netlist
 	@for cell in $(CELLS); do test -s build/netlist/$$cell.spice || { echo "make: no netlist of $$cell" >&2; exit 1; }; done
 
-check:
-	$(PYTHON) -m amatchsizer check $(DESIGN) build/layout
+check: $(SIZING)
+	$(PYTHON) -m amatchsizer check $(SIZING) build/layout
 
 tables: $(TABLES)
 
@@ -48,7 +52,16 @@ resistor-mismatch: $(MISMATCH_TABLE)
 $(MISMATCH_TABLE): $(MISMATCH_SOURCES)
 	$(PYTHON) -m amatchsizer resistor-mismatch $@ $(if $(WORKERS),--workers $(WORKERS))
 
-test: tables
+sizing: $(SIZING)
+
+$(SIZING): $(SIZING_SOURCES)
+	$(PYTHON) -m amatchsizer sizing $(DESIGN) build/tables build/ldo
+
+# 300 samples of each case, outside CI; the tests run 40
+mc-stage1: $(SIZING)
+	$(PYTHON) -m amatchsizer mc-stage1 $(SIZING) build/ldo/mc_stage1 $(if $(WORKERS),--workers $(WORKERS))
+
+test: tables sizing
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout netlist resistor-mismatch

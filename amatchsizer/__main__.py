@@ -11,10 +11,12 @@ STEPS = {
     "tables": "table file -> folder for the device tables and their plots",
     "tables-check": "case file, folder of the device tables",
     "resistor-mismatch": "-> table file of rppd and rhigh mismatch from kit Monte Carlo",
+    "sizing": "design file, folder of the device tables -> folder for sizing.json and sizing.md",
+    "mc-stage1": "sizing.json -> folder for the first stage's Monte Carlo runs and report",
 }
 
 # how many paths each step takes
-PATHS = {"resistor-mismatch": 1}
+PATHS = {"resistor-mismatch": 1, "sizing": 3}
 
 
 def cell_step(step, source, outdir):
@@ -67,6 +69,34 @@ def resistor_mismatch_step(outfile, workers):
     return 0
 
 
+def sizing_step(source, tables_folder, outdir):
+    from . import sizing, spice
+    from .lookup import Tables
+
+    result = sizing.size(source, Tables(tables_folder), spice.models_dir())
+    for path in sizing.write(result, outdir, source):
+        print(path)
+    faults = result.summary(source)["offset"]["faults"]
+    for fault in faults:
+        print(f"amatchsizer: sizing misses its budget: {fault}", file=sys.stderr)
+    return 1 if faults else 0
+
+
+def mc_stage1_step(source, outdir, samples, workers):
+    import json
+
+    from . import stage1
+
+    summary = json.loads(Path(source).read_text())
+    outcomes = {case: stage1.run(summary, samples, 1, outdir, case, workers)
+                for case in ("clean", "quartered")}
+    text = stage1.report(outcomes)
+    outdir.mkdir(parents=True, exist_ok=True)
+    (outdir / "report.md").write_text(f"<!-- written by python -m amatchsizer mc-stage1 {source} -->\n" + text)
+    print(text, end="")
+    return 0 if all(outcome.agrees for outcome in outcomes.values()) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="amatchsizer",
@@ -76,7 +106,9 @@ def main(argv=None):
     parser.add_argument("paths", nargs="+", metavar="PATH",
                         help="design, table or case file, then the folder that the step writes or reads")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs of resistor-mismatch "
-                        "(default: every CPU that this process may use)")
+                        "and mc-stage1 (default: every CPU that this process may use)")
+    parser.add_argument("--samples", type=int, default=300,
+                        help="Monte Carlo samples of mc-stage1 (default 300)")
     args = parser.parse_args(argv)
     count = PATHS.get(args.step, 2)
     if len(args.paths) != count:
@@ -87,7 +119,11 @@ def main(argv=None):
     try:
         if args.step == "resistor-mismatch":
             return resistor_mismatch_step(Path(args.paths[0]), args.workers)
+        if args.step == "sizing":
+            return sizing_step(args.paths[0], Path(args.paths[1]), Path(args.paths[2]))
         source, outdir = args.paths[0], Path(args.paths[1])
+        if args.step == "mc-stage1":
+            return mc_stage1_step(source, outdir, args.samples, args.workers)
         if args.step == "tables":
             return tables_step(source, outdir)
         if args.step == "tables-check":

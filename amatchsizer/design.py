@@ -1,5 +1,6 @@
 """Design targets read from designs/*.toml."""
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -91,8 +92,25 @@ def arrays(data, source="design"):
     return found
 
 
+def _sizing(path):
+    """The arrays that the matching sizer wrote, in the design file's form."""
+    try:
+        summary = json.loads(path.read_text())
+    except OSError as problem:
+        raise DesignError(f"{path}: cannot read the sizing ({problem.strerror}); run make sizing") from problem
+    except json.JSONDecodeError as problem:
+        raise DesignError(f"{path}: not valid JSON ({problem})") from problem
+    if not isinstance(summary, dict) or not isinstance(summary.get("arrays"), dict):
+        raise DesignError(f"{path}: holds no arrays")
+    return {"kit": summary.get("kit"), **summary["arrays"]}
+
+
 def load(path):
+    """Matched arrays from a design file (TOML) or from the sizer's output (JSON)."""
     path = Path(path)
-    data = read_toml(path, DesignError, "design file")
+    if path.suffix == ".json":
+        data = _sizing(path)
+    else:
+        data = read_toml(path, DesignError, "design file")
     check_kit(data.get("kit"))
     return {"kit": data["kit"], **dict(zip(ARRAYS, arrays(data, str(path))))}

@@ -8,9 +8,21 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+SIZING = ROOT / "build" / "ldo" / "sizing.json"
+
+
+@pytest.fixture(scope="session")
+def sizing_summary():
+    """What make sizing wrote; a missing file fails the tests that read it."""
+    import json
+
+    return json.loads(SIZING.read_text())
+
+
 @pytest.fixture(scope="session")
 def regulator():
-    return design.load(ROOT / "designs" / "ldo.toml")
+    """The matched arrays as the sizer sized them."""
+    return design.load(SIZING)
 
 
 @pytest.fixture(scope="session")

@@ -1,26 +1,29 @@
+import copy
+import json
+
 import pytest
 
 from amatchsizer import design
-from amatchsizer.files import read_toml
 from amatchsizer.kit import KitError
 
-from conftest import CASES, ROOT
+from conftest import CASES, SIZING
 
 
-def test_regulator_design_loads():
-    loaded = design.load(ROOT / "designs" / "ldo.toml")
-    assert list(loaded) == ["kit", "pair", "fold", "mirror"]
-    pair, fold, mirror = (loaded[key] for key in design.ARRAYS)
+def test_sized_regulator_loads(regulator, sizing_summary):
+    assert list(regulator) == ["kit", "pair", "fold", "mirror"]
+    pair, fold, mirror = (regulator[key] for key in design.ARRAYS)
     assert pair.device == "sg13_hv_pmos"
     assert pair.names == ("M2", "M3")
-    assert pair.gate_area_um2 == pytest.approx(24.0)
+    m2 = sizing_summary["devices"]["M2"]
+    assert pair.gate_area_um2 == pytest.approx(m2["w_um"] * m2["l_um"])
     assert (fold.cell, fold.device, fold.names) == ("ldo_fold", "sg13_hv_nmos", ("M4", "M5"))
     assert (mirror.cell, mirror.device, mirror.names) == ("ldo_mirror", "sg13_hv_pmos", ("M8", "M9"))
     assert fold.rows == mirror.rows == 1
 
 
 def regulator_tables():
-    return read_toml(ROOT / "designs" / "ldo.toml", design.DesignError, "design file")
+    summary = json.loads(SIZING.read_text())
+    return {"kit": summary["kit"], **copy.deepcopy(summary["arrays"])}
 
 
 def test_arrays_come_in_a_fixed_order_whatever_the_file_order():
@@ -67,6 +70,9 @@ def test_minimum_channel_length_is_accepted():
     ("design_nokit.toml", KitError, "unknown kit 'nokit'"),
     ("design_unknown_device.toml", KitError, "unknown device"),
     ("no_such_design.toml", design.DesignError, "cannot read"),
+    ("no_such_sizing.json", design.DesignError, "cannot read the sizing"),
+    ("sizing_garbled.json", design.DesignError, "not valid JSON"),
+    ("sizing_no_arrays.json", design.DesignError, "holds no arrays"),
 ])
 def test_bad_design_files_fail(case, error, words):
     with pytest.raises(error, match=words):

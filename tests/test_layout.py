@@ -88,10 +88,11 @@ def test_magic_script_error_fails(tmp_path):
         magic.run("no_such_magic_command 1 2 3", tmp_path, "broken")
 
 
-def test_netlist_repeats_every_unit(pair):
+def test_netlist_repeats_every_unit():
+    pair = MatchedArray("ldo_pair", "sg13_hv_pmos", ("M2", "M3"), 4, 2, 4.0, 1.5)
     text = netlist.array_subckt(pair, "designs/ldo.toml")
     lines = text.splitlines()
-    assert lines[0].startswith("* ldo_pair: written by amatchsizer.netlist")
+    assert lines[0] == "* ldo_pair: written by amatchsizer.netlist from designs/ldo.toml"
     assert lines[1] == ".subckt ldo_pair s da db ga gb"
     assert lines[2:-1] == (
         [f"XM2_{k} da ga s s sg13_hv_pmos w=4u l=1.5u ng=1 m=1" for k in range(1, 5)]
@@ -99,8 +100,9 @@ def test_netlist_repeats_every_unit(pair):
     assert lines[-1] == ".ends ldo_pair"
 
 
-def test_nmos_netlist_ties_the_bulk_to_the_source(regulator):
-    lines = netlist.array_subckt(regulator["fold"], "designs/ldo.toml").splitlines()
+def test_nmos_netlist_ties_the_bulk_to_the_source():
+    fold = MatchedArray("ldo_fold", "sg13_hv_nmos", ("M4", "M5"), 4, 1, 5.0, 4.0)
+    lines = netlist.array_subckt(fold, "designs/ldo.toml").splitlines()
     units = [line for line in lines if line.startswith("X")]
     assert len(units) == 8
     assert units[0] == "XM4_1 da ga s s sg13_hv_nmos w=5u l=4u ng=1 m=1"
@@ -111,7 +113,7 @@ def test_nmos_netlist_ties_the_bulk_to_the_source(regulator):
 def test_committed_netlists_are_the_generated_ones(regulator, key):
     array = regulator[key]
     committed = ROOT / "cells" / f"{array.cell}.spice"
-    assert committed.read_text() == netlist.array_subckt(array, "designs/ldo.toml")
+    assert committed.read_text() == netlist.array_subckt(array, "build/ldo/sizing.json")
 
 
 def test_drawn_centroids_coincide(pair):

@@ -10,7 +10,7 @@ import pytest
 from amatchsizer import design, layout
 from amatchsizer.checks import structure
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SIZING
 
 
 def unit_instances(gds, cell_name):
@@ -112,7 +112,12 @@ def side_by_side_gds(pair, tmp_path_factory):
 def test_pattern_without_a_common_centroid_fails(pair, side_by_side_gds):
     report = structure.check_array(side_by_side_gds, pair)
     assert [line.split(": ")[1] for line in report.lines] == ["DAABBD", "DAABBD"]
-    assert report.faults == ["centroids of M2 and M3 differ by (-6.840, 0.000) um"]
+    # M2 sits on columns 1 and 2, M3 on 3 and 4, so their centroids lie two unit pitches apart
+    layout, cell = structure.read(side_by_side_gds, pair.cell)
+    centres = sorted({gate.bbox().center().x for gate in
+                      structure.unit_gates(structure.Nets(layout, cell), "p")})
+    pitch = (centres[1] - centres[0]) * layout.dbu
+    assert report.faults == [f"centroids of M2 and M3 differ by ({-2 * pitch:.3f}, 0.000) um"]
 
 
 def test_unit_count_must_match_the_design(pair, pair_gds):
@@ -167,7 +172,7 @@ def test_rows_are_grouped_the_same_in_either_order(order):
 
 
 def run_check(outdir):
-    return subprocess.run([sys.executable, "-m", "amatchsizer", "check", "designs/ldo.toml", str(outdir)],
+    return subprocess.run([sys.executable, "-m", "amatchsizer", "check", str(SIZING), str(outdir)],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -218,7 +223,7 @@ def test_planted_fold_without_its_right_dummy_is_caught(tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     def step(name):
-        return subprocess.run([sys.executable, "-m", "amatchsizer", name, "designs/ldo.toml", "build/layout"],
+        return subprocess.run([sys.executable, "-m", "amatchsizer", name, str(SIZING), "build/layout"],
                               cwd=copy, capture_output=True, text=True)
 
     built = step("layout")

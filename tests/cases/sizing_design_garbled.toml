@@ -1,0 +1,2 @@
+[supply
+vin_min_v = 1.8
