@@ -52,8 +52,11 @@ First design review
        clean and quartered 3 sigma, and the quartered figure must be at least
        16 mV. The fault rebuilds through the layout. The row judges sigma
        against 4 mV, as the locked limits now state.
-     - Not built yet: the quarter_pair fault, the sizing's offset report and
-       the vout_mismatch row on the extracted netlist.
+     - ``make sizing`` holds all three rules and its report gives 8.92 mV
+       clean and 16.44 mV quartered. The first stage's Monte Carlo agrees with
+       the prediction (300 samples in ``make mc-stage1``, 40 in the tests),
+       clean and quartered. Not built yet: the quarter_pair fault and the
+       vout_mismatch row on the extracted netlist.
    * - 4
      - The Butterworth placement cannot hold in both load cases. At 10 mA and
        10 pF, case II puts p2 at 80 to 130 times GBW, while p1 does not depend

@@ -11,12 +11,14 @@ Cm from VOUT to the first stage's output n1 and Ct from VOUT to the source node
 nt of gmt1. Every MOS device is an hv (3.3 V) device of SG13G2, because any
 node can see the full input.
 
-This note describes the regulator as planned. Of its cells only the input pair
-(``ldo_pair``), the folding sinks (``ldo_fold``) and the first stage's mirror
-load (``ldo_mirror``) are drawn. The bias core, the rest of both stages, the
-pass device, the divider, the capacitors, the sizing and the benches are not
-built, and nothing here was simulated on transistors. The loop figures below come from a linear
-model of the plan, run by ``python3 studies/review2/probe_loops.py``.
+This note describes the regulator as planned. The first stage's matched devices
+and the feedback divider are sized (section Matching sizer), and of its cells
+the input pair (``ldo_pair``), the folding sinks (``ldo_fold``) and the first
+stage's mirror load (``ldo_mirror``) are drawn. The bias core, the second
+stage, the pass device, the divider and capacitor layouts, the regulator's
+schematic and its benches are not built. Only the first stage has been
+simulated on transistors, for its offset. The loop figures below come from a
+linear model of the plan, run by ``python3 studies/review2/probe_loops.py``.
 
 Ports
 -----
@@ -212,11 +214,125 @@ timed on the extracted netlist before the bench list grows, so it runs on the
 schematic netlist first and joins CI once its time on the extracted netlist is
 known.
 
+Matching sizer
+--------------
+
+The offset of the regulator is set by the first stage's matched devices and the
+divider, so ``make sizing`` sizes them together rather than sizing the pair for
+gm and checking the offset afterwards. It writes ``build/ldo/sizing.json``,
+which the layout and netlist steps draw from, and the report
+``build/ldo/sizing.md``.
+
+The output error is
+
+.. math::
+
+   \sigma_{VOUT}^2 = \left(\frac{V_{OUT}}{V_{REF}}\right)^2 \sum_i
+   \frac{(g_{m,i}\,\sigma_{V_{th},i})^2 + (I_{D,i}\,\sigma_{\beta,i})^2}{g_{m1}^2}
+   + 2\,(V_{OUT} - V_{REF})^2\,\sigma_R^2 + \sigma_{2}^2
+
+summed over M2, M3, M4, M5, M8 and M9. Every gm comes from the device tables
+at the device's current and at tt, 27 C, the corner of the mismatch row. The
+MOS terms follow the kit's mismatch law, read at run time from its hv MOS
+mismatch library: each instance draws its threshold with a sigma of
+A/sqrt(W L m) (7 mV um for the NMOS, 4.5 mV um for the PMOS), a mobility factor
+with 0.5 and 0.4 % um, and its drawn W and L with 3 nm each. The W and L draws
+are per instance, so they average over a device's units but not over its area,
+and at L = 0.8 um the L draw is most of the pair's current-factor term. The
+divider term comes from the kit's rppd model by Monte Carlo, as the table
+``designs/resistor_mismatch.toml`` and its generator give it. The second stage
+is not sized yet and holds a reserve of 2 % of the budget.
+
+The search takes every unit count (2 to 8), unit width (2.5 to 10 um) and
+length on the design file's lists for each of the three device pairs, and each
+divider width. It keeps the candidates whose headroom holds at 1.8 V at every
+corner and temperature of the tables, with 50 mV above each saturation voltage:
+the tail under the pair's source, the pair above the folding node (held at
+0.5 V), the sinks under it, and the cascode between the folding node and n1,
+which sits a mirror VSG below VIN. It then picks the least total drawn area
+for which all three offset rules hold:
+
+- 3 sigma at VOUT is at most 9 mV, which leaves a 40-sample estimate room
+  under the row's 12 mV,
+- the pair carries at least 80 % of the variance,
+- with the pair area quartered, 3 sigma is at least 16 mV (design review
+  finding 3). Quartering halves each pair unit's W and L, which keeps W/L and
+  the pair's operating point, and the quartered pair must still be drawable.
+
+The sizes from ``make sizing`` on the tables of ``make tables``:
+
+======  ============  ======  =======  =========  =======  ======  ==============
+Device  Role          W (um)  L (um)   Units      ID (uA)  gm/ID   Headroom (mV)
+======  ============  ======  =======  =========  =======  ======  ==============
+M2, M3  input pair    29      0.8      4          2        18.9    251 (ss, -40 C)
+M4, M5  folding sink  38      10       4          4        10.4    243 (ss, 120 C)
+M8, M9  mirror load   13      10       2          2        5.6     26 (ss, -40 C)
+M1      tail          19.24   2        1          4        10.0
+M6, M7  cascode       1.96    1        1          2        12.0
+======  ============  ======  =======  =========  =======  ======  ==============
+
+The tail and the cascodes are sized from a gm/ID target alone, because their
+mismatch does not reach the output to first order. The divider arms are rppd,
+1.5 um wide and 697.6 um long for 120 kOhm each.
+
+=================  ================  ======  ====================  ======
+Contributor        Clean sigma (mV)  Share   Quartered sigma (mV)  Share
+=================  ================  ======  ====================  ======
+Input pair         2.66              80.0 %  5.32                  94.2 %
+Folding sinks      1.13              14.4 %  1.11                  4.1 %
+Mirror load        0.34              1.3 %   0.34                  0.4 %
+Divider            0.45              2.3 %   0.45                  0.7 %
+Second stage       0.42              2.0 %   0.42                  0.6 %
+3 sigma at VOUT    8.92                      16.44
+=================  ================  ======  ====================  ======
+
+The drawn area of the six devices and the two arms is 3159 um2. Three things in
+this result differ from the plan's budget:
+
+- The sinks take 14.4 % and the mirror 1.3 %, against the plan's 12 % for both.
+  In strong inversion a sink's current error gm sigma(Vth) depends on L and not
+  on W, and in moderate inversion it falls only slowly with W, so the sinks end
+  at the tables' longest L, 10 um, and the search then trades their share
+  against the divider's.
+- The divider arms are 1047 um2 each, not the plan's 460 um2. The rppd model
+  adds a width term to its area term, so at a fixed resistance a narrow arm
+  matches worse than an area law says, and 1.5 um is the cheapest width.
+- The least headroom is the cascode's under n1 at ss, -40 C (26 mV over the
+  50 mV margin), because the mirror's low gm/ID gives it a VSG near 1.08 V
+  there (the headroom bench below reads 1.076 V).
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+An ngspice Monte Carlo of the first stage alone checks the prediction. Each
+sample is one copy of the stage (pair, sinks, cascodes, mirror load, each unit
+an instance of the kit's mismatch models) in one deck, with an ideal tail
+current, the sinks' gate from a mismatch-free copy of one sink, and the
+cascode gate from an ideal source. A unity buffer holds each copy's output n1
+at its mirror's diode voltage, and the buffer's current over the stage's
+transconductance (from a 1 mV input step) is the input error. The samples run
+in decks of 40 copies, deck k with seed 1 + k, because one deck of 300 copies
+needs gmin stepping and runs far longer. The prediction is the input-referred
+sigma of the same six devices.
+
+==============  =======  ==========  ==============  =====
+Case            Samples  Sigma (mV)  Predicted (mV)  Ratio
+==============  =======  ==========  ==============  =====
+Clean           300      1.435       1.455           0.986
+Quartered pair  300      2.756       2.723           1.012
+==============  =======  ==========  ==============  =====
+
+Both rows come from ``make mc-stage1``. The tests run the same bench with 40 samples of each case and require the
+ratio within 0.7 to 1.3, which a factor of 2 or of sqrt(2) cannot pass. A
+planted bug that counts one device of each pair instead of two is caught by it.
+The same bench at ss, -40 C and 1.8 V without mismatch gives the pair's VSG that
+the headroom check takes from the tables within 20 mV.
+
 Input pair layout
 -----------------
 
-``ldo_pair`` holds M2 and M3 as four sg13_hv_pmos units each (W = 4 um,
-L = 1.5 um, 24 um2 of gate per device), drawn by the kit's Magic generator and
+``ldo_pair`` holds M2 and M3 as four sg13_hv_pmos units each (W = 7.25 um,
+L = 0.8 um, 23.2 um2 of gate per device, as the matching sizer chose), drawn by the kit's Magic generator and
 placed in two rows, ABBA over BAAB, so both devices share one centroid. The
 upper row is turned upside down, so the gates of both rows face one channel
 that carries their gate lines. Each row ends in a dummy unit whose gate, source
@@ -234,19 +350,19 @@ ga, gb  gates of M2 and M3
 
 Metal2 runs across the rows, with the source line between the two drain lines
 of each row, and one Metal3 column per net carries its port label. The
-netlist extracted by ``signoff run signoff/ldo.toml`` gives 5.7 fF of wiring
-capacitance from da to s and 4.7 fF from db to s. The coupling from each drain to the other device's
-gate is not balanced (0.24 fF from da to gb, 1.7 fF from db to ga), which
+netlist extracted by ``signoff run signoff/ldo.toml`` gives 6.2 fF of wiring
+capacitance from da to s and 4.9 fF from db to s. The coupling from each drain
+to the other device's gate is not balanced (0.19 fF from da to gb, 1.6 fF from
+db to ga), which
 matters for the loop's balance at high frequency and not for the offset.
 
 Folding sinks and mirror load
 -----------------------------
 
 ``ldo_fold`` holds the folding sinks M4 and M5 as four sg13_hv_nmos units each
-(W = 5 um, L = 4 um) in one interdigitated row, ABABBABA. ``ldo_mirror`` holds
-the mirror load M8 and M9 as two sg13_hv_pmos units each (W = 4 um, L = 3 um)
-in one row, ABBA. These sizes are provisional until the matching sizer sets
-them. Both cells come from the pair's generator and have the pair's five ports,
+(W = 9.5 um, L = 10 um) in one interdigitated row, ABABBABA. ``ldo_mirror``
+holds the mirror load M8 and M9 as two sg13_hv_pmos units each (W = 6.5 um,
+L = 10 um) in one row, ABBA. The matching sizer sets both. Both cells come from the pair's generator and have the pair's five ports,
 with ``s`` on the sources, which is VSS for the sinks and VIN for the mirror.
 The parent ties ``ga`` to ``gb`` where the two gates are common. Each row ends
 in a dummy at either side, tied to ``s``.
@@ -300,9 +416,11 @@ ldo_mirror  DABBAD            M8, M9
 What is built
 -------------
 
-The cells ``ldo_pair``, ``ldo_fold`` and ``ldo_mirror`` are drawn from
-generated Tcl, each with its structure check and a ``[[rebuilt]]`` entry for
-its netlist. Every rule in this
-note belongs to a part that is not built yet: the sizing, the model and its
+The matching sizer sizes the first stage's matched devices and the divider for
+offset and area, and its prediction agrees with a Monte Carlo of the first
+stage. The cells ``ldo_pair``, ``ldo_fold`` and ``ldo_mirror`` are drawn from
+generated Tcl with those sizes, each with its structure check and a
+``[[rebuilt]]`` entry for its netlist. The other rules in this note belong to
+parts that are not built yet: the regulator's DC sizing, the model and its
 proof, the regulator's schematic, its benches and the other layout cells. Each
 stays on the pending list until that part exists and meets it.

@@ -12,7 +12,7 @@ Run the tests:
 
     make setup test
 
-The tests read the device tables, so `make test` builds them first.
+The tests read the device tables and the sizing, so `make test` builds them first.
 
 The environment goes to `$HOME/.cache/amatchsizer/venv` unless `VENV` names another folder. CI runs `.ci/run`, which installs what it needs, runs the tests, builds everything from source, runs sign-off and prints the open items.
 
@@ -34,11 +34,15 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Cell | Devices | Layout |
 |---|---|---|
-| `ldo_pair` | input pair M2 and M3, sg13_hv_pmos, 4 units of W = 4 um, L = 1.5 um each | two rows ABBA over BAAB, a dummy at each row end, own n-well tied to the source node, ntap ring |
-| `ldo_fold` | folding sinks M4 and M5, sg13_hv_nmos, 4 units of W = 5 um, L = 4 um each | one row ABABBABA, a dummy at each end, hv ptap ring tied to the source node (VSS) |
-| `ldo_mirror` | mirror load M8 and M9, sg13_hv_pmos, 2 units of W = 4 um, L = 3 um each | one row ABBA, a dummy at each end, own n-well tied to the source node (VIN), ntap ring |
+| `ldo_pair` | input pair M2 and M3, sg13_hv_pmos, 4 units of W = 7.25 um, L = 0.8 um each | two rows ABBA over BAAB, a dummy at each row end, own n-well tied to the source node, ntap ring |
+| `ldo_fold` | folding sinks M4 and M5, sg13_hv_nmos, 4 units of W = 9.5 um, L = 10 um each | one row ABABBABA, a dummy at each end, hv ptap ring tied to the source node (VSS) |
+| `ldo_mirror` | mirror load M8 and M9, sg13_hv_pmos, 2 units of W = 6.5 um, L = 10 um each | one row ABBA, a dummy at each end, own n-well tied to the source node (VIN), ntap ring |
 
-Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `da`, `db` (drains of the first and second device) and `ga`, `gb` (their gates), labelled on Metal3. The parent ties `ga` to `gb` where the gates are common. Sizes come from `designs/ldo.toml` until the matching sizer sets them. The committed netlists `cells/CELL.spice` are written by `python -m amatchsizer netlist`, with one instance for every unit, and sign-off holds each equal to the copy that the build writes under `build/netlist`.
+Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `da`, `db` (drains of the first and second device) and `ga`, `gb` (their gates), labelled on Metal3. The parent ties `ga` to `gb` where the gates are common. The sizes are the matching sizer's, from `build/ldo/sizing.json`. The committed netlists `cells/CELL.spice` are written by `python -m amatchsizer netlist`, with one instance for every unit, and sign-off holds each equal to the copy that the build writes under `build/netlist`.
+
+## Matching sizer
+
+`make sizing` sizes the input pair, the folding sinks, the mirror load and the feedback divider together, for the least drawn area whose output error from device mismatch meets the budget in `designs/ldo.toml` (3 sigma of 9 mV or less at VOUT, the pair carrying at least 80 % of the variance, and at least 16 mV with the pair area quartered), with the pair, tail and cascode headroom held at 1.8 V at every corner of the device tables. The MOS mismatch coefficients are read from the kit's mismatch libraries at run time. It writes `build/ldo/sizing.json`, which the layout and netlist steps read, and the report `build/ldo/sizing.md` with each contributor's share. `make mc-stage1` runs a 300-sample ngspice Monte Carlo of the sized first stage, clean and with the pair quartered, and compares its input-referred sigma with the prediction; the tests run the same bench with 40 samples. The regulator's design note, section Matching sizer, gives the result.
 
 ## Resistor mismatch
 
@@ -51,12 +55,14 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 | `tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into `build/tables`, with plots |
 | `tables-check` | runs the tables' bias points afresh in ngspice and prints each figure against the table |
 | `resistor-mismatch` | runs the resistor Monte Carlo and writes the fitted laws to `build/mismatch/resistor_mismatch.toml` (`WORKERS=N` caps the parallel ngspice runs) |
+| `sizing` | sizes the first stage's matched devices and the divider into `build/ldo/sizing.json` and `build/ldo/sizing.md` |
+| `mc-stage1` | runs 300 Monte Carlo samples of the sized first stage, clean and with the pair quartered, against the prediction (outside CI) |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
 | `check` | runs the structure check on every drawn cell (end dummies on every row, one centroid for both devices) |
-| `test` | builds the tables, then runs the tests with pytest |
+| `test` | builds the tables and the sizing, then runs the tests with pytest |
 | `signoff` | builds the cells, netlists and resistor table, then runs `signoff run signoff/ldo.toml` |
 
 ## Design notes
 
-The note Device tables (`doc/tables.rst`) describes how the gm/ID tables are swept, what they store, how the lookup answers, and how they compare with fresh ngspice runs. The folder `doc` also holds the regulator's design note, Capacitor-less LDO for the LNA supply, which describes the regulator as planned and the input pair as drawn, and the table Design review of the plan, which lists the findings of the plan's two design reviews with the test or run that covers each. The study Loop probes on the regulator's small-signal model, under `studies`, gives the figures of the second review's first case.
+The note Device tables (`doc/tables.rst`) describes how the gm/ID tables are swept, what they store, how the lookup answers, and how they compare with fresh ngspice runs. The folder `doc` also holds the regulator's design note, Capacitor-less LDO for the LNA supply, which describes the regulator as planned and the first stage's matched devices as sized and drawn, and the table Design review of the plan, which lists the findings of the plan's two design reviews with the test or run that covers each. The study Loop probes on the regulator's small-signal model, under `studies`, gives the figures of the second review's first case.
