@@ -1,10 +1,4 @@
-"""Joint sizing of the first stage's matched devices and the feedback divider.
-
-The input pair, the folding sinks and the mirror load are searched together with the
-divider's arm width, for the least drawn area that meets the output error budget from
-device area, keeps the pair the dominant contributor, and leaves the pair and tail
-their headroom at the lowest input voltage. Every gm comes from the device tables.
-"""
+"""Joint sizing of the first stage's matched devices and the divider, for offset and area."""
 
 import json
 import math
@@ -16,7 +10,6 @@ import numpy as np
 from . import mismatch, resmismatch
 from .files import read_toml
 from .kit import check_kit, device_info
-from .tables import TableError
 
 CLASSES = ("pair", "fold", "mirror")
 
@@ -456,14 +449,6 @@ def divider_candidates(targets, resistor):
 
 # ---------------------------------------------------------------- joint search
 
-@dataclass
-class Choice:
-    pair: int
-    fold: int
-    mirror: int
-    divider: int
-
-
 def quartered(tables, law, targets, pair):
     """Pair variance and gm/ID with each unit's W and L halved."""
     search = targets.search["pair"]
@@ -484,6 +469,12 @@ def quartered(tables, law, targets, pair):
 
 
 def search(tables, targets, models_dir, resistor):
+    """The least-area choice of pair, sinks, mirror and divider that meets the offset rules.
+
+    Each class's candidates are filtered by their headroom, the sinks, mirror and
+    divider are cut to their area-against-error fronts, and every pair candidate is
+    tried against every combination of the fronts.
+    """
     laws = {role: mismatch.mos(models_dir, targets.search[role].device) for role in CLASSES}
     pool = {role: class_candidates(tables, laws[role], targets, role) for role in CLASSES}
 

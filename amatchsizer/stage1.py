@@ -1,11 +1,4 @@
-"""Monte Carlo of the sized first stage alone, against the offset model's input sigma.
-
-Each sample is one copy of the first stage in a single deck: the kit's mismatch
-models draw every instance afresh, so one run gives every sample. Each copy's output
-n1 is held at its mirror's diode voltage by a unity buffer, and the current that the
-buffer supplies, divided by the stage's transconductance from a 1 mV step of the
-input, is the copy's input error.
-"""
+"""Monte Carlo of the sized first stage alone, against the offset model's input sigma."""
 
 import math
 import os
@@ -51,6 +44,11 @@ def quartered(summary):
 
 def deck(summary, samples, seed, corner=None, temp=None, vin=None, mismatch=True):
     """The Monte Carlo deck: a stage1 subcircuit and one copy of it per sample.
+
+    The kit's mismatch models draw every instance afresh, so one run gives every
+    sample. Each copy's output n1 is held at its mirror's diode voltage by a unity
+    buffer, and the buffer's current over the stage's transconductance, from a
+    1 mV step of the input, is the copy's input error.
 
     By default it runs at the sizing's offset corner and typical supply; a headroom
     check runs the same deck at another corner, supply and without mismatch.
