@@ -11,6 +11,15 @@ CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "build" / "ldo" / "sizing.json"
 
 
+def edited_copy(source, folder, old, new):
+    """A copy of source in folder with the first old replaced by new."""
+    text = source.read_text()
+    assert old in text
+    path = folder / source.name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
 @pytest.fixture(scope="session")
 def sizing_summary():
     """What make sizing wrote; a missing file fails the tests that read it."""

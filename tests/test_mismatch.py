@@ -39,7 +39,7 @@ def test_the_kits_own_libraries_are_read():
         assert 0 < law.a_vth_v_um < 0.05 and 0 < law.a_beta_um < 0.05
 
 
-def test_sigmas_follow_the_kit_law_by_hand():
+def test_sigmas_follow_the_kit_law_worked_through():
     law = mismatch.MosMismatch("sg13_hv_nmos", 0.007, 0.005, 0.003, 0.003)
     # one device of 4 instances, 9.5 um by 10 um each
     assert law.sigma_vth(38.0, 10.0) == pytest.approx(0.007 / 19.4936, rel=1e-4)

@@ -7,7 +7,7 @@ from amatchsizer import resmismatch, spice
 from amatchsizer.__main__ import main
 from amatchsizer.resmismatch import FitError, MismatchError, Plan
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, edited_copy
 
 TABLE = ROOT / "designs" / "resistor_mismatch.toml"
 SMALL = Plan(devices=("rppd",), widths=(1.0, 2.0), lengths=(10.0, 20.0, 50.0), instances=1000, per_deck=500)
@@ -20,11 +20,7 @@ def laws():
 
 
 def edited_table(tmp_path, old, new):
-    text = TABLE.read_text()
-    assert old in text
-    path = tmp_path / "table.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_copy(TABLE, tmp_path, old, new)
 
 
 # ---------------------------------------------------------------- the committed table

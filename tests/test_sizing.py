@@ -6,7 +6,7 @@ import pytest
 from amatchsizer import mismatch, resmismatch, sizing, spice
 from amatchsizer.sizing import Budget, SizingError
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, edited_copy
 
 DESIGN = ROOT / "designs" / "ldo.toml"
 
@@ -101,11 +101,7 @@ def test_pareto_keeps_only_candidates_that_buy_a_lower_error(area, cost, expecte
 # ---------------------------------------------------------------- design file
 
 def edited(tmp_path, old, new):
-    text = DESIGN.read_text()
-    assert old in text
-    path = tmp_path / "ldo.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_copy(DESIGN, tmp_path, old, new)
 
 
 def test_the_regulator_targets_load(targets):
@@ -163,7 +159,7 @@ def test_the_sizing_meets_its_three_rules(sizing_summary):
     assert offset["quartered"]["sigma3_v"] >= 16e-3
 
 
-def test_pair_term_by_hand(sizing_summary):
+def test_pair_term_from_the_formula(sizing_summary):
     """The pair's share from the kit coefficients, worked through without the sizer."""
     m2 = sizing_summary["devices"]["M2"]
     law = mismatch.mos(spice.models_dir(), "sg13_hv_pmos")
@@ -177,7 +173,7 @@ def test_pair_term_by_hand(sizing_summary):
                                                                        rel=1e-9)
 
 
-def test_sink_term_by_hand(sizing_summary):
+def test_sink_term_from_the_formula(sizing_summary):
     m4 = sizing_summary["devices"]["M4"]
     law = mismatch.mos(spice.models_dir(), "sg13_hv_nmos")
     w, l, n = m4["w_um"], m4["l_um"], m4["instances"]
@@ -188,7 +184,7 @@ def test_sink_term_by_hand(sizing_summary):
     assert sizing_summary["offset"]["clean"]["fold"] == pytest.approx(4 * current_v2, rel=1e-9)
 
 
-def test_divider_term_by_hand(sizing_summary):
+def test_divider_term_from_the_formula(sizing_summary):
     divider = sizing_summary["divider"]
     law = resmismatch.load(ROOT / "designs" / "resistor_mismatch.toml")[divider["device"]]
     sigma = law.sigma(divider["w_um"], divider["l_um"])
