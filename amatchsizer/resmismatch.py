@@ -1,21 +1,4 @@
-"""Mismatch and nominal resistance of the kit's rppd and rhigh, fitted to kit Monte Carlo runs.
-
-R3-CMC gives every instance three draws of its own. The sheet draw scales rsh by
-exp(smm_rsh/100 / sqrt(W L)), the width draw moves the effective width by smm_w/sqrt(L)
-and the length draw moves the length by smm_l/sqrt(W). The heads (rc at each end) take
-no draw. So the law has one term a draw, scaled by the body's share h of the resistance:
-
-    sigma(dR/R)^2 = h^2 ((k_sheet/100)^2/(We L) + k_width^2/(We^2 L) + k_length^2/(We L^2))
-
-with We = W + dw and h = 1 - (r_end/W)/R, and the nominal law is R = r_sheet L/We + r_end/W.
-Left without h, the fit gives the length term zero and misses the shortest segments,
-which is how the runs show that the heads do not vary.
-
-The mismatch section draws each number as gauss(1, 1, 1), whose mean is one, not zero.
-Every instance therefore sits one standard deviation of each draw off typical. Matched
-arms move together, so ratios keep their spread, but an absolute resistance from that
-section reads high, and we take the nominal law from the typical section.
-"""
+"""Mismatch and nominal resistance of the kit's rppd and rhigh, fitted to kit Monte Carlo runs."""
 
 import math
 import os
@@ -165,7 +148,24 @@ def run_deck(plan, run, folder, executable=None):
 
 @dataclass(frozen=True)
 class ResistorLaw:
-    """The fitted laws of one resistor, good inside its grid only."""
+    """The fitted laws of one resistor, good inside its grid only.
+
+    R3-CMC gives every instance three draws of its own. The sheet draw scales rsh by
+    exp(smm_rsh/100 / sqrt(W L)), the width draw moves the effective width by smm_w/sqrt(L)
+    and the length draw moves the length by smm_l/sqrt(W). The heads (rc at each end) take
+    no draw. So the law has one term a draw, scaled by the body's share h of the resistance:
+
+        sigma(dR/R)^2 = h^2 ((k_sheet/100)^2/(We L) + k_width^2/(We^2 L) + k_length^2/(We L^2))
+
+    with We = W + dw and h = 1 - (r_end/W)/R, and the nominal law is R = r_sheet L/We + r_end/W.
+    Left without h, the fit gives the length term zero and misses the shortest segments,
+    which is how the runs show that the heads do not vary.
+
+    The mismatch section draws each number as gauss(1, 1, 1), whose mean is one, not zero.
+    Every instance therefore sits one standard deviation of each draw off typical. Matched
+    arms move together, so ratios keep their spread, but an absolute resistance from that
+    section reads high, and we take the nominal law from the typical section.
+    """
 
     device: str
     sheet_ohm: float
