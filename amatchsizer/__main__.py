@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 STEPS = {
-    "layout": "design file -> folder for the GDS",
-    "netlist": "design file -> folder for the netlists",
-    "check": "design file, folder of the drawn GDS",
+    "layout": "sizing.json (or a design file with sized arrays) -> folder for the GDS",
+    "netlist": "sizing.json (or a design file with sized arrays) -> folder for the netlists",
+    "check": "sizing.json (or a design file with sized arrays), folder of the drawn GDS",
     "tables": "table file -> folder for the device tables and their plots",
     "tables-check": "case file, folder of the device tables",
     "resistor-mismatch": "-> table file of rppd and rhigh mismatch from kit Monte Carlo",

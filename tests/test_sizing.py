@@ -6,7 +6,7 @@ import pytest
 from amatchsizer import mismatch, resmismatch, sizing, spice
 from amatchsizer.sizing import Budget, SizingError
 
-from conftest import CASES, ROOT, edited_copy
+from conftest import CASES, ROOT, TABLES, edited_copy
 
 DESIGN = ROOT / "designs" / "ldo.toml"
 
@@ -213,3 +213,13 @@ def test_report_tables_every_contributor(sizing_summary):
     for name in ("| pair |", "| fold |", "| mirror |", "| divider |", "| second stage |",
                  "| total, 3 sigma |"):
         assert name in text
+
+
+def test_command_line_fails_on_a_garbled_design_or_a_missing_sizing(tmp_path, capsys):
+    from amatchsizer.__main__ import main
+
+    assert main(["sizing", str(CASES / "sizing_design_garbled.toml"), str(TABLES), str(tmp_path)]) == 2
+    assert "not valid TOML" in capsys.readouterr().err
+    assert main(["mc-stage1", str(tmp_path / "no_sizing.json"), str(tmp_path / "mc")]) == 2
+    assert "no_sizing.json" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.json").exists()
