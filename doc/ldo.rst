@@ -323,7 +323,8 @@ Quartered pair  300      2.756       2.723           1.012
 ==============  =======  ==========  ==============  =====
 
 Both rows come from ``make mc-stage1``. The tests run the same bench with 40 samples of each case and require the
-ratio within 0.7 to 1.3, which a factor of 2 or of sqrt(2) cannot pass. A
+ratio within 0.7 to 1.3, which a factor of 2 or of sqrt(2) cannot pass. With
+seed 1 they read 1.547 mV clean (ratio 1.063) and 3.006 mV quartered (1.104). A
 planted bug that counts one device of each pair instead of two is caught by it.
 The same bench at ss, -40 C and 1.8 V without mismatch gives the pair's VSG that
 the headroom check takes from the tables within 20 mV.
