@@ -70,13 +70,17 @@ def resistor_mismatch_step(outfile, workers):
 
 
 def sizing_step(source, tables_folder, outdir):
-    from . import sizing, spice
+    import json
+
+    from . import regulator, sizing, spice
     from .lookup import Tables
 
-    result = sizing.size(source, Tables(tables_folder), spice.models_dir())
+    tables = Tables(tables_folder)
+    result = sizing.size(source, tables, spice.models_dir())
     for path in sizing.write(result, outdir, source):
         print(path)
     faults = result.summary(source)["offset"]["faults"]
+    faults += regulator.budget_faults(json.loads((outdir / "sizing.json").read_text())["regulator"])
     for fault in faults:
         print(f"amatchsizer: sizing misses its budget: {fault}", file=sys.stderr)
     return 1 if faults else 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, resmismatch
+from . import mismatch, regulator, resmismatch
 from .files import read_toml
 from .kit import check_kit, device_info
 
@@ -636,20 +636,27 @@ class Result:
 
 
 def size(source, tables, models_dir):
-    """Targets from a design file, searched against the tables and the kit's mismatch."""
+    """Targets from a design file, searched against the tables and the kit's mismatch.
+
+    The matched first stage comes first, and the rest of the regulator is sized
+    around it.
+    """
     targets = load(source)
     resistor = resmismatch.load(targets.divider.table)[targets.divider.device]
-    return search(tables, targets, models_dir, resistor)
+    result = search(tables, targets, models_dir, resistor)
+    result.regulator = regulator.size(source, result.summary(source), tables).summary()
+    return result
 
 
 def write(result, outdir, source):
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     summary = result.summary(source)
+    summary["regulator"] = result.regulator
     json_path = outdir / "sizing.json"
     json_path.write_text(json.dumps(summary, indent=1) + "\n")
     md_path = outdir / "sizing.md"
-    md_path.write_text(report(summary))
+    md_path.write_text(report(summary) + "\n" + regulator.report(result.regulator))
     return json_path, md_path
 
 

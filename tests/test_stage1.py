@@ -28,7 +28,8 @@ def test_monte_carlo_agrees_with_the_predicted_input_sigma(sizing_summary, tmp_p
 def test_a_sizer_that_counts_one_device_per_pair_is_caught(tmp_path):
     copy = tmp_path / "copy"
     copy.mkdir()
-    subprocess.run(["cp", "-r", str(ROOT / "amatchsizer"), str(ROOT / "designs"), str(copy)], check=True)
+    subprocess.run(["cp", "-r", str(ROOT / "amatchsizer"), str(ROOT / "designs"), str(ROOT / "signoff"), str(copy)],
+                   check=True)
     patch = ROOT / "tests" / "faults" / "sizing_one_device_per_pair.patch"
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr

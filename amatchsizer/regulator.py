@@ -1,0 +1,770 @@
+"""DC sizing of the whole regulator around the matched first stage, from the device tables.
+
+Every branch current is a fixed multiple of the constant-gm bias current, which
+is solved from the tables at each corner with that corner's rppd. Node voltages
+follow from the tables device by device, which gives each device's saturation
+margin, the quiescent current and the pass device's operating point.
+"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from . import topology
+from .files import read_toml
+from .kit import pdk_root
+from .tables import TableError
+
+NMOS, PMOS = topology.NMOS, topology.PMOS
+
+# the start-up devices are switches, so a saturation margin means nothing for them
+SWITCHES = ("MS1", "MS2", "MS3", "MS4", "MS5")
+
+# process corner of the tables against the resistor and capacitor sections it pairs with
+SECTIONS = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+
+
+class RegulatorError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- design file
+
+@dataclass(frozen=True)
+class Plan:
+    ib_a: float
+    core_ratio: int
+    core_resistor_w_um: float
+    fold_v: float
+    cascode_bias_l_um: float
+    startup: dict
+    input_l_um: float
+    input_gm_id: float
+    diode_l_um: float
+    diode_gm_id: float
+    common_gate_l_um: float
+    common_gate_gm_id: float
+    common_gate_ratio: float
+    pullup_ratio: float
+    feed_source_ratio: float
+    feed_subtract_ratio: float
+    booster_l_um: float
+    booster_gm_id: float
+    feed_forward_units: int
+    pass_l_um: float
+    pass_w_um: tuple
+    pass_segments: int
+    pass_fingers: int
+    floor_margin_v: float
+    load_max_a: float
+    edge_s: float
+    capacitors_f: dict
+    mim_side_max_um: float
+    iq_max_a: float
+    mim_area_max_um2: float
+    listed_misses: tuple
+    corners: tuple
+
+
+def _section(data, key, path):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise RegulatorError(f"{path}: no [{key}] table")
+    return value
+
+
+def _value(table, key, where, low=0.0, high=math.inf, whole=False):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or not low < value <= high or (whole and value != int(value)):
+        kind = "a whole number" if whole else "a number"
+        raise RegulatorError(f"{where}: {key} must be {kind} above {low:g} and at most {high:g}, "
+                             f"got {value!r}")
+    return int(value) if whole else float(value)
+
+
+def _corners(path):
+    data = read_toml(path, RegulatorError, "limits file")
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise RegulatorError(f"{path}: no [[corner]] entries")
+    found = []
+    for entry in corners:
+        try:
+            found.append((str(entry["name"]), str(entry["process"]), float(entry["temp"]),
+                          float(entry["vdd"]), str(entry.get("res", "typ")),
+                          str(entry.get("cap", "typ"))))
+        except (KeyError, TypeError, ValueError):
+            raise RegulatorError(f"{path}: a [[corner]] lacks name, process, temp or vdd") from None
+    return tuple(found)
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path, RegulatorError, "design file")
+    bias = _section(data, "bias", path)
+    startup = _section(data, "startup", path)
+    stage = _section(data, "second_stage", path)
+    output = _section(data, "output", path)
+    device = _section(data, "pass", path)
+    caps = _section(data, "compensation", path)
+    budget = _section(data, "budget", path)
+
+    where = f"{path} [startup]"
+    sizes = {}
+    for name in SWITCHES:
+        entry = startup.get(name)
+        if not isinstance(entry, dict):
+            raise RegulatorError(f"{where}: no size for {name}")
+        sizes[name] = (_value(entry, "w_um", f"{where} {name}"), _value(entry, "l_um", f"{where} {name}"))
+
+    widths = device.get("w_um")
+    if not isinstance(widths, list) or not widths or any(
+            isinstance(w, bool) or not isinstance(w, (int, float)) or w <= 0 for w in widths):
+        raise RegulatorError(f"{path} [pass]: w_um must be a list of positive widths, got {widths!r}")
+    misses = budget.get("listed_misses", [])
+    if not isinstance(misses, list) or any(m not in BUDGETS for m in misses):
+        raise RegulatorError(f"{path} [budget]: listed_misses must name budgets among {', '.join(BUDGETS)}")
+    limits = data.get("limits")
+    if not isinstance(limits, str) or not limits:
+        raise RegulatorError(f"{path}: limits must name the specification's limits file")
+
+    return Plan(
+        ib_a=_value(bias, "ib_ua", f"{path} [bias]") * 1e-6,
+        core_ratio=_value(bias, "core_ratio", f"{path} [bias]", low=1, whole=True),
+        core_resistor_w_um=_value(bias, "resistor_w_um", f"{path} [bias]"),
+        fold_v=_value(bias, "fold_v", f"{path} [bias]", high=1.0),
+        cascode_bias_l_um=_value(bias, "cascode_bias_l_um", f"{path} [bias]"),
+        startup=sizes,
+        input_l_um=_value(stage, "input_l_um", f"{path} [second_stage]"),
+        input_gm_id=_value(stage, "input_gm_id", f"{path} [second_stage]", high=30),
+        diode_l_um=_value(stage, "diode_l_um", f"{path} [second_stage]"),
+        diode_gm_id=_value(stage, "diode_gm_id", f"{path} [second_stage]", high=30),
+        common_gate_l_um=_value(stage, "common_gate_l_um", f"{path} [second_stage]"),
+        common_gate_gm_id=_value(stage, "common_gate_gm_id", f"{path} [second_stage]", high=30),
+        common_gate_ratio=_value(stage, "common_gate_ratio", f"{path} [second_stage]"),
+        pullup_ratio=_value(stage, "pullup_ratio", f"{path} [second_stage]"),
+        feed_source_ratio=_value(stage, "feed_source_ratio", f"{path} [second_stage]"),
+        feed_subtract_ratio=_value(stage, "feed_subtract_ratio", f"{path} [second_stage]"),
+        booster_l_um=_value(output, "booster_l_um", f"{path} [output]"),
+        booster_gm_id=_value(output, "booster_gm_id", f"{path} [output]", high=30),
+        feed_forward_units=_value(output, "feed_forward_units", f"{path} [output]", whole=True),
+        pass_l_um=_value(device, "l_um", f"{path} [pass]"),
+        pass_w_um=tuple(float(w) for w in sorted(widths)),
+        pass_segments=_value(device, "segments", f"{path} [pass]", whole=True),
+        pass_fingers=_value(device, "fingers", f"{path} [pass]", whole=True),
+        floor_margin_v=_value(device, "floor_margin_v", f"{path} [pass]", high=1.0),
+        load_max_a=_value(device, "load_max_ma", f"{path} [pass]") * 1e-3,
+        edge_s=_value(device, "edge_us", f"{path} [pass]") * 1e-6,
+        capacitors_f={name: _value(caps, key, f"{path} [compensation]") * 1e-12
+                      for name, key in (("CM", "cm_pf"), ("CT", "ct_pf"), ("CC", "cc_pf"))},
+        mim_side_max_um=_value(caps, "unit_side_max_um", f"{path} [compensation]"),
+        iq_max_a=_value(budget, "iq_max_ua", f"{path} [budget]") * 1e-6,
+        mim_area_max_um2=_value(budget, "mim_area_max_um2", f"{path} [budget]"),
+        listed_misses=tuple(misses),
+        corners=_corners(path.parent / limits),
+    )
+
+
+# ---------------------------------------------------------------- kit passives
+
+def _number(pattern, text, where):
+    found = re.search(pattern, text)
+    if found is None:
+        raise RegulatorError(f"{where}: no {pattern!r}")
+    return float(found.group(1))
+
+
+def _block(text, start, end, where):
+    begin = text.find(start)
+    if begin < 0:
+        raise RegulatorError(f"{where}: no {start!r}")
+    stop = text.find(end, begin + len(start))
+    return text[begin:stop if stop > 0 else len(text)]
+
+
+NUMBER = r"([-+0-9.eE]+)"
+
+
+@dataclass(frozen=True)
+class Passives:
+    """rppd and cmim values of the kit's corner sections, read from its model files."""
+
+    sheet_ohm: dict
+    width_offset_um: float
+    end_ohm_um: float
+    tc1: float
+    tc2: float
+    end_tc1: float
+    area_f_um2: dict
+    side_f_um: float
+    cap_tc1: float
+    cap_tc2: float
+
+    def rppd_ohm(self, w_um, l_um, section, temp):
+        dt = temp - 27.0
+        body = self.sheet_ohm[section] * l_um / (w_um + self.width_offset_um)
+        return body * (1 + self.tc1 * dt + self.tc2 * dt * dt) \
+            + self.end_ohm_um / w_um * (1 + self.end_tc1 * dt)
+
+    def rppd_length_um(self, r_ohm, w_um):
+        return (r_ohm - self.end_ohm_um / w_um) * (w_um + self.width_offset_um) / self.sheet_ohm["typ"]
+
+    def cmim_f(self, w_um, l_um, section, temp=27.0):
+        dt = temp - 27.0
+        value = self.area_f_um2[section] * w_um * l_um + self.side_f_um * 2 * (w_um + l_um)
+        return value * (1 + self.cap_tc1 * dt + self.cap_tc2 * dt * dt)
+
+    def cmim_side_um(self, c_f):
+        a, b = self.area_f_um2["typ"], 4 * self.side_f_um
+        return (-b + math.sqrt(b * b + 4 * a * c_f)) / (2 * a)
+
+
+def passives(models=None):
+    models = Path(models) if models else pdk_root() / "libs.tech" / "ngspice" / "models"
+    try:
+        corners = (models / "cornerRES.lib").read_text()
+        resistors = (models / "resistors_mod.lib").read_text()
+        capacitors = (models / "capacitors_mod.lib").read_text()
+        cap_corners = (models / "cornerCAP.lib").read_text()
+    except OSError as error:
+        raise RegulatorError(f"the kit's passive models cannot be read: {error}") from None
+
+    sheet, area = {}, {}
+    for section in ("typ", "wcs", "bcs"):
+        block = _block(corners, f".LIB res_{section}\n", ".ENDL", "cornerRES.lib")
+        sheet[section] = _number(r"rsh_rppd\s*=\s*" + NUMBER, block, f"cornerRES.lib res_{section}")
+        block = _block(cap_corners, f".LIB cap_{section}\n", ".ENDL", "cornerCAP.lib")
+        found = re.search(r"cap_carea\s*=\s*(?:([0-9.]+)\*)?" + NUMBER, block)
+        if found is None:
+            raise RegulatorError(f"cornerCAP.lib cap_{section}: no cap_carea")
+        area[section] = float(found.group(1) or 1.0) * float(found.group(2))
+
+    subckt = _block(resistors, ".subckt rppd ", ".ends", "resistors_mod.lib")
+    model = _block(resistors, ".model res_rppd ", "\n.", "resistors_mod.lib")
+    where = "resistors_mod.lib rppd"
+    cmim = _block(capacitors, ".model cmim_core", "\n", "capacitors_mod.lib")
+    return Passives(
+        sheet_ohm=sheet,
+        width_offset_um=(_number(r"weff=w\+" + NUMBER, subckt, where) * 1e6
+                         + _number(r"\+xw=" + NUMBER, model, where)),
+        end_ohm_um=2 * _number(r"rzspec=" + NUMBER, subckt, where) * 1e6,
+        tc1=_number(r"\+tc1=" + NUMBER, model, where),
+        tc2=_number(r"\+tc2=" + NUMBER, model, where),
+        end_tc1=_number(r"\+tc1rc=" + NUMBER, model, where),
+        area_f_um2=area,
+        side_f_um=_number(r"CJSW=" + NUMBER, cmim, "capacitors_mod.lib cmim"),
+        cap_tc1=_number(r"TC1=" + NUMBER, cmim, "capacitors_mod.lib cmim"),
+        cap_tc2=_number(r"TC2=" + NUMBER, cmim, "capacitors_mod.lib cmim"),
+    )
+
+
+# ---------------------------------------------------------------- device rows
+
+BUDGETS = ("iq", "floor", "mim_area")
+
+
+@dataclass
+class Device:
+    name: str
+    device: str
+    w_um: float
+    l_um: float
+    instances: int = 1
+    ng: int = 1
+    ratio: float = 0.0
+
+    @property
+    def unit_w_um(self):
+        return self.w_um / self.instances
+
+
+_CURVES = {}
+
+
+def _lookup(tables, device, corner, temp, l_um, vds, vsb, **given):
+    """One operating point; curves are kept per 1 mV of VDS and VSB, which the sizing cannot resolve."""
+    table = tables.device(device.device)
+    vds = round(min(max(vds, table.vds[0]), table.vds[-1]), 3)
+    vsb = round(min(max(vsb, table.vsb[0]), table.vsb[-1]), 3)
+    key = (id(table), corner, float(temp), device.l_um if l_um is None else l_um, vds, vsb)
+    if key not in _CURVES:
+        _CURVES[key] = table.curve(corner, temp, key[3], vds, vsb)
+    return _CURVES[key].at(**given)
+
+
+def _width(tables, device, l_um, current, gm_id, vds, vsb=0.0):
+    point = tables.device(device).point("tt", 27.0, l_um, vds, vsb, gm_id=gm_id)
+    return round(current / point["id_w"], 2)
+
+
+class Regulator:
+    """Sizes of every device, and the operating points that follow at one corner."""
+
+    def __init__(self, plan, first_stage, tables, kit_passives):
+        self.plan = plan
+        self.tables = tables
+        self.passives = kit_passives
+        self.first = first_stage
+        ib = plan.ib_a
+        devices = {}
+        stage = first_stage["devices"]
+        for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9"):
+            row = stage[name]
+            devices[name] = Device(name, row["device"], row["w_um"], row["l_um"], row["instances"],
+                                   ratio=row["id_a"] / ib)
+
+        # PMOS sources copy the tail's L and current density
+        tail = devices["M1"]
+        for name, ratio in (("MB3", 1.0), ("MB4", 1.0), ("MB5", 1.0), ("M12", plan.pullup_ratio),
+                            ("M16", plan.feed_source_ratio)):
+            devices[name] = Device(name, PMOS, round(tail.w_um * ratio / tail.ratio, 2), tail.l_um,
+                                   ratio=ratio)
+
+        # NMOS sinks are whole units of the folding sinks
+        sink = devices["M4"]
+        unit_ratio = sink.ratio / sink.instances
+        for name, ratio in (("MB1", 1.0), ("MB2", float(plan.core_ratio)),
+                            ("M15", plan.common_gate_ratio)):
+            units = ratio / unit_ratio
+            if abs(units - round(units)) > 1e-9:
+                raise RegulatorError(f"{name}: {ratio:g} IB is not a whole number of folding-sink units")
+            devices[name] = Device(name, NMOS, sink.unit_w_um * round(units), sink.l_um, round(units),
+                                   ratio=ratio)
+        devices["MB2"].ratio = 1.0
+
+        # second stage from its gm/ID targets
+        vin = 1.8
+        devices["M10"] = Device("M10", PMOS, _width(tables, PMOS, plan.input_l_um, ib, plan.input_gm_id, 0.8),
+                                plan.input_l_um, ratio=1.0)
+        diode = _width(tables, NMOS, plan.diode_l_um, ib, plan.diode_gm_id, 0.9)
+        devices["M11"] = Device("M11", NMOS, diode, plan.diode_l_um, ratio=1.0)
+        devices["M13"] = Device("M13", NMOS, diode, plan.diode_l_um, ratio=plan.pullup_ratio - plan.common_gate_ratio)
+        if abs(devices["M13"].ratio - 1.0) > 1e-9:
+            raise RegulatorError("the pull-up M12 must carry M14's current plus one IB for M13, "
+                                 "so that M13 copies M11 at one to one")
+        devices["M14"] = Device("M14", NMOS, _width(tables, NMOS, plan.common_gate_l_um,
+                                                    plan.common_gate_ratio * ib, plan.common_gate_gm_id,
+                                                    1.0, 0.3),
+                                plan.common_gate_l_um, ratio=plan.common_gate_ratio)
+        devices["M17"] = Device("M17", NMOS, round(diode * plan.feed_subtract_ratio, 2), plan.diode_l_um,
+                                ratio=plan.feed_subtract_ratio)
+        booster_ratio = plan.feed_source_ratio - plan.feed_subtract_ratio
+        if booster_ratio <= 0:
+            raise RegulatorError("M16 must source more than M17 takes, or M20 and M21 carry nothing")
+        booster = _width(tables, NMOS, plan.booster_l_um, booster_ratio * ib, plan.booster_gm_id, 0.7)
+        devices["M20"] = Device("M20", NMOS, booster, plan.booster_l_um, ratio=booster_ratio)
+        devices["M21"] = Device("M21", NMOS, booster * plan.feed_forward_units, plan.booster_l_um,
+                                plan.feed_forward_units, ratio=booster_ratio * plan.feed_forward_units)
+
+        # start-up switches as the design file gives them
+        for name, (w_um, l_um) in plan.startup.items():
+            devices[name] = Device(name, NMOS if topology.DEVICES[name][0] == NMOS else PMOS, w_um, l_um)
+
+        self.devices = devices
+        devices["MB6"] = Device("MB6", NMOS, self._cascode_bias_width(), plan.cascode_bias_l_um, ratio=1.0)
+        self.core_r_ohm = self._core_resistor()
+        self.core_l_um = round(kit_passives.rppd_length_um(self.core_r_ohm, plan.core_resistor_w_um), 2)
+        self.capacitors = self._capacitors()
+        self.pass_device = None
+        self.pass_choice = self._choose_pass()
+
+    # -------------------------------------------------------- sizing at tt, 27 C
+
+    def _cascode_bias_width(self):
+        """MB6 so that the folding node sits at fold_v at tt, 27 C."""
+        plan, ib = self.plan, self.plan.ib_a
+        cascode = self.devices["M6"]
+        vgs6 = _lookup(self.tables, cascode, "tt", 27.0, None, 0.7, plan.fold_v,
+                       id_w=ib / cascode.w_um)["vgs"]
+        vcn = plan.fold_v + vgs6
+        table = self.tables.device(NMOS)
+        curve = table.curve("tt", 27.0, plan.cascode_bias_l_um, min(vcn, table.vds[-1]), 0.0)
+        return round(ib / curve.at(vgs=vcn)["id_w"], 2)
+
+    def _core_resistor(self):
+        """The rppd value that sets IB at tt, 27 C: VGS(MB1) - VGS(MB2) = IB R."""
+        ib = self.plan.ib_a
+        resistor = 0.0
+        for _ in range(20):
+            gap = self._core_gap("tt", 27.0, ib, resistor, 1.8)
+            updated = gap / ib
+            if abs(updated - resistor) < 1e-3:
+                break
+            resistor = updated
+        return resistor
+
+    def _core_gap(self, corner, temp, current, resistor, vin):
+        one, two = self.devices["MB1"], self.devices["MB2"]
+        vgs1 = _lookup(self.tables, one, corner, temp, None, 0.7, 0.0, id_w=current / one.w_um)["vgs"]
+        source = current * resistor
+        vds2 = max(vin - 0.8 - source, 0.1)
+        vgs2 = _lookup(self.tables, two, corner, temp, None, vds2, source, id_w=current / two.w_um)["vgs"]
+        return vgs1 - vgs2
+
+    def _capacitors(self):
+        found = {}
+        for name, value in self.plan.capacitors_f.items():
+            units = 1
+            while self.passives.cmim_side_um(value / units) > self.plan.mim_side_max_um:
+                units += 1
+            side = round(self.passives.cmim_side_um(value / units), 2)
+            found[name] = {"value_f": value, "instances": units, "side_um": side,
+                           "area_um2": units * side * side}
+        return found
+
+    # -------------------------------------------------------- corner evaluation
+
+    def bias_current(self, corner, temp, section, vin):
+        resistor = self.passives.rppd_ohm(self.plan.core_resistor_w_um, self.core_l_um, section, temp)
+        try:
+            return brentq(lambda i: self._core_gap(corner, temp, i, resistor, vin) - i * resistor,
+                          0.05 * self.plan.ib_a, 10 * self.plan.ib_a, xtol=1e-12)
+        except (ValueError, TableError) as error:
+            raise RegulatorError(f"the bias core has no operating point at {corner}, {temp:g} C: {error}") from None
+
+    def divider_current(self, section, temp, vout):
+        divider = self.first["divider"]
+        arm = self.passives.rppd_ohm(divider["w_um"], divider["l_um"], section, temp)
+        return vout / (2 * arm)
+
+    def point(self, corner, temp, section, vin, load_a, pass_w_um=None):
+        """Currents, node voltages and saturation margins at one corner, supply and load."""
+        plan, tables, dev = self.plan, self.tables, self.devices
+        vout = self.first["vout_v"]
+        vref = self.first["vref_v"]
+        ib = self.bias_current(corner, temp, section, vin)
+        current = {name: d.ratio * ib for name, d in dev.items()}
+        idiv = self.divider_current(section, temp, vout)
+        current["MP"] = load_a + idiv + current["M21"]
+
+        def at(name, vds, vsb=0.0):
+            d = dev[name]
+            return _lookup(tables, d, corner, temp, None, abs(vds), vsb, id_w=current[name] / d.w_um)
+
+        nodes = {"VIN": vin, "VSS": 0.0, "VOUT": vout, "VREF": vref, "fb": vref}
+        nodes["vbn"] = at("MB1", 0.7)["vgs"]
+        nodes["vbp"] = vin - at("MB4", 0.9)["vgs"]
+        nodes["nr"] = ib * self.passives.rppd_ohm(plan.core_resistor_w_um, self.core_l_um, section, temp)
+        nodes["vcn"] = at("MB6", 1.0)["vgs"]
+        fold = plan.fold_v
+        for _ in range(4):
+            fold = nodes["vcn"] - at("M6", 0.5, fold)["vgs"]
+        nodes["fold2"] = nodes["fold3"] = fold
+        nodes["tail"] = vref + at("M2", 0.5)["vgs"]
+        nodes["nd"] = vin - at("M8", 1.0)["vgs"]
+        nodes["n1"] = vin - at("M10", 1.0)["vgs"]
+        nodes["nm"] = at("M11", 0.8)["vgs"]
+        nt = 0.3
+        for _ in range(4):
+            nt = nodes["nm"] - at("M14", 0.8, nt)["vgs"]
+        nodes["nt"] = nt
+        nodes["nf"] = at("M20", 0.7)["vgs"]
+
+        width = pass_w_um or self.pass_choice
+        pass_point = _lookup(tables, Device("MP", PMOS, width, plan.pass_l_um), corner, temp, None,
+                             vin - vout, 0.0, id_w=current["MP"] / width)
+        nodes["PG"] = nodes["N2"] = vin - pass_point["vgs"]
+
+        rows = {}
+        for name, d in dev.items():
+            drain, gate, source, bulk = topology.DEVICES[name][1]
+            if name in SWITCHES:
+                continue
+            sign = -1.0 if d.device == PMOS else 1.0
+            vds = sign * (nodes[drain] - nodes[source])
+            vgs = sign * (nodes[gate] - nodes[source])
+            vsb = sign * (nodes[source] - nodes[bulk])
+            found = at(name, vds, vsb)
+            rows[name] = {"id_a": current[name], "gm_id": found["gm_id"], "vgs_v": found["vgs"],
+                          "vgs_nodes_v": vgs, "vds_v": vds, "vdsat_v": found["vdsat"],
+                          "margin_v": vds - found["vdsat"]}
+        rows["MP"] = {"id_a": current["MP"], "gm_id": pass_point["gm_id"], "vgs_v": pass_point["vgs"],
+                      "vds_v": vin - vout, "vdsat_v": pass_point["vdsat"],
+                      "margin_v": vin - vout - pass_point["vdsat"],
+                      "gm_s": pass_point["gm_id"] * current["MP"],
+                      "gds_s": pass_point["gm_id"] * current["MP"] / pass_point["gm_gds"],
+                      "cgg_f": pass_point["cgg_w"] * width, "cgd_f": pass_point["cgd_w"] * width}
+        return {"ib_a": ib, "idiv_a": idiv, "nodes": nodes, "devices": rows,
+                "iq": self._quiescent(current, idiv, vin, corner, temp)}
+
+    def _quiescent(self, current, idiv, vin, corner, temp):
+        """Every current drawn from VIN at zero load, by branch."""
+        stack = self._startup_leak(corner, temp, vin)
+        parts = {
+            "bias core": current["MB3"] + current["MB4"],
+            "start-up": stack,
+            "cascode bias": current["MB5"],
+            "first stage": current["M1"] + current["M8"] + current["M9"],
+            "second stage": current["M10"] + current["M12"],
+            "M17": current["M17"],
+            "M20": current["M20"],
+            "M21": current["M21"],
+            "divider": idiv,
+        }
+        parts["total"] = sum(parts.values())
+        return parts
+
+    def _startup_leak(self, corner, temp, vin):
+        """An upper bound on the pull-up stack's current: its top device alone with all of VIN."""
+        top = self.devices["MS2"]
+        table = self.tables.device(PMOS)
+        l_um = min(max(top.l_um, table.l_um[0]), table.l_um[-1])
+        found = table.point(corner, temp, l_um, min(vin, table.vds[-1]), 0.0, vgs=min(vin, table.vgs[-1]))
+        return found["id_w"] * top.w_um
+
+    # -------------------------------------------------------- pass device
+
+    def floor(self, corner, temp, section, vin, pass_w_um):
+        """The 10 mA pass gate against the second stage's floor with the boosted M14 current."""
+        plan = self.plan
+        light = self.point(corner, temp, section, vin, 1e-4, pass_w_um)
+        full = self.point(corner, temp, section, vin, plan.load_max_a, pass_w_um)
+        swing = light["nodes"]["PG"] - full["nodes"]["PG"]
+        line = full["devices"]["MP"]["cgg_f"] + plan.capacitors_f["CC"]
+        boost = full["devices"]["M14"]["id_a"] + line * swing / plan.edge_s
+        m14 = self.devices["M14"]
+        boosted = _lookup(self.tables, m14, corner, temp, None, 0.5, 0.2, id_w=boost / m14.w_um)
+        floor = full["devices"]["M15"]["vdsat_v"] + boosted["vdsat"]
+        gate = full["nodes"]["PG"]
+        return {"gate_v": gate, "floor_v": floor, "margin_v": gate - floor, "boost_a": boost,
+                "line_f": line, "swing_v": swing}
+
+    def _table_points(self):
+        table = self.tables.device(NMOS)
+        return [(corner, temp) for corner in table.corners for temp in table.temps]
+
+    def _choose_pass(self):
+        plan = self.plan
+        vin = min(c[3] for c in plan.corners)
+        best = None
+        for width in plan.pass_w_um:
+            least = min(self.floor(corner, temp, SECTIONS[corner], vin, width)["margin_v"]
+                        for corner, temp in self._table_points())
+            best = (width, least)
+            if least >= plan.floor_margin_v:
+                break
+        self.pass_best = best
+        return best[0]
+
+    # -------------------------------------------------------- summary
+
+    def sizes(self):
+        plan, found = self.plan, {}
+        for name in topology.DEVICES:
+            device = topology.DEVICES[name][0]
+            if name in self.devices:
+                d = self.devices[name]
+                found[name] = {"device": d.device, "w_um": d.w_um, "l_um": d.l_um,
+                               "instances": d.instances, "ng": d.ng}
+            elif name == "MP":
+                found[name] = {"device": device, "w_um": self.pass_choice, "l_um": plan.pass_l_um,
+                               "instances": plan.pass_segments, "ng": plan.pass_fingers}
+            elif name == "RB":
+                found[name] = {"device": device, "w_um": plan.core_resistor_w_um, "l_um": self.core_l_um,
+                               "instances": 1, "r_ohm": self.core_r_ohm}
+            elif name in ("R1", "R2"):
+                divider = self.first["divider"]
+                found[name] = {"device": device, "w_um": divider["w_um"], "l_um": round(divider["l_um"], 2),
+                               "instances": 1, "r_ohm": divider["r_arm_ohm"]}
+            else:
+                cap = self.capacitors[name]
+                found[name] = {"device": device, "w_um": cap["side_um"], "l_um": cap["side_um"],
+                               "instances": cap["instances"], "c_f": cap["value_f"]}
+            found[name]["part"] = topology.DEVICES[name][2]
+        return found
+
+    def evaluate(self):
+        """Every table corner and temperature at both supplies, and every limits corner."""
+        plan = self.plan
+        vins = sorted({c[3] for c in plan.corners})
+        grid = []
+        for corner, temp in self._table_points():
+            for vin in vins:
+                for load in (0.0, plan.load_max_a):
+                    found = self.point(corner, temp, SECTIONS[corner], vin, load)
+                    grid.append({"corner": corner, "temp": temp, "section": SECTIONS[corner],
+                                 "vin": vin, "load_a": load, **found})
+        limits = []
+        for name, corner, temp, vdd, res, cap in plan.corners:
+            for vin in vins:
+                zero = self.point(corner, temp, res, vin, 0.0)
+                full = self.point(corner, temp, res, vin, plan.load_max_a)
+                limits.append({"name": name, "corner": corner, "temp": temp, "res": res, "cap": cap,
+                               "vin": vin, "ib_a": zero["ib_a"], "iq": zero["iq"],
+                               "devices": {"zero": zero["devices"], "full": full["devices"]},
+                               "pass_zero": zero["devices"]["MP"], "pass_full": full["devices"]["MP"],
+                               "gate_zero_v": zero["nodes"]["PG"], "gate_full_v": full["nodes"]["PG"],
+                               "floor": self.floor(corner, temp, res, vin, self.pass_choice)})
+        floors = [{"corner": c, "temp": t, **self.floor(c, t, SECTIONS[c], min(vins), self.pass_choice)}
+                  for c, t in self._table_points()]
+        return grid, limits, floors
+
+    def summary(self):
+        grid, limits, floors = self.evaluate()
+        plan = self.plan
+        caps = {name: {**cap, "corners_f": {section: self.passives.cmim_f(cap["side_um"], cap["side_um"],
+                                                                          section) * cap["instances"]
+                                            for section in ("typ", "wcs", "bcs")}}
+                for name, cap in self.capacitors.items()}
+        mim_area = sum(cap["area_um2"] for cap in caps.values())
+        worst_iq = max(limits, key=lambda row: row["iq"]["total"])
+        worst_floor = min(floors, key=lambda row: row["margin_v"])
+        budgets = {
+            "iq": {"figure": worst_iq["iq"]["total"], "limit": plan.iq_max_a, "sense": "max",
+                   "at": f"{worst_iq['name']} {worst_iq['vin']:g} V"},
+            "floor": {"figure": worst_floor["margin_v"], "limit": plan.floor_margin_v, "sense": "min",
+                      "at": f"{worst_floor['corner']} {worst_floor['temp']:g} C {min(r['vin'] for r in limits):g} V"},
+            "mim_area": {"figure": mim_area, "limit": plan.mim_area_max_um2, "sense": "max", "at": "all"},
+        }
+        for name, row in budgets.items():
+            row["met"] = budget_met(row["figure"], row["limit"], row["sense"])
+            row["listed"] = name in plan.listed_misses
+        typical = self.point("tt", 27.0, "typ", 2.5, 0.0)
+        return {
+            "devices": self.sizes(),
+            "core_r_ohm": self.core_r_ohm,
+            "typical": {"ib_a": typical["ib_a"], "iq_a": typical["iq"]["total"],
+                        "vout_v": self.first["vout_v"],
+                        "gate_full_v": self.point("tt", 27.0, "typ", 2.5, plan.load_max_a)["nodes"]["PG"],
+                        "devices": typical["devices"], "nodes": typical["nodes"]},
+            "grid": grid,
+            "limits": limits,
+            "floors": floors,
+            "pass": {"w_um": self.pass_choice, "best_w_um": self.pass_best[0],
+                     "least_floor_margin_v": self.pass_best[1]},
+            "capacitors": caps,
+            "mim_area_um2": mim_area,
+            "budgets": budgets,
+        }
+
+
+def budget_met(figure, limit, sense):
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (figure, limit)):
+        raise RegulatorError(f"a budget figure or limit is not a number: {figure!r}, {limit!r}")
+    if sense == "max":
+        return figure <= limit
+    if sense == "min":
+        return figure >= limit
+    raise RegulatorError(f"a budget's sense must be min or max, got {sense!r}")
+
+
+def worst_margin(grid, name):
+    """Least saturation margin of one device over the grid, and where."""
+    rows = [(row["devices"][name]["margin_v"], row) for row in grid if name in row["devices"]]
+    if not rows:
+        raise RegulatorError(f"no operating point holds {name}")
+    margin, row = min(rows, key=lambda item: item[0])
+    return margin, f"{row['corner']} {row['temp']:g} C {row['vin']:g} V {row['load_a'] * 1e3:g} mA"
+
+
+def size(design_path, first_stage, tables, kit_passives=None):
+    return Regulator(load(design_path), first_stage, tables, kit_passives or passives())
+
+
+# ---------------------------------------------------------------- report
+
+BUDGET_TEXT = {
+    "iq": ("Quiescent current at zero load", 1e6, "uA"),
+    "floor": ("10 mA pass gate above the second stage's floor", 1e3, "mV"),
+    "mim_area": ("MIM area of Cm, Ct and Cc", 1.0, "um2"),
+}
+
+IQ_PARTS = ("bias core", "start-up", "cascode bias", "first stage", "second stage", "M17", "M20",
+            "M21", "divider")
+
+
+def budget_faults(summary):
+    """Budgets missed and not listed in the design file."""
+    return [f"{BUDGET_TEXT[name][0]}: {row['figure'] * BUDGET_TEXT[name][1]:.4g} {BUDGET_TEXT[name][2]} "
+            f"at {row['at']}, against {row['sense']} {row['limit'] * BUDGET_TEXT[name][1]:.4g}"
+            for name, row in summary["budgets"].items() if not row["met"] and not row["listed"]]
+
+
+def report(summary):
+    grid = summary["grid"]
+    lines = ["# Regulator DC sizing", "",
+             "Sizes at tt, 27 C, with IB = "
+             f"{summary['typical']['ib_a'] * 1e6:.2f} uA. The least saturation margin of each "
+             "device is taken over every table corner and temperature, at 1.8 and 3.3 V and at "
+             "0 and 10 mA.", "",
+             "| Device | Part | W (um) | L (um) | Instances | ID (uA) | gm/ID (1/V) | Least margin (mV) | at |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    typical = summary["typical"]["devices"]
+    for name, row in summary["devices"].items():
+        if row["device"] in (NMOS, PMOS):
+            point = typical.get(name)
+            current = f"{point['id_a'] * 1e6:.3g}" if point else ""
+            gm_id = f"{point['gm_id']:.1f}" if point else ""
+            if name in SWITCHES:
+                margin, where = "switch", ""
+            else:
+                value, where = worst_margin(grid, name)
+                margin = f"{value * 1e3:.0f}"
+            lines.append(f"| {name} | {row['part']} | {row['w_um']:g} | {row['l_um']:g} | "
+                         f"{row['instances']} | {current} | {gm_id} | {margin} | {where} |")
+    lines += ["", "| Element | Part | Value | W (um) | L (um) | Instances |", "|---|---|---|---|---|---|"]
+    for name, row in summary["devices"].items():
+        if "r_ohm" in row:
+            lines.append(f"| {name} | {row['part']} | {row['r_ohm'] / 1e3:.2f} kOhm | {row['w_um']:g} | "
+                         f"{row['l_um']:g} | 1 |")
+        elif "c_f" in row:
+            lines.append(f"| {name} | {row['part']} | {row['c_f'] * 1e12:.2f} pF | {row['w_um']:g} | "
+                         f"{row['l_um']:g} | {row['instances']} |")
+
+    names = [n for n, row in summary["devices"].items()
+             if row["device"] in (NMOS, PMOS) and n not in SWITCHES]
+    for title, key, scale, digits in (("Drain current (uA) at zero load", "id_a", 1e6, 3),
+                                      ("gm/ID (1/V) at zero load", "gm_id", 1.0, 3)):
+        lines += ["", f"## {title}, each limits corner", "",
+                  "| Device | " + " | ".join(f"{r['name']} {r['vin']:g} V" for r in summary["limits"]) + " |",
+                  "|---|" + "---|" * len(summary["limits"])]
+        for name in names:
+            lines.append(f"| {name} | " + " | ".join(
+                f"{r['devices']['zero'][name][key] * scale:.{digits}g}" for r in summary["limits"]) + " |")
+    lines += ["", "## Saturation margin (mV), each limits corner, the lesser of 0 and 10 mA", "",
+              "| Device | " + " | ".join(f"{r['name']} {r['vin']:g} V" for r in summary["limits"]) + " |",
+              "|---|" + "---|" * len(summary["limits"])]
+    for name in names + ["MP"]:
+        lines.append(f"| {name} | " + " | ".join(
+            f"{min(r['devices'][load][name]['margin_v'] for load in ('zero', 'full')) * 1e3:.0f}"
+            for r in summary["limits"]) + " |")
+
+    lines += ["", "## Quiescent current at zero load (uA)", "",
+              "| Corner | VIN (V) | IB | " + " | ".join(IQ_PARTS) + " | Total |",
+              "|---|---|---|" + "---|" * (len(IQ_PARTS) + 1)]
+    for row in summary["limits"]:
+        lines.append(f"| {row['name']} | {row['vin']:g} | {row['ib_a'] * 1e6:.2f} | "
+                     + " | ".join(f"{row['iq'][part] * 1e6:.2f}" for part in IQ_PARTS)
+                     + f" | {row['iq']['total'] * 1e6:.1f} |")
+
+    lines += ["", "## Pass device", "",
+              f"W = {summary['pass']['w_um']:g} um, the least width on the design's list whose 10 mA gate "
+              "lies at least the floor margin above the second stage's floor at 1.8 V at every table corner.",
+              "", "| Corner | VIN (V) | Gate at 0 A (V) | gm at 0 A (mS) | Cgg at 0 A (pF) | "
+              "Gate at 10 mA (V) | gm at 10 mA (mS) | Cgg at 10 mA (pF) | Floor (V) | Margin (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in summary["limits"]:
+        zero, full, floor = row["pass_zero"], row["pass_full"], row["floor"]
+        lines.append(f"| {row['name']} | {row['vin']:g} | {row['gate_zero_v']:.3f} | "
+                     f"{zero['gm_s'] * 1e3:.3f} | {zero['cgg_f'] * 1e12:.2f} | {row['gate_full_v']:.3f} | "
+                     f"{full['gm_s'] * 1e3:.1f} | {full['cgg_f'] * 1e12:.2f} | {floor['floor_v']:.3f} | "
+                     f"{floor['margin_v'] * 1e3:.0f} |")
+
+    lines += ["", "## Capacitors", "", "| Capacitor | Value (pF) | Units | Side (um) | Area (um2) | "
+              "wcs (pF) | bcs (pF) |", "|---|---|---|---|---|---|---|"]
+    for name, cap in summary["capacitors"].items():
+        lines.append(f"| {name} | {cap['value_f'] * 1e12:.2f} | {cap['instances']} | {cap['side_um']:g} | "
+                     f"{cap['area_um2']:.0f} | {cap['corners_f']['wcs'] * 1e12:.2f} | "
+                     f"{cap['corners_f']['bcs'] * 1e12:.2f} |")
+
+    lines += ["", "## Budgets", "", "| Budget | Figure | Limit | At | Verdict |", "|---|---|---|---|---|"]
+    for name, row in summary["budgets"].items():
+        text, scale, unit = BUDGET_TEXT[name]
+        verdict = "met" if row["met"] else ("missed, listed" if row["listed"] else "MISSED")
+        lines.append(f"| {text} | {row['figure'] * scale:.4g} {unit} | {row['sense']} "
+                     f"{row['limit'] * scale:.4g} {unit} | {row['at']} | {verdict} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,190 @@
+import math
+import shutil
+
+import pytest
+
+from amatchsizer import regulator, spice, topology
+from amatchsizer.regulator import Regulator, RegulatorError
+
+from conftest import CASES, ROOT, edited_copy
+
+DESIGN = ROOT / "designs" / "ldo.toml"
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return regulator.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return regulator.passives()
+
+
+@pytest.fixture(scope="module")
+def sized(sizing_summary):
+    return sizing_summary["regulator"]
+
+
+# ---------------------------------------------------------------- budgets
+
+@pytest.mark.parametrize("figure, sense, met", [
+    (80e-6 * 1.01, "max", False), (80e-6 * 0.99, "max", True),
+    (0.15 * 0.99, "min", False), (0.15 * 1.01, "min", True),
+])
+def test_a_budget_missed_or_met_by_one_percent(figure, sense, met):
+    limit = 80e-6 if sense == "max" else 0.15
+    assert regulator.budget_met(figure, limit, sense) == met
+
+
+@pytest.mark.parametrize("figure, limit, sense", [
+    (None, 1.0, "max"), (math.nan, 1.0, "max"), (1.0, "80", "max"), (1.0, 2.0, "most"),
+])
+def test_a_garbled_budget_fails(figure, limit, sense):
+    with pytest.raises(RegulatorError):
+        regulator.budget_met(figure, limit, sense)
+
+
+def summary_with(iq_a, listed):
+    return {"budgets": {"iq": {"figure": iq_a, "limit": 80e-6, "sense": "max", "at": "fast_hot 3.3 V",
+                               "met": regulator.budget_met(iq_a, 80e-6, "max"), "listed": listed}}}
+
+
+def test_a_missed_budget_fails_the_sizing_unless_listed():
+    assert regulator.budget_faults(summary_with(81e-6, False)) == [
+        "Quiescent current at zero load: 81 uA at fast_hot 3.3 V, against max 80"]
+    assert regulator.budget_faults(summary_with(81e-6, True)) == []
+    assert regulator.budget_faults(summary_with(79e-6, False)) == []
+
+
+@pytest.mark.parametrize("margins, expected", [((0.3, 0.1), 0.1), ((0.1, 0.3), 0.1)])
+def test_worst_margin_is_picked_in_either_order(margins, expected):
+    grid = [{"corner": "tt", "temp": t, "vin": 1.8, "load_a": 0.0, "devices": {"M1": {"margin_v": m}}}
+            for t, m in zip((27.0, 120.0), margins)]
+    margin, where = regulator.worst_margin(grid, "M1")
+    assert margin == expected
+    assert where == f"tt {120 if margins[1] < margins[0] else 27} C 1.8 V 0 mA"
+
+
+def test_worst_margin_of_a_missing_device_fails():
+    with pytest.raises(RegulatorError, match="M99"):
+        regulator.worst_margin([{"devices": {}}], "M99")
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({500: 0.10, 600: 0.16, 800: 0.30}, 600),
+    ({500: 0.30, 600: 0.10, 800: 0.16}, 500),
+    ({500: 0.10, 600: 0.12, 800: 0.14}, 800),
+])
+def test_pass_width_is_the_least_that_clears_the_floor(plan, margins, expected, monkeypatch):
+    stub = Regulator.__new__(Regulator)
+    stub.plan = plan.__class__(**{**plan.__dict__, "pass_w_um": tuple(sorted(margins))})
+    monkeypatch.setattr(stub, "floor", lambda c, t, s, v, w: {"margin_v": margins[w]}, raising=False)
+    monkeypatch.setattr(stub, "_table_points", lambda: [("tt", 27.0)], raising=False)
+    assert stub._choose_pass() == expected
+
+
+# ---------------------------------------------------------------- design file
+
+def test_the_regulator_targets_load(plan):
+    assert plan.ib_a == pytest.approx(2e-6)
+    assert [c[0] for c in plan.corners] == ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+    assert plan.capacitors_f["CC"] == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("[pass]", "[passage]", "no \\[pass\\]"),
+    ("w_um = [500,", "w_um = [-500,", "w_um must be a list"),
+    ("listed_misses = []", 'listed_misses = ["noise"]', "listed_misses"),
+    ("MS5 = {w_um = 4.0, l_um = 1.0}", "MS5 = {w_um = 4.0}", "l_um"),
+    ("feed_forward_units = 10", "feed_forward_units = 2.5", "whole number"),
+    ('limits = "../signoff/ldo.limits.toml"', 'limits = "nowhere.toml"', "limits file"),
+])
+def test_broken_design_files_fail(tmp_path, old, new, words):
+    with pytest.raises(RegulatorError, match=words):
+        regulator.load(edited_copy(DESIGN, tmp_path, old, new))
+
+
+def test_a_garbled_design_file_fails():
+    with pytest.raises(RegulatorError):
+        regulator.load(CASES / "sizing_design_garbled.toml")
+
+
+# ---------------------------------------------------------------- kit passives
+
+def kit_value(tmp_path, deck_lines, vector):
+    lines = ["* kit passive", *deck_lines, ".end", ""]
+    raw = spice.run("\n".join(lines), tmp_path, "passive")
+    return raw[vector]
+
+
+@pytest.mark.parametrize("section, temp", [("wcs", 120.0), ("bcs", -40.0)])
+def test_rppd_value_against_the_kit_model(tmp_path, kit, section, temp):
+    models = spice.models_dir()
+    current = kit_value(tmp_path, [f".lib {models / 'cornerRES.lib'} res_{section}", f".temp {temp:g}",
+                                   "V1 a 0 0.1", "XR a 0 0 rppd w=1u l=144.62u b=0", ".op"], "i(v1)")[0]
+    assert kit.rppd_ohm(1.0, 144.62, section, temp) == pytest.approx(-0.1 / current, rel=0.002)
+
+
+def test_cmim_value_against_an_ac_run_of_the_kit_model(tmp_path, kit):
+    models = spice.models_dir()
+    current = kit_value(tmp_path, [f".lib {models / 'cornerCAP.lib'} cap_wcs", "V1 a 0 dc 0 ac 1",
+                                   "XC a 0 cap_cmim w=36.19u l=36.19u", ".ac lin 1 1meg 1meg"], "i(v1)")[0]
+    assert kit.cmim_f(36.19, 36.19, "wcs") == pytest.approx(abs(current.imag) / (2 * math.pi * 1e6), rel=0.005)
+
+
+def test_a_kit_without_rppd_sheet_values_fails(tmp_path):
+    models = spice.models_dir()
+    for name in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib"):
+        shutil.copy(models / name, tmp_path / name)
+    (tmp_path / "cornerRES.lib").write_text((models / "cornerRES.lib").read_text().replace("rsh_rppd", "rsh_x"))
+    with pytest.raises(RegulatorError, match="rsh_rppd"):
+        regulator.passives(tmp_path)
+
+
+def test_a_missing_kit_file_fails(tmp_path):
+    with pytest.raises(RegulatorError, match="cannot be read"):
+        regulator.passives(tmp_path)
+
+
+# ---------------------------------------------------------------- the sized regulator
+
+def test_every_topology_device_is_sized(sized):
+    assert set(sized["devices"]) == set(topology.DEVICES)
+    assert len(topology.elements(sized["devices"])) > len(topology.DEVICES)
+
+
+def test_every_device_keeps_a_saturation_margin(sized):
+    for name in sized["devices"]:
+        if name in sized["typical"]["devices"]:
+            assert regulator.worst_margin(sized["grid"], name)[0] > 0, name
+
+
+def test_quiescent_current_adds_up_from_its_branches(sized):
+    """Hand sum: 16.5 IB of branch current, M21's 5 IB among them, and 1.2 V over the 240 kOhm divider."""
+    typical = [row for row in sized["limits"] if row["name"] == "typical" and row["vin"] == 2.5][0]
+    ib = typical["ib_a"]
+    expected = (2 + 1 + 2 + 2 + 3.5 + 0.5 + 0.5 + 5) * ib + typical["iq"]["start-up"] + 1.2 / 240e3
+    assert typical["iq"]["total"] == pytest.approx(expected, rel=0.01)
+    assert typical["iq"]["M20"] == pytest.approx(0.5 * ib)
+    assert typical["iq"]["M21"] == pytest.approx(10 * typical["iq"]["M20"], rel=1e-3)
+
+
+def test_mim_area_by_hand(sized):
+    """Cm: three squares of 36.19 um at 1.5 fF/um2 and 40 aF/um of edge give 5.91 pF."""
+    cm = sized["capacitors"]["CM"]
+    assert cm["instances"] * (1.5e-15 * cm["side_um"] ** 2 + 40e-18 * 4 * cm["side_um"]) == \
+        pytest.approx(5.91e-12, rel=0.002)
+    assert sized["mim_area_um2"] == pytest.approx(sum(c["instances"] * c["side_um"] ** 2
+                                                      for c in sized["capacitors"].values()))
+
+
+def test_floor_margin_from_its_parts(sized):
+    for row in sized["floors"]:
+        assert row["margin_v"] == pytest.approx(row["gate_v"] - row["floor_v"])
+    worst = min(sized["floors"], key=lambda row: row["margin_v"])
+    assert sized["budgets"]["floor"]["figure"] == worst["margin_v"]
+
+
+def test_the_budgets_hold(sized):
+    assert all(row["met"] for row in sized["budgets"].values()), sized["budgets"]
