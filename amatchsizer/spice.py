@@ -23,10 +23,10 @@ def models_dir():
     return path
 
 
-def spiceinit():
+def spiceinit(extra=()):
     """The kit's OSDI modules by absolute path, and one thread per run."""
     osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
-    lines = ["* written by amatchsizer.spice", "set num_threads=1"]
+    lines = ["* written by amatchsizer.spice", "set num_threads=1", *extra]
     for name in OSDI_MODULES:
         module = osdi / name
         if not module.is_file():
@@ -50,7 +50,7 @@ def simulator(executable=None):
     return KitNgspice
 
 
-def run(deck, folder, name="deck", executable=None):
+def run(deck, folder, name="deck", executable=None, init=()):
     """Run one deck in its own folder and return its raw file.
 
     Any failure raises: a non-zero exit, a missing raw file, or a raw file spicelib
@@ -59,7 +59,7 @@ def run(deck, folder, name="deck", executable=None):
     # ngspice runs inside the folder, so every path it is given must be absolute
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(init))
     netlist = folder / f"{name}.sp"
     netlist.write_text(deck)
     raw = netlist.with_suffix(".raw")

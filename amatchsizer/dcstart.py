@@ -1,0 +1,127 @@
+"""DC start-up of the regulator from its bias core's zero-current state, at every limits corner."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+from .files import read_toml
+
+# Newton from a poor guess fails on this loop, and ngspice's default 10 us
+# pseudo-transient then stops short of the DC state, so it runs 5 ms here.
+OPTRAN = "optran 1 1 1 1u 5m 0"
+
+VREF_V = 0.6
+VOUT_V = 1.2
+VOUT_TOLERANCE = 0.02
+CURRENT_TOLERANCE = 0.05
+
+
+class StartError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    res: str
+    cap: str
+
+
+def corners(limits):
+    data = read_toml(limits, StartError, "limits file")
+    found = []
+    for entry in data.get("corner") or []:
+        try:
+            found.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]),
+                                str(entry.get("res", "typ")), str(entry.get("cap", "typ"))))
+        except (KeyError, TypeError, ValueError):
+            raise StartError(f"{limits}: a [[corner]] lacks its name, process or temp") from None
+    if not found:
+        raise StartError(f"{limits}: no [[corner]] entries")
+    return found
+
+
+def deck(netlist, corner, vin, zero_state, load_a=0.0):
+    models = spice.models_dir()
+    lines = [
+        f"* regulator DC start-up, {corner.name}, {vin:g} V: written by amatchsizer.dcstart",
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        f"Vin vin 0 {vin:g}",
+        f"Vref vref 0 {VREF_V:g}",
+        "X1 vin vout vout vref 0 pg pg ldo",
+        f"Iload vout 0 {load_a:g}",
+    ]
+    if zero_state:
+        # every bias line at the rail it rests on when no current flows
+        lines.append(f".nodeset v(x1.vbn)=0 v(x1.vbp)={vin:g} v(x1.vcn)=0 v(x1.nr)=0")
+    lines += [".save v(vout) v(pg) i(vin) v(x1.vbn)", ".op", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Start:
+    corner: str
+    vin: float
+    zero_state: bool
+    vout_v: float
+    iq_a: float
+    pseudo_transient: bool
+
+
+def run_one(netlist, corner, vin, zero_state, folder, executable=None):
+    name = f"{corner.name}_{vin:g}_{'zero' if zero_state else 'free'}"
+    raw = spice.run(deck(netlist, corner, vin, zero_state), Path(folder) / name, "start",
+                    executable, init=(OPTRAN,))
+    log = Path(folder) / name / "start.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    try:
+        vout = float(raw["v(vout)"][0])
+        iq = -float(raw["i(vin)"][0])
+    except (IndexError, TypeError, ValueError):
+        raise StartError(f"{folder}/{name}: the operating point lacks v(vout) or i(vin)") from None
+    return Start(corner.name, vin, zero_state, vout, iq, "Transient op" in text)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    corner: str
+    vin: float
+    free: Start
+    zero: Start
+
+    @property
+    def passed(self):
+        settled = abs(self.zero.vout_v - VOUT_V) <= VOUT_TOLERANCE * VOUT_V
+        same = abs(self.zero.iq_a - self.free.iq_a) <= CURRENT_TOLERANCE * abs(self.free.iq_a)
+        return settled and same
+
+
+def run(netlist, limits, vins, folder, workers=None, executable=None):
+    """Each corner and supply twice: from ngspice's own guess and from the zero-current state."""
+    if not Path(netlist).is_file():
+        raise StartError(f"no netlist at {netlist}")
+    jobs = [(corner, vin, zero) for corner in corners(limits) for vin in vins for zero in (False, True)]
+    workers = workers or max(1, len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(workers) as pool:
+        starts = list(pool.map(lambda job: run_one(netlist, *job, folder, executable), jobs))
+    found = {(s.corner, s.vin, s.zero_state): s for s in starts}
+    return [Outcome(c.name, vin, found[(c.name, vin, False)], found[(c.name, vin, True)])
+            for c in corners(limits) for vin in vins]
+
+
+def report(outcomes):
+    lines = ["| Corner | VIN (V) | VOUT, free (V) | IQ, free (uA) | VOUT, from zero (V) | "
+             "IQ, from zero (uA) | Result |", "|---|---|---|---|---|---|---|"]
+    for o in outcomes:
+        lines.append(f"| {o.corner} | {o.vin:g} | {o.free.vout_v:.4f} | {o.free.iq_a * 1e6:.2f} | "
+                     f"{o.zero.vout_v:.4f} | {o.zero.iq_a * 1e6:.2f} | "
+                     f"{'starts' if o.passed else 'FAILS TO START'} |")
+    return "\n".join(lines) + "\n"
