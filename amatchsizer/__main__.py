@@ -13,10 +13,12 @@ STEPS = {
     "resistor-mismatch": "-> table file of rppd and rhigh mismatch from kit Monte Carlo",
     "sizing": "design file, folder of the device tables -> folder for sizing.json and sizing.md",
     "mc-stage1": "sizing.json -> folder for the first stage's Monte Carlo runs and report",
+    "schematic": "sizing.json -> folder for the regulator's ldo.sch, ldo.sym and ldo.spice",
+    "bench": "testbench schematic, folder of the regulator's symbol -> folder for its netlist",
 }
 
 # how many paths each step takes
-PATHS = {"resistor-mismatch": 1, "sizing": 3}
+PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3}
 
 
 def cell_step(step, source, outdir):
@@ -97,6 +99,21 @@ def mc_stage1_step(source, outdir, samples, workers):
     return 0 if all(outcome.agrees for outcome in outcomes.values()) else 1
 
 
+def schematic_step(source, outdir):
+    from . import schematic
+
+    for path in schematic.build(source, outdir):
+        print(path)
+    return 0
+
+
+def bench_step(bench, symbols, outdir):
+    from . import schematic
+
+    print(schematic.build_bench(bench, symbols, outdir))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="amatchsizer",
@@ -121,9 +138,13 @@ def main(argv=None):
             return resistor_mismatch_step(Path(args.paths[0]), args.workers)
         if args.step == "sizing":
             return sizing_step(args.paths[0], Path(args.paths[1]), Path(args.paths[2]))
+        if args.step == "bench":
+            return bench_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]))
         source, outdir = args.paths[0], Path(args.paths[1])
         if args.step == "mc-stage1":
             return mc_stage1_step(source, outdir, args.samples, args.workers)
+        if args.step == "schematic":
+            return schematic_step(source, outdir)
         if args.step == "tables":
             return tables_step(source, outdir)
         if args.step == "tables-check":
