@@ -12,11 +12,12 @@ MISMATCH_SOURCES := amatchsizer/resmismatch.py amatchsizer/spice.py amatchsizer/
 SIZING := build/ldo/sizing.json
 SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py \
 	amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py $(TABLES)
+BENCHES := dc
 
-.PHONY: all setup layout netlist check tables tables-check resistor-mismatch sizing mc-stage1 \
-	test signoff pending clean
+.PHONY: all setup layout netlist schematic benches check tables tables-check resistor-mismatch \
+	sizing mc-stage1 test signoff pending clean
 
-all: tables resistor-mismatch sizing layout netlist
+all: tables resistor-mismatch sizing layout netlist schematic benches
 
 setup: $(VENV)/.installed
 
@@ -34,6 +35,17 @@ layout: $(SIZING)
 netlist: $(SIZING)
 	$(PYTHON) -m amatchsizer netlist $(SIZING) build/netlist
 	@for cell in $(CELLS); do test -s build/netlist/$$cell.spice || { echo "make: no netlist of $$cell" >&2; exit 1; }; done
+
+# the regulator's schematic and symbol, and its xschem netlist beside the cells' netlists
+schematic: $(SIZING)
+	$(PYTHON) -m amatchsizer schematic $(SIZING) build/schematic
+	mkdir -p build/netlist
+	mv build/schematic/ldo.spice build/netlist/ldo.spice
+
+benches: schematic
+	@for bench in $(BENCHES); do \
+		$(PYTHON) -m amatchsizer bench benches/$$bench.sch build/schematic build/benches || exit 1; \
+	done
 
 check: $(SIZING)
 	$(PYTHON) -m amatchsizer check $(SIZING) build/layout
@@ -64,7 +76,7 @@ mc-stage1: $(SIZING)
 test: tables sizing
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout netlist resistor-mismatch
+signoff: layout netlist resistor-mismatch schematic benches
 	signoff run signoff/ldo.toml
 
 pending:
