@@ -27,6 +27,7 @@ The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | KLayout (Python module `klayout`) | the project's own structure check on the GDS |
 | ngspice 45 | the device tables and their second simulations, run through the Python package spicelib; also run by `signoff` |
 | Netgen | run by `signoff` |
+| xschem 3.4.7 | the regulator's schematic and the testbenches, netlisted in batch with the kit's xschemrc |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, `signoff/pending`, which also names every row, cell and fault of the specification not built yet. Print it with `make pending`.
 
@@ -39,6 +40,17 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `ldo_mirror` | mirror load M8 and M9, sg13_hv_pmos, 2 units of W = 6.5 um, L = 10 um each | one row ABBA, a dummy at each end, own n-well tied to the source node (VIN), ntap ring |
 
 Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `da`, `db` (drains of the first and second device) and `ga`, `gb` (their gates), labelled on Metal3. The parent ties `ga` to `gb` where the gates are common. The sizes are the matching sizer's, from `build/ldo/sizing.json`. The committed netlists `cells/CELL.spice` are written by `python -m amatchsizer netlist`, with one instance for every unit, and sign-off holds each equal to the copy that the build writes under `build/netlist`.
+
+## Regulator schematic
+
+`python -m amatchsizer schematic` draws every device of `amatchsizer/topology.py` as a kit symbol instance, one instance for every unit, on a grid grouped by part, with a net label on every pin. It also writes a plain box symbol with the ports VIN, VOUT, VSENSE, VREF, VSS, N2 and PG, in that order, and netlists the schematic with xschem as `.subckt ldo`. The sizes are read from `regulator.devices` in the sizing file. Sign-off holds the committed copies `cells/ldo.sch`, `cells/ldo.sym` and `cells/ldo.spice` equal to the built ones, so after a change of the sizing they are renewed with:
+
+    make schematic
+    cp build/schematic/ldo.sch build/schematic/ldo.sym build/netlist/ldo.spice cells/
+
+The committed copies were written from the prototype sizes in `tests/cases/regulator_sizes.json`, which the tests also use, until the sizer writes the regulator's devices.
+
+The testbench `benches/dc.sch` feeds VIN from `{vdd}` and VREF from an ideal 0.6 V source, ties VSENSE to VOUT and N2 to PG, and prints `vout` at the load `iload`, `iq_ua` at zero load and `loadreg_mv_per_ma` from a 0 to 10 mA load sweep. ngspice does not always find the bias point at 1.8 V directly, and its optran fallback would hand on a pseudo-transient state that has not settled, so the bench turns optran off and starts every sweep just above 3.3 V, following the supply down to `vdd`.
 
 ## Matching sizer
 
@@ -59,9 +71,11 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 | `mc-stage1` | runs 300 Monte Carlo samples of the sized first stage, clean and with the pair quartered, against the prediction (outside CI) |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
+| `schematic` | draws the whole regulator as an xschem schematic and symbol into `build/schematic` from `build/ldo/sizing.json`, and writes its xschem netlist to `build/netlist/ldo.spice` |
+| `benches` | netlists the testbenches under `benches` with xschem into `build/benches`, against the symbol in `build/schematic` |
 | `check` | runs the structure check on every drawn cell (end dummies on every row, one centroid for both devices) |
 | `test` | builds the tables and the sizing, then runs the tests with pytest |
-| `signoff` | builds the cells, netlists and resistor table, then runs `signoff run signoff/ldo.toml` |
+| `signoff` | builds the cells, netlists, regulator schematic, benches and resistor table, then runs `signoff run signoff/ldo.toml` |
 
 ## Design notes
 
