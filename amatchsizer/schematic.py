@@ -294,7 +294,7 @@ def check_netlist(text, elements):
             missing.append(element.name)
             continue
         nets = list(element.nets.values())
-        if words[1:len(nets) + 1] != nets or words[len(nets) + 1] != element.device:
+        if words[1:len(nets) + 2] != nets + [element.device]:
             wrong.append(element.name)
     if missing:
         raise SchematicError(f"the netlist lacks {', '.join(missing)}")
