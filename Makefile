@@ -14,7 +14,7 @@ SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py
 	amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py $(TABLES)
 BENCHES := dc
 
-.PHONY: all setup layout netlist schematic benches check tables tables-check resistor-mismatch \
+.PHONY: all setup layout netlist schematic benches check dc-start tables tables-check resistor-mismatch \
 	sizing mc-stage1 test signoff pending clean
 
 all: tables resistor-mismatch sizing layout netlist schematic benches
@@ -50,6 +50,11 @@ benches: schematic
 check: $(SIZING)
 	$(PYTHON) -m amatchsizer check $(SIZING) build/layout
 
+# the regulator's bias core, held at zero current, must start at every limits corner
+dc-start: schematic
+	$(PYTHON) -m amatchsizer dc-start signoff/ldo.limits.toml build/netlist/ldo.spice build/ldo/dc_start \
+		$(if $(WORKERS),--workers $(WORKERS))
+
 tables: $(TABLES)
 
 $(TABLES) &: $(TABLE_SOURCES)
@@ -73,7 +78,7 @@ $(SIZING): $(SIZING_SOURCES)
 mc-stage1: $(SIZING)
 	$(PYTHON) -m amatchsizer mc-stage1 $(SIZING) build/ldo/mc_stage1 $(if $(WORKERS),--workers $(WORKERS))
 
-test: tables sizing
+test: tables sizing benches
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout netlist resistor-mismatch schematic benches

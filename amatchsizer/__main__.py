@@ -15,10 +15,11 @@ STEPS = {
     "mc-stage1": "sizing.json -> folder for the first stage's Monte Carlo runs and report",
     "schematic": "sizing.json -> folder for the regulator's ldo.sch, ldo.sym and ldo.spice",
     "bench": "testbench schematic, folder of the regulator's symbol -> folder for its netlist",
+    "dc-start": "limits file, regulator netlist -> folder for the DC start-up runs and report",
 }
 
 # how many paths each step takes
-PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3}
+PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3}
 
 
 def cell_step(step, source, outdir):
@@ -118,6 +119,17 @@ def bench_step(bench, symbols, outdir):
     return 0
 
 
+def dc_start_step(limits, netlist, outdir, workers):
+    from . import dcstart
+
+    outcomes = dcstart.run(netlist, limits, dcstart.SUPPLIES, outdir, workers)
+    text = dcstart.report(outcomes)
+    (outdir / "report.md").write_text(f"<!-- written by python -m amatchsizer dc-start {limits} {netlist} -->\n"
+                                      + text)
+    print(text, end="")
+    return 0 if all(outcome.passed for outcome in outcomes) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="amatchsizer",
@@ -127,7 +139,7 @@ def main(argv=None):
     parser.add_argument("paths", nargs="+", metavar="PATH",
                         help="design, table or case file, then the folder that the step writes or reads")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs of resistor-mismatch "
-                        "and mc-stage1 (default: every CPU that this process may use)")
+                        "mc-stage1 and dc-start (default: every CPU that this process may use)")
     parser.add_argument("--samples", type=int, default=300,
                         help="Monte Carlo samples of mc-stage1 (default 300)")
     args = parser.parse_args(argv)
@@ -144,6 +156,8 @@ def main(argv=None):
             return sizing_step(args.paths[0], Path(args.paths[1]), Path(args.paths[2]))
         if args.step == "bench":
             return bench_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]))
+        if args.step == "dc-start":
+            return dc_start_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]), args.workers)
         source, outdir = args.paths[0], Path(args.paths[1])
         if args.step == "mc-stage1":
             return mc_stage1_step(source, outdir, args.samples, args.workers)

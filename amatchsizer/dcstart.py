@@ -8,14 +8,24 @@ from pathlib import Path
 from . import spice
 from .files import read_toml
 
-# Newton from a poor guess fails on this loop, and ngspice's default 10 us
-# pseudo-transient then stops short of the DC state, so it runs 5 ms here.
-OPTRAN = "optran 1 1 1 1u 5m 0"
+# Newton from ngspice's own guess fails on this loop at 1.8 V at some corners, and the
+# 10 us pseudo-transient it then falls back on stops short of the DC state and is
+# reported as if it were one. The pseudo-transient is turned off, so a failure is an
+# error, and the free run starts at 3.3 V, where stepping converges, and follows VIN down.
+OPTRAN = "optran 1 1 1 0 10u 0"
+TOP_V = 3.3
 
+# ngspice's gmin stepping pulls every node towards ground and so discards node sets:
+# an operating point "from" the zero-current state found the working point even with
+# the injector's gate on VSS. The core is therefore held at zero current by initial
+# conditions instead, with VIN at its final value, and must leave that state.
+HOLD_S = 20e-6
+
+SUPPLIES = (1.8, 3.3)
 VREF_V = 0.6
 VOUT_V = 1.2
 VOUT_TOLERANCE = 0.02
-CURRENT_TOLERANCE = 0.05
+BIAS_TOLERANCE = 0.05
 
 
 class StartError(RuntimeError):
@@ -54,16 +64,19 @@ def deck(netlist, corner, vin, zero_state, load_a=0.0):
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
-        f"Vin vin 0 {vin:g}",
+        f"Vin vin 0 {vin if zero_state else TOP_V:g}",
         f"Vref vref 0 {VREF_V:g}",
         "X1 vin vout vout vref 0 pg pg ldo",
         f"Iload vout 0 {load_a:g}",
+        ".save v(vout) v(pg) i(vin) v(x1.vbn)",
     ]
     if zero_state:
         # every bias line at the rail it rests on when no current flows
-        lines.append(f".nodeset v(x1.vbn)=0 v(x1.vbp)={vin:g} v(x1.vcn)=0 v(x1.nr)=0")
-    lines += [".save v(vout) v(pg) i(vin) v(x1.vbn)", ".op", ".end", ""]
-    return "\n".join(lines)
+        lines += [f".ic v(x1.vbn)=0 v(x1.vbp)={vin:g} v(x1.vcn)=0 v(x1.nr)=0",
+                  f".tran {HOLD_S / 2000:g} {HOLD_S:g} uic"]
+    else:
+        lines.append(f".dc Vin {TOP_V:g} {vin:g} -0.01")
+    return "\n".join(lines + [".end", ""])
 
 
 @dataclass(frozen=True)
@@ -73,7 +86,7 @@ class Start:
     zero_state: bool
     vout_v: float
     iq_a: float
-    pseudo_transient: bool
+    vbn_v: float
 
 
 def run_one(netlist, corner, vin, zero_state, folder, executable=None):
@@ -83,11 +96,14 @@ def run_one(netlist, corner, vin, zero_state, folder, executable=None):
     log = Path(folder) / name / "start.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     try:
-        vout = float(raw["v(vout)"][0])
-        iq = -float(raw["i(vin)"][0])
+        vout = float(raw["v(vout)"][-1])
+        iq = -float(raw["i(vin)"][-1])
+        vbn = float(raw["v(x1.vbn)"][-1])
     except (IndexError, TypeError, ValueError):
-        raise StartError(f"{folder}/{name}: the operating point lacks v(vout) or i(vin)") from None
-    return Start(corner.name, vin, zero_state, vout, iq, "Transient op" in text)
+        raise StartError(f"{folder}/{name}: the run lacks v(vout), i(vin) or v(x1.vbn)") from None
+    if "Transient op" in text:
+        raise StartError(f"{folder}/{name}: ngspice fell back on a pseudo-transient")
+    return Start(corner.name, vin, zero_state, vout, iq, vbn)
 
 
 @dataclass(frozen=True)
@@ -99,9 +115,10 @@ class Outcome:
 
     @property
     def passed(self):
-        settled = abs(self.zero.vout_v - VOUT_V) <= VOUT_TOLERANCE * VOUT_V
-        same = abs(self.zero.iq_a - self.free.iq_a) <= CURRENT_TOLERANCE * abs(self.free.iq_a)
-        return settled and same
+        """The free run regulates, and the held core reaches the free run's bias voltage."""
+        settled = abs(self.free.vout_v - VOUT_V) <= VOUT_TOLERANCE * VOUT_V
+        started = abs(self.zero.vbn_v - self.free.vbn_v) <= BIAS_TOLERANCE * self.free.vbn_v
+        return settled and started
 
 
 def run(netlist, limits, vins, folder, workers=None, executable=None):
@@ -118,10 +135,10 @@ def run(netlist, limits, vins, folder, workers=None, executable=None):
 
 
 def report(outcomes):
-    lines = ["| Corner | VIN (V) | VOUT, free (V) | IQ, free (uA) | VOUT, from zero (V) | "
-             "IQ, from zero (uA) | Result |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | VIN (V) | VOUT (V) | IQ (uA) | vbn (V) | vbn after the held start (V) | Result |",
+             "|---|---|---|---|---|---|---|"]
     for o in outcomes:
         lines.append(f"| {o.corner} | {o.vin:g} | {o.free.vout_v:.4f} | {o.free.iq_a * 1e6:.2f} | "
-                     f"{o.zero.vout_v:.4f} | {o.zero.iq_a * 1e6:.2f} | "
+                     f"{o.free.vbn_v:.4f} | {o.zero.vbn_v:.4f} | "
                      f"{'starts' if o.passed else 'FAILS TO START'} |")
     return "\n".join(lines) + "\n"

@@ -1,11 +1,11 @@
 Design review of the plan
 =========================
 
-The plan of the regulator has had two design reviews before any regulator part
-was built. This table names each finding, its severity, the fix now in the plan
-or the reason for none, and the test or run that covers it. Nearly every such
-test belongs to a part that is not built yet, and the row says so; those cases
-are on the pending list.
+The plan of the regulator has had three design reviews before any regulator part
+was built. These tables name each finding, its severity, the fix now in the
+plan or the reason for none, and the test or run that covers it. Where a test
+belongs to a part that is not built yet, the row says so, and the case is on
+the pending list.
 
 First design review
 -------------------
@@ -39,8 +39,12 @@ First design review
        quiescent current at every corner of the limits file with that corner's
        resistor and capacitor sections. The ss, bcs, 120 C, 3.3 V crossing runs
        outside CI.
-     - Not built yet: the iq row on the dc bench, the sizing's quiescent-current
-       print and the crossing run outside CI.
+     - ``make sizing`` prints the quiescent current branch by branch at every
+       limits corner with that corner's resistor section, and fails above
+       80 uA: worst 56.05 uA at fast_hot, 3.3 V. The iq row on the dc bench
+       reads 32.85 to 60.97 uA on the schematic (``signoff run
+       signoff/ldo.toml``). Not built yet: the row on the extracted netlist and
+       the crossing run outside CI.
    * - 3
      - The quarter_pair fault clears the mismatch row by a thin margin. At the
        typical corner with 40 samples, the quartered pair gave 13.8 to 14.7 mV
@@ -75,8 +79,12 @@ First design review
        boosted current, and the 10 mA gate voltage must lie at least 0.15 V
        above it. The dc and loadstep benches print the pass gate's minimum at
        the slow corners.
-     - Not built yet: the sizing's pass-width rule and the gate minimum in the
-       dc and loadstep benches.
+     - ``make sizing`` takes the least pass width whose 10 mA gate clears the
+       floor by 150 mV at every table corner at 1.8 V: 1000 um, with 232 mV at
+       ss, 120 C. ``tests/test_regulator.py`` holds the choice with unequal
+       margins in either order, and the 10 mA gate at tt, 27 C against ngspice
+       (1.372 V predicted, 1.365 V simulated). Not built yet: the gate minimum
+       in the dc and loadstep benches.
    * - 6
      - The load step fails on the plan's own estimate at slow_hot. At 1.8 V,
        0.1 to 10 mA in 1 us and 50 pF, the estimated dip is 0.29 V against
@@ -118,8 +126,11 @@ First design review
        Ct = 2 pF puts p1 (2.39 MHz) above p2 (1.40 MHz), by the closed forms
        that ``python3 studies/review2/probe_loops.py`` prints. The sizing
        sets the values.
-     - Not built yet: the sizing, the test of the closed forms against the
-       nodal solution, and the current-density check.
+     - ``make sizing`` takes the MIM area of Cm, Ct and Cc from the same values
+       as the schematic (7711 um2 at the plan's budget values), held by a hand
+       calculation in ``tests/test_regulator.py`` and an AC run of the kit's
+       cmim. Not built yet: the closed forms against the nodal solution, Cgg at
+       the operating point in the model, and the current-density check.
 
 Second design review
 --------------------
@@ -171,7 +182,77 @@ core, the first stage and the start-up bench do not exist.
      - Held by reading. A constant-gm core has a zero-current state, the ramp
        pushes 0.09 to 0.17 uA through 0.5 pF of bias-line capacitance, and no
        run tests a slow ramp, a dip or a start from zero current.
-     - Not built yet. The rules (a start-up branch that works at DC, and at
-       every corner a 10 ms ramp, a VIN dip and return, and a run from the
-       core's zero-current state) are in Capacitor-less LDO for the LNA
-       supply, section Start-up.
+     - The DC part is built. ``make dc-start``, in CI, holds the core at zero
+       current by initial conditions at every limits corner at 1.8 and 3.3 V,
+       and the core reaches its operating point at all ten. The planted fault
+       no_startup_injector fails it at all ten. Node sets could not serve,
+       because ngspice's gmin stepping discards them. Not built yet: the 10 ms
+       ramp, the VIN dip and the transient start in the startup bench (Capacitor-less
+       LDO for the LNA supply, section Start-up).
+
+Third design review
+-------------------
+
+One reviewer read the revised plan and checked figures on the review-2 model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - With Cc counted in C2, the drop_cgg fault could not fail. At 0, 0.1 and
+       10 mA, 10 and 100 pF, leaving Cgg out moved the patched model against
+       the patched circuit by at most 1.36 times in crossover, 8.4 degrees and
+       1.48 times in the -180 degree frequency.
+     - serious
+     - Cc sits on N2's side of the pass-gate break and is its own element in
+       the model, where the pass-gate probe's crossover at 10 mA moves by a
+       factor of 2 without Cgg.
+     - The schematic draws Cc from N2 to VOUT (``cells/ldo.spice``). Not built
+       yet: the model, the proof and the drop_cgg fault.
+   * - 13
+     - The load step lost its estimate while every term moved the wrong way.
+       At slow_hot, 1.8 V and 50 pF the Cm-branch estimate is about 0.76 V.
+     - serious
+     - The sizing holds its own dip estimate, with Cc's charge and the
+       boosters' current, under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V,
+       and the loadstep bench runs on the schematic with the loop bench.
+     - Not built yet: the dip estimate and the loadstep bench. The boosters
+       M14 and M20 are in the schematic (Capacitor-less LDO for the LNA
+       supply, section Circuit).
+   * - 14
+     - The pass-gate probe had no place to go: the second stage's output and
+       the pass gate are one net inside the block, and the block holds no
+       ideal element.
+     - serious
+     - The line is brought out as the ports N2 and PG, tied by the parent.
+     - The schematic's subcircuit has N2 and PG as its last two ports
+       (``tests/test_schematic.py`` holds the port order), and the dc bench
+       ties them. Not built yet: the loop bench's probe between them.
+   * - 15
+     - Cc departs from the thesis's Cm and Ct network and has costs: PSRR near
+       100 kHz of about 30 to 36 dB in the linear model, and a VIN step coupled
+       to the pass gate.
+     - minor
+     - Cc stays, because the pass-gate rule cannot be met without it at 10 mA
+       in any variant swept, and the regulator note records it.
+     - Recorded with its reason and costs in Capacitor-less LDO for the LNA
+       supply, section Circuit; its MIM area (1329 um2) is in the sizing's
+       budget. Not built yet: the psrr and linestep benches that show the
+       costs.
+   * - 16
+     - The quiescent budget was not shown to buy the zero-load margin. At zero
+       load, 100 pF and 120 C, about 15 uA in the pass device gives 0.25 to
+       0.37 mS, where the sweep reads about 40 to 48 degrees.
+     - serious
+     - M20 and M21 are budgeted apart, and the sizing shows 45 degrees at both
+       probes at every corner within 80 uA, or lists the miss.
+     - ``make sizing`` prints M20 and M21 apart at every limits corner (M21
+       10.0 uA at typical and 1.8 V, 14.7 uA at fast_hot and 3.3 V), and the
+       pass device's gm at zero load (0.29 to 0.49 mS). Not built yet: the
+       margins at both probes.

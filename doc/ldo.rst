@@ -11,14 +11,14 @@ Cm from VOUT to the first stage's output n1 and Ct from VOUT to the source node
 nt of gmt1. Every MOS device is an hv (3.3 V) device of SG13G2, because any
 node can see the full input.
 
-This note describes the regulator as planned. The first stage's matched devices
-and the feedback divider are sized (section Matching sizer), and of its cells
-the input pair (``ldo_pair``), the folding sinks (``ldo_fold``) and the first
-stage's mirror load (``ldo_mirror``) are drawn. The bias core, the second
-stage, the pass device, the divider and capacitor layouts, the regulator's
-schematic and its benches are not built. Only the first stage has been
-simulated on transistors, for its offset. The loop figures below come from a
-linear model of the plan, run by ``python3 studies/review2/probe_loops.py``.
+Every device of the regulator is sized (sections Matching sizer and DC
+sizing), and its schematic meets the DC rows at every corner. Of its cells the
+input pair (``ldo_pair``), the folding sinks (``ldo_fold``) and the first
+stage's mirror load (``ldo_mirror``) are drawn. The stability sizing, the loop
+and transient benches and the other layout cells are not built, and the
+compensation capacitors hold the plan's budget values. The loop figures below
+come from a linear model of the plan, run by ``python3
+studies/review2/probe_loops.py``.
 
 Ports
 -----
@@ -31,33 +31,118 @@ VOUT    output     1.20 V, 0 to 10 mA  regulated supply for the LNA
 VSENSE  input      tied to VOUT        top of the feedback divider
 VREF    input      0.6 V               reference, an ideal source in every bench
 VSS     ground     0 V                 substrate and return
+N2      output                         second stage's output, tied to PG by the parent
+PG      input                          pass device's gate, tied to N2 by the parent
 ======  =========  ==================  ==========================================
 
 VSENSE is a port of its own so that a bench can break the loop there without
-touching the block.
+touching the block. N2 and PG are the same kind of break for the pass-gate line,
+where the loop bench puts its second probe.
 
 Circuit
 -------
 
+The schematic is ``cells/ldo.sch``, written by ``python -m amatchsizer
+schematic`` from the sizes in ``build/ldo/sizing.json`` and the connections in
+``amatchsizer/topology.py``, and netlisted by xschem into ``cells/ldo.spice``.
+Every device is a kit device (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim), and
+the block holds no ideal element. Its ports are those above plus the pass-gate
+line, brought out as N2 (the second stage's output) and PG (the pass device's
+gate), which the parent ties as it ties VSENSE to VOUT.
+
 The bias is a constant-gm reference with an rppd resistor and a start-up
-branch, giving a unit current of 2 uA from VIN. rppd rather than rhigh, because
-rhigh falls to 0.6 of typical at the bcs corner and 120 C and would more than
-double the bias current.
+branch, giving a unit current IB of 2 uA from VIN. rppd rather than rhigh,
+because rhigh falls to 0.6 of typical at the bcs corner and 120 C and would
+more than double the bias current. Every branch current is a fixed multiple of
+IB, set by copies of two reference devices: PMOS sources copy the tail M1
+(L = 2 um, the same current density), and NMOS sinks are whole units of the
+folding sinks M4 and M5 (9.5/10 um, 1 uA each at typical).
+
+================  ===============================  ==============================================
+Devices           Connection                       Function
+================  ===============================  ==============================================
+MB1, MB2, RB      MB1 diode on vbn, MB2 four       constant-gm core, IB = (VGS1 - VGS2)/RB
+                  times wider with RB in its
+                  source
+MB3, MB4          PMOS mirror, MB4 the diode       closes the core, sets vbp
+                  on vbp
+MS2 to MS4, MS5   three long PMOS in series pull   start-up detector: ns is high only while
+                  ns up, MS5 (gate vbn) pulls it   vbn is low
+                  down
+MS1               from vbp to vbn, gate ns         injects current into the core until it runs,
+                                                   then sits with VGS below zero
+MB5, MB6          MB5 (vbp) into the narrow        cascode bias vcn, which puts the folding node
+                  diode MB6                        at 0.35 V at tt, 27 C
+================  ===============================  ==============================================
 
 The first stage is a folded cascode with a PMOS input pair, M2 and M3. The pair
 is PMOS because the input common mode is 0.6 V and the hv NMOS threshold is
 about 0.62 V. It sits in its own n-well tied to the tail node, so it has no body
-effect. Its output n1 rises with FB.
+effect. M2 takes the feedback tap FB and M3 takes VREF, so the output n1 rises
+with FB.
 
-The second stage is non-inverting: n2 rises with n1 and with nt. The pass
-device inverts: its current into VOUT falls as its gate n2 rises. The main loop
-is therefore negative. The second stage's device-level connections, and those
-of the boosters M14 and M20, are rebuilt from the thesis's sections 4.1 to 4.3,
-because its schematic figure is not legible in our copy; they are recorded here
-with their reasons when that cell is drawn. The loop study assumes that the gm2
-path reaches n2 through a current mirror, which a non-inverting path from n1
-needs, and that the common-gate gmt1 device drains into n2, directly or through
-a mirror.
+The second stage and the boosters are rebuilt from the text of Capacitor-less
+LDO Design Techniques for Portable Applications in Nanometer CMOS, sections 4.1
+to 4.3, because the schematic figure of section 4.2 is not legible in our copy.
+Where the text places a device, it keeps the thesis's name: M10 takes n1
+(section 4.3), M14 is the common-gate device gmt1 with Ct at its source and the
+undershoot booster (sections 4.2 and 4.3), M15 is the sink whose output
+resistance degenerates M14 (section 4.1.2, equations 4.3 and 4.5), M20 is the
+second booster and M21 the feed-forward device gmf (sections 4.2 and 4.3). The
+other connections are ours, each with the reason below. The thesis's M18 and
+M19 have no counterpart, and their names are left unused so that M20 and M21
+keep theirs.
+
+======  =======  =======  =======  ====================================================================
+Device  Drain    Gate     Source   Reason
+======  =======  =======  =======  ====================================================================
+M10     nm       n1       VIN      n1 sits a PMOS source-gate voltage below VIN, so a PMOS takes it
+                                   without a level shift; it carries IB at gm/ID = 15 (gm2 near 30 uS)
+M11     nm       nm       VSS      diode of the gm2 path's mirror; the thesis's Rt = 1/gmt at the node
+                                   that drives gmt and Gm1 (section 4.1.2). Its gm/ID of 5 lifts nm
+                                   so that nt clears M15's saturation voltage
+M13     N2       nm       VSS      copies M11 one to one into n2, so n2 rises with n1: the gm2 path,
+                                   with one mirror node, which carries the stage's DC gain
+M14     N2       nm       nt       common-gate gmt1 from nt into n2, so n2 rises with nt. On an
+                                   undershoot Cm pulls n1 down and nm up while Ct pulls nt down, so its
+                                   VGS grows by both swings (the thesis's 2 delta V, section 4.3) and its
+                                   current, which no tail limits, discharges the pass gate
+M15     nt       vbn      VSS      1.5 IB sink at nt. Its output resistance degenerates M14, so at DC
+                                   M14 carries M15's current and its gate path adds no gain (Gm1 =
+                                   1/rds15, equation 4.5)
+M12     N2       vbp      VIN      pull-up of n2, 2.5 IB: M13's IB and M14's 1.5 IB
+M16     nf       vbp      VIN      source of the feed-forward branch, IB
+M17     nf       nm       VSS      takes half of M11's current out of nf, so M20 gets IB - I11/2,
+                                   which rises with n1
+M20     nf       nf       VSS      overshoot booster: on an overshoot Cm lifts n1, M10 and M17 turn off
+                                   and M20 takes all of M16's current, twice its quiescent 0.5 IB
+M21     VOUT     nf       VSS      feed-forward gmf, ten units of M20: 5 IB (10 uA) at rest, sinking
+                                   more from VOUT as n1 rises
+MP      VOUT     PG       VIN      pass device, 16 segments of 62.5/0.45 um in 5 fingers
+======  =======  =======  =======  ====================================================================
+
+With these connections n1, n2 and nf all rise with FB, and the pass device
+inverts, so the main loop is negative. The gm2 path holds one mirror node (nm)
+and the gmt1 path none, which is the reading of the plan's loop study in which
+the mirror node sits in the gm2 path only. The feed-forward path from n1 to
+VOUT passes two mirror nodes, nm and nf.
+
+The compensation capacitors are MIM (cap_cmim), each with its top plate on the
+high-impedance node: Cm from n1 to VOUT, Ct from nt to VOUT, and Cc from N2 to
+VOUT. Cm and Ct are the thesis's (figure 4.4). Cc is the project's addition. It
+is needed because the pass-gate probe must read at least 45 degrees at every
+load (section Loop measurement), and the plan's linear study found no variant
+that does so at 10 mA without it: with mirror nodes in both second-stage paths
+the model is unstable at 10 mA and 100 pF, and with Cc = 2 pF on N2's side of
+the break it reads 51.6 to 69.7 degrees (``python3
+../shared/studies/compensation_sweep.py``). Cc sits in parallel with the pass
+device's own Cgd, so the thesis's elements stay as they are. It has three
+costs. It lowers the supply rejection near 100 kHz (about 30 to 36 dB in the
+linear model, against 39 to 56 dB without it, close to the 30 dB stretch row),
+it couples a VIN step straight to the pass gate, so the line-step bench must
+also hold the 1.4 V peak, and its 2 pF take 1329 um2 of MIM. The capacitor
+values are the plan's budget values (Cm 5.91 pF, Ct 3.69 pF, Cc 2 pF) until the
+stability sizing sets them.
 
 The feedback divider is two equal rppd resistors of 120 kOhm, so FB is VSENSE/2.
 
@@ -214,6 +299,45 @@ timed on the extracted netlist before the bench list grows, so it runs on the
 schematic netlist first and joins CI once its time on the extracted netlist is
 known.
 
+The start-up branch is MS1 to MS5 (section Circuit). While the core carries no
+current, vbn is low, MS5 is off and the long PMOS stack MS2 to MS4 pulls ns up,
+so MS1 draws current from vbp into vbn until the core runs. Then MS5 pulls ns
+to a few millivolts and MS1 sits with its gate below its source. The sizing
+bounds the stack's current by its top device alone with all of VIN across it,
+0.4 to 0.7 uA at 1.8 V and 1.8 to 3.1 uA at 3.3 V, and counts that bound in the
+quiescent current.
+
+``make dc-start`` checks the DC part of this at every corner of the limits file
+at 1.8 and 3.3 V. It finds the operating point by a DC sweep down from 3.3 V,
+and then holds the core at zero current by initial conditions (vbn and vcn at
+VSS, vbp at VIN) with VIN already at its final value, runs 20 us, and requires
+vbn to end within 5 % of the operating point's value. Node sets, which the plan
+names for this, cannot show it in ngspice: its gmin stepping pulls every node
+towards ground and discards them, and with the injector's gate tied to VSS an
+operating point "from" the zero-current state still came out at the working
+current. With initial conditions the same fault is caught at every corner.
+
+==========  =======  ========  =======  =======  ====================
+Corner      VIN (V)  VOUT (V)  IQ (uA)  vbn (V)  vbn after 20 us (V)
+==========  =======  ========  =======  =======  ====================
+typical     1.8      1.2001    42.30    0.7162   0.7162
+typical     3.3      1.2001    44.48    0.7190   0.7190
+slow_cold   1.8      1.2001    32.85    0.7882   0.7882
+slow_cold   3.3      1.2001    35.04    0.7909   0.7909
+slow_hot    1.8      1.2002    44.97    0.6995   0.6995
+slow_hot    3.3      1.2002    46.80    0.7024   0.7024
+fast_hot    1.8      1.2003    58.69    0.6333   0.6333
+fast_hot    3.3      1.2003    60.97    0.6364   0.6364
+fast_cold   1.8      1.2001    42.91    0.7111   0.7111
+fast_cold   3.3      1.2001    45.58    0.7139   0.7139
+==========  =======  ========  =======  =======  ====================
+
+The planted fault ``tests/faults/no_startup_injector.patch`` ties MS1's gate to
+VSS. ``signoff run signoff/ldo.toml`` applies it as the fault
+no_startup_injector, rebuilds the schematic, and ``make dc-start`` then fails
+at all ten points, with vbn left at 0.010 to 0.041 V. The pass gate hold of the
+first rule, the peak of VOUT and the transient runs are not built yet.
+
 Matching sizer
 --------------
 
@@ -329,6 +453,148 @@ planted bug that counts one device of each pair instead of two is caught by it.
 The same bench at ss, -40 C and 1.8 V without mismatch gives the pair's VSG that
 the headroom check takes from the tables within 20 mV.
 
+DC sizing
+---------
+
+``make sizing`` sizes the rest of the regulator around the matched first
+stage, from the device tables, and adds it to ``build/ldo/sizing.json`` and
+``build/ldo/sizing.md``. Every branch current is a fixed multiple of IB, so
+the sizing first solves the constant-gm core, VGS(MB1) - VGS(MB2) = IB RB, from
+the tables at each corner and temperature with that corner's rppd. The rppd
+value comes from the kit's model file (sheet resistance of the section, width
+offset, end resistance and temperature coefficients), and the tests hold it to
+an ngspice run of the kit's rppd within 0.2 %. RB is 37.2 kOhm (1 x 144.6 um),
+which gives IB = 2.0 uA at tt, 27 C.
+
+Devices with a gm/ID target take their width from the tables at tt, 27 C (M10
+at 15, M11 and M13 at 5, M14 at 22, M20 at 20). Node voltages then follow
+device by device (the bias lines, the folding node from vcn, n1 from M10's
+source-gate voltage, nm, nt from M14 with its body effect, nf, and the pass
+gate from the pass device at its load), and each device's saturation margin is
+its VDS less its table Vdsat at that point. The sizing evaluates every table
+corner and temperature (15 points) at 1.8 and 3.3 V and at 0 and 10 mA, and
+every corner of the limits file with its own resistor and capacitor sections at
+1.8, 2.5 and 3.3 V. The pass device carries ID = Iload + Idiv + If at each
+load, where If is M21's current.
+
+Sizes and least margins, from ``make sizing`` (ID and gm/ID at tt, 27 C and
+2.5 V):
+
+======  ======  ======  =====  =======  =====  ===========  ====================
+Device  W (um)  L (um)  Units  ID (uA)  gm/ID  Margin (mV)  Least at
+======  ======  ======  =====  =======  =====  ===========  ====================
+MB1     19      10      2      2.02     10.4   403          ff 120 C 1.8 V 0 mA
+MB2     76      10      8      2.02     16.0   744          ss -40 C 1.8 V 0 mA
+MB3     9.62    2       1      2.02     10.0   897          ss -40 C 1.8 V 0 mA
+MB4     9.62    2       1      2.02     10.0   487          ff 120 C 1.8 V 0 mA
+MS1     1       1       1                      switch
+MS2     0.3     10      1                      switch
+MS3     0.3     10      1                      switch
+MS4     0.3     10      1                      switch
+MS5     4       1       1                      switch
+MB5     9.62    2       1      2.02     10.0   254          sf 120 C 1.8 V 0 mA
+MB6     1.14    10      1      2.02     3.4    677          ff 120 C 1.8 V 0 mA
+M1      19.24   2       1      4.05     10.0   324          ss -40 C 1.8 V 0 mA
+M2      29      0.8     4      2.02     18.9   447          ff 120 C 3.3 V 0 mA
+M3      29      0.8     4      2.02     18.9   447          ff 120 C 3.3 V 0 mA
+M4      38      10      4      4.05     10.4   140          ss -40 C 1.8 V 0 mA
+M5      38      10      4      4.05     10.4   140          ss -40 C 1.8 V 0 mA
+M6      1.96    1       1      2.02     12.3   124          fs 120 C 1.8 V 0 mA
+M7      1.96    1       1      2.02     12.3   502          ss 120 C 1.8 V 0 mA
+M8      13      10      2      2.02     5.6    625          ff 120 C 1.8 V 0 mA
+M9      13      10      2      2.02     5.6    233          ff 120 C 3.3 V 0 mA
+M10     31.07   2       1      2.02     15.0   583          sf 120 C 1.8 V 0 mA
+M11     1.09    4       1      2.02     5.0    578          ff 120 C 1.8 V 0 mA
+M12     24.05   2       1      5.06     10.0   93           ff 120 C 3.3 V 0 mA
+M13     1.09    4       1      2.02     5.0    206          ss 120 C 1.8 V 10 mA
+M14     31.36   1       1      3.03     22.0   83           ss 120 C 1.8 V 10 mA
+M15     28.5    10      3      3.03     10.4   96           ss -40 C 1.8 V 0 mA
+M16     9.62    2       1      2.02     10.0   963          ss -40 C 1.8 V 0 mA
+M17     0.55    4       1      1.01     5.0    89           ff 120 C 3.3 V 0 mA
+M20     5.59    1       1      1.01     19.9   363          ff 120 C 1.8 V 0 mA
+M21     55.9    1       10     10.1     20.1   1047         ff 120 C 3.3 V 0 mA
+MP      1000    0.45    16     15.1     24.7   174          ss 120 C 1.8 V 10 mA
+======  ======  ======  =====  =======  =====  ===========  ====================
+
+RB, R1 and R2 are rppd (1 x 144.6 um, and 1.5 x 697.6 um for each divider arm).
+Cm is three cmim squares of 36.19 um, Ct two of 35.02 um and Cc one of
+36.46 um, 7711 um2 of MIM in all. M14 is the tightest device (83 mV at ss,
+120 C, 1.8 V and 10 mA, where the pass gate is lowest), then M17 (89 mV at ff,
+120 C, 3.3 V) and M12 (93 mV at ff, 120 C, 3.3 V, where the zero-load pass gate
+is highest).
+
+Three budgets are held, each at its worst corner. ``make sizing`` fails when
+one is missed and the design file does not list the miss.
+
+=============================================  ===========  ======  ===================
+Budget                                         Figure       Limit   Worst at
+=============================================  ===========  ======  ===================
+Quiescent current at zero load                 56.05 uA     80 uA   fast_hot, 3.3 V
+10 mA pass gate above the second stage's floor 232 mV       150 mV  ss, 120 C, 1.8 V
+MIM area of Cm, Ct and Cc                      7711 um2     12000   all
+=============================================  ===========  ======  ===================
+
+The quiescent current is printed branch by branch, with M20 (0.5 IB, taken from
+M16's branch) and M21 (5 IB, through the pass device) apart. The floor is
+Vdsat(M15) + Vdsat(M14), with M14's current raised by what the gate line needs
+at the end of a 1 us load edge: (Cgg of the pass device at 10 mA + Cc) times
+the gate swing from 0.1 to 10 mA, over 1 us. The pass device is the least width
+on the design's list (500 to 2000 um) that keeps 150 mV above that floor at
+every table corner at 1.8 V, and 1000 um is the first that does.
+
+The dc bench holds these predictions at the typical corner (tests in
+``tests/test_regulator.py``, ``signoff sim signoff/ldo.toml dc --schematic
+--corner typical --at vdd=2.5`` and an operating point at 10 mA):
+
+===========================  ==========  =======
+Figure at tt, 27 C, 2.5 V    Predicted   ngspice
+===========================  ==========  =======
+VOUT                         1.2 V       1.2001 V
+Quiescent current            39.6 uA     43.3 uA
+Pass gate at 10 mA           1.372 V     1.365 V
+===========================  ==========  =======
+
+The quiescent current reads 9 % high in ngspice because the core runs at
+2.23 uA there rather than the 2.02 uA the tables give, and every branch follows
+it. One difference between the two is the finger: the tables' reference device
+has 5 um fingers and the core's units are single fingers of 9.5 um. The cause
+was not traced further.
+
+DC rows on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dc bench (``benches/dc.sch``) feeds the block from {vdd}, ties VSENSE to
+VOUT and N2 to PG, and prints vout at the load of the row, iq_ua at zero load
+and loadreg_mv_per_ma from a 0 to 10 mA sweep. The rows run on the committed
+netlist until the layout exists, so each is met on the schematic and still on
+the pending list. Figures from ``signoff sim signoff/ldo.toml dc --schematic
+--corner NAME --at vdd=1.8,3.3``:
+
+==========  ================  ======================  ===============================
+Corner      VOUT (V)          IQ at 1.8 / 3.3 V (uA)  Load regulation (mV/mA)
+==========  ================  ======================  ===============================
+typical     1.2001            42.30 / 44.48           0.00009 / 0.00009
+slow_cold   1.2001            32.85 / 35.04           0.00005 / 0.00004
+slow_hot    1.2002            44.97 / 46.80           0.00016 / 0.00012
+fast_hot    1.2003            58.69 / 60.97           0.00033 / 0.00034
+fast_cold   1.2001            42.91 / 45.58           0.00005 / 0.00006
+==========  ================  ======================  ===============================
+
+VOUT is the same at 0, 0.1 and 10 mA to the printed digit. The worst figures
+are 1.2003 V, 60.97 uA (fast_hot, 3.3 V, against 80 uA) and 0.00034 mV/mA
+(against 0.5 mV/mA). The loop's DC gain leaves only a few microvolts between no
+load and 10 mA, which is why the bench lists loadreg_mv_per_ma in as_printed.
+
+ngspice does not find this circuit's operating point from its own guess at
+1.8 V at some corners: Newton, gmin stepping and source stepping fail, and it
+then falls back on a 10 us pseudo-transient, whose end state it reports as the
+operating point although the slow nodes have not settled. On an earlier sizing
+(M11, M13 and M17 at L = 2 um), that state read 27.6 uA at typical and 1.8 V
+where the operating point reached by a DC sweep draws 42.9 uA. The
+bench therefore turns the pseudo-transient off, so a failure is an error, and
+reaches each supply by a DC sweep down from 3.3 V, where the operating point
+converges at every corner.
+
 Input pair layout
 -----------------
 
@@ -421,7 +687,12 @@ The matching sizer sizes the first stage's matched devices and the divider for
 offset and area, and its prediction agrees with a Monte Carlo of the first
 stage. The cells ``ldo_pair``, ``ldo_fold`` and ``ldo_mirror`` are drawn from
 generated Tcl with those sizes, each with its structure check and a
-``[[rebuilt]]`` entry for its netlist. The other rules in this note belong to
-parts that are not built yet: the regulator's DC sizing, the model and its
-proof, the regulator's schematic, its benches and the other layout cells. Each
-stays on the pending list until that part exists and meets it.
+``[[rebuilt]]`` entry for its netlist. The DC sizing sizes every other device
+from the tables and holds the quiescent-current, floor and MIM budgets. The
+regulator's schematic, symbol and netlist are written from it, held to the
+committed copies by ``[[rebuilt]]`` entries, and the dc bench meets the vout,
+iq and load_regulation rows on the schematic at all five corners. The bias
+core starts from zero current at every corner. The other rules in this note
+belong to parts that are not built yet: the stability sizing, the model and its
+proof, the other benches and the other layout cells. Each stays on the pending
+list until that part exists and meets it.

@@ -8,23 +8,23 @@ from conftest import CASES, ROOT
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 
 
-def outcome(free_vout=1.2, free_iq=40e-6, zero_vout=1.2, zero_iq=40e-6):
-    return Outcome("typical", 1.8, Start("typical", 1.8, False, free_vout, free_iq, False),
-                   Start("typical", 1.8, True, zero_vout, zero_iq, False))
+def outcome(vout=1.2, free_vbn=0.7, held_vbn=0.7):
+    return Outcome("typical", 1.8, Start("typical", 1.8, False, vout, 40e-6, free_vbn),
+                   Start("typical", 1.8, True, 0.3, 45e-6, held_vbn))
 
 
-@pytest.mark.parametrize("zero_vout, passed", [(1.2 * 0.981, True), (1.2 * 0.979, False),
-                                               (1.2 * 1.019, True), (1.2 * 1.021, False)])
-def test_output_just_inside_and_just_outside_two_percent(zero_vout, passed):
-    assert outcome(zero_vout=zero_vout).passed == passed
+@pytest.mark.parametrize("vout, passed", [(1.2 * 0.981, True), (1.2 * 0.979, False),
+                                          (1.2 * 1.019, True), (1.2 * 1.021, False)])
+def test_output_just_inside_and_just_outside_two_percent(vout, passed):
+    assert outcome(vout=vout).passed == passed
 
 
-@pytest.mark.parametrize("free_iq, zero_iq, passed", [
-    (40e-6, 40e-6 * 1.049, True), (40e-6, 40e-6 * 1.051, False),
-    (40e-6 * 1.054, 40e-6, False), (40e-6, 2e-9, False),
+@pytest.mark.parametrize("free_vbn, held_vbn, passed", [
+    (0.7, 0.7 * 1.049, True), (0.7, 0.7 * 1.051, False), (0.7, 0.7 * 0.951, True),
+    (0.7, 0.7 * 0.949, False), (0.7, 0.01, False), (0.01, 0.7, False),
 ])
-def test_current_from_zero_must_match_the_free_start_in_either_order(free_iq, zero_iq, passed):
-    assert outcome(free_iq=free_iq, zero_iq=zero_iq).passed == passed
+def test_the_held_core_must_reach_the_free_bias_voltage_in_either_order(free_vbn, held_vbn, passed):
+    assert outcome(free_vbn=free_vbn, held_vbn=held_vbn).passed == passed
 
 
 def test_the_limits_file_gives_five_corners():
@@ -43,9 +43,11 @@ def test_a_missing_netlist_fails(tmp_path):
         dcstart.run(tmp_path / "ldo.spice", LIMITS, (1.8,), tmp_path)
 
 
-def test_the_zero_state_deck_sets_every_bias_line_to_its_rail(tmp_path):
+def test_the_held_deck_sets_every_bias_line_to_its_rail(tmp_path):
     corner = dcstart.corners(LIMITS)[1]
     text = dcstart.deck(tmp_path / "ldo.spice", corner, 1.8, True)
-    assert ".nodeset v(x1.vbn)=0 v(x1.vbp)=1.8 v(x1.vcn)=0 v(x1.nr)=0" in text
+    assert ".ic v(x1.vbn)=0 v(x1.vbp)=1.8 v(x1.vcn)=0 v(x1.nr)=0" in text
+    assert "uic" in text and "Vin vin 0 1.8" in text
     assert "mos_ss" in text and "res_wcs" in text and ".temp -40" in text
-    assert ".nodeset" not in dcstart.deck(tmp_path / "ldo.spice", corner, 1.8, False)
+    free = dcstart.deck(tmp_path / "ldo.spice", corner, 1.8, False)
+    assert ".ic" not in free and ".dc Vin 3.3 1.8 -0.01" in free

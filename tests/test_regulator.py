@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from amatchsizer import regulator, spice, topology
+from amatchsizer import dcstart, regulator, spice, topology
 from amatchsizer.regulator import Regulator, RegulatorError
 
 from conftest import CASES, ROOT, edited_copy
@@ -188,3 +188,31 @@ def test_floor_margin_from_its_parts(sized):
 
 def test_the_budgets_hold(sized):
     assert all(row["met"] for row in sized["budgets"].values()), sized["budgets"]
+
+
+# ---------------------------------------------------------------- prediction against the bench
+
+@pytest.fixture(scope="module")
+def typical_bench():
+    """The dc bench on the committed schematic at the typical corner and its own 2.5 V."""
+    import subprocess
+
+    run = subprocess.run(["signoff", "sim", "signoff/ldo.toml", "dc", "--schematic", "--corner", "typical",
+                          "--at", "vdd=2.5"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    lines = [line for line in run.stdout.splitlines() if line.startswith("dc typical vdd=2.5:")]
+    assert len(lines) == 1, run.stdout[-2000:]
+    figures = dict(item.split("=") for item in lines[0].split(": ", 1)[1].split(", "))
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_predicted_output_and_quiescent_current_against_the_dc_bench(sized, typical_bench):
+    assert typical_bench["vout"] == pytest.approx(sized["typical"]["vout_v"], abs=0.005)
+    assert typical_bench["iq_ua"] * 1e-6 == pytest.approx(sized["typical"]["iq_a"], rel=0.2)
+
+
+def test_predicted_full_load_gate_against_ngspice(sized, tmp_path):
+    corner = dcstart.corners(ROOT / "signoff" / "ldo.limits.toml")[0]
+    deck = dcstart.deck(ROOT / "cells" / "ldo.spice", corner, 2.5, False, load_a=0.01)
+    raw = spice.run(deck, tmp_path, "gate", init=(dcstart.OPTRAN,))
+    assert float(raw["v(pg)"][-1]) == pytest.approx(sized["typical"]["gate_full_v"], abs=0.05)

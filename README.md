@@ -12,7 +12,7 @@ Run the tests:
 
     make setup test
 
-The tests read the device tables and the sizing, so `make test` builds them first.
+The tests read the device tables, the sizing, the schematic and the benches, so `make test` builds them first.
 
 The environment goes to `$HOME/.cache/amatchsizer/venv` unless `VENV` names another folder. CI runs `.ci/run`, which installs what it needs, runs the tests, builds everything from source, runs sign-off and prints the open items.
 
@@ -48,9 +48,13 @@ Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `d
     make schematic
     cp build/schematic/ldo.sch build/schematic/ldo.sym build/netlist/ldo.spice cells/
 
-The committed copies were written from the prototype sizes in `tests/cases/regulator_sizes.json`, which the tests also use, until the sizer writes the regulator's devices.
+The committed copies are written from the sizing of `designs/ldo.toml`. The tests of the schematic step use the fixed sizes in `tests/cases/regulator_sizes.json`.
 
 The testbench `benches/dc.sch` feeds VIN from `{vdd}` and VREF from an ideal 0.6 V source, ties VSENSE to VOUT and N2 to PG, and prints `vout` at the load `iload`, `iq_ua` at zero load and `loadreg_mv_per_ma` from a 0 to 10 mA load sweep. ngspice does not always find the bias point at 1.8 V directly, and its optran fallback would hand on a pseudo-transient state that has not settled, so the bench turns optran off and starts every sweep just above 3.3 V, following the supply down to `vdd`.
+
+## DC sizing
+
+`make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a fixed multiple of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor, or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
 
 ## Matching sizer
 
@@ -67,14 +71,15 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 | `tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into `build/tables`, with plots |
 | `tables-check` | runs the tables' bias points afresh in ngspice and prints each figure against the table |
 | `resistor-mismatch` | runs the resistor Monte Carlo and writes the fitted laws to `build/mismatch/resistor_mismatch.toml` (`WORKERS=N` caps the parallel ngspice runs) |
-| `sizing` | sizes the first stage's matched devices and the divider into `build/ldo/sizing.json` and `build/ldo/sizing.md` |
+| `sizing` | sizes the first stage's matched devices and the divider, then every other device, into `build/ldo/sizing.json` and `build/ldo/sizing.md` |
 | `mc-stage1` | runs 300 Monte Carlo samples of the sized first stage, clean and with the pair quartered, against the prediction (outside CI) |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
 | `schematic` | draws the whole regulator as an xschem schematic and symbol into `build/schematic` from `build/ldo/sizing.json`, and writes its xschem netlist to `build/netlist/ldo.spice` |
 | `benches` | netlists the testbenches under `benches` with xschem into `build/benches`, against the symbol in `build/schematic` |
 | `check` | runs the structure check on every drawn cell (end dummies on every row, one centroid for both devices) |
-| `test` | builds the tables and the sizing, then runs the tests with pytest |
+| `dc-start` | holds the regulator's bias core at zero current at every limits corner, at 1.8 and 3.3 V, and fails unless it starts |
+| `test` | builds the tables, the sizing, the schematic and the benches, then runs the tests with pytest |
 | `signoff` | builds the cells, netlists, regulator schematic, benches and resistor table, then runs `signoff run signoff/ldo.toml` |
 
 ## Design notes
