@@ -1,10 +1,9 @@
 """Design targets read from designs/*.toml."""
 
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from .files import read_toml
+from .files import read_json, read_toml
 from .kit import device_info, check_kit
 
 
@@ -94,12 +93,7 @@ def arrays(data, source="design"):
 
 def _sizing(path):
     """The arrays that the matching sizer wrote, in the design file's form."""
-    try:
-        summary = json.loads(path.read_text())
-    except OSError as problem:
-        raise DesignError(f"{path}: cannot read the sizing ({problem.strerror}); run make sizing") from problem
-    except json.JSONDecodeError as problem:
-        raise DesignError(f"{path}: not valid JSON ({problem})") from problem
+    summary = read_json(path, DesignError, "the sizing, which make sizing writes")
     if not isinstance(summary, dict) or not isinstance(summary.get("arrays"), dict):
         raise DesignError(f"{path}: holds no arrays")
     return {"kit": summary.get("kit"), **summary["arrays"]}

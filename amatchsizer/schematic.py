@@ -1,6 +1,5 @@
 """The regulator as an xschem schematic and symbol, and their netlists through xschem."""
 
-import json
 import math
 import re
 import shutil
@@ -8,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from . import topology
+from .files import read_json
 from .kit import pdk_root
 
 GENERATOR = "python -m amatchsizer schematic"
@@ -57,12 +57,7 @@ class SchematicError(ValueError):
 def load_sizes(path):
     """The device rows at regulator.devices of a sizing file, checked against the topology."""
     path = Path(path)
-    try:
-        summary = json.loads(path.read_text())
-    except OSError as problem:
-        raise SchematicError(f"{path}: cannot read the sizing ({problem.strerror})") from problem
-    except json.JSONDecodeError as problem:
-        raise SchematicError(f"{path}: not valid JSON ({problem})") from problem
+    summary = read_json(path, SchematicError, "the sizing")
     regulator = summary.get("regulator") if isinstance(summary, dict) else None
     sizes = regulator.get("devices") if isinstance(regulator, dict) else None
     if not isinstance(sizes, dict):

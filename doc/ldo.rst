@@ -134,8 +134,8 @@ is needed because the pass-gate probe must read at least 45 degrees at every
 load (section Loop measurement), and the plan's linear study found no variant
 that does so at 10 mA without it: with mirror nodes in both second-stage paths
 the model is unstable at 10 mA and 100 pF, and with Cc = 2 pF on N2's side of
-the break it reads 51.6 to 69.7 degrees (``python3
-../shared/studies/compensation_sweep.py``). Cc sits in parallel with the pass
+the break it reads 51.6 to 69.7 degrees (the compensation sweep in amatchsizer
+architecture, section Small-signal model). Cc sits in parallel with the pass
 device's own Cgd, so the thesis's elements stay as they are. It has three
 costs. It lowers the supply rejection near 100 kHz (about 30 to 36 dB in the
 linear model, against 39 to 56 dB without it, close to the 30 dB stretch row),
