@@ -10,8 +10,9 @@ TABLE_SOURCES := $(TABLE_SPEC) amatchsizer/tables.py amatchsizer/spice.py amatch
 MISMATCH_TABLE := build/mismatch/resistor_mismatch.toml
 MISMATCH_SOURCES := amatchsizer/resmismatch.py amatchsizer/spice.py amatchsizer/kit.py
 SIZING := build/ldo/sizing.json
-SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py \
-	amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py $(TABLES)
+SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py amatchsizer/regulator.py \
+	amatchsizer/topology.py amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py \
+	signoff/ldo.limits.toml $(TABLES)
 BENCHES := dc
 
 .PHONY: all setup layout netlist schematic benches check dc-start tables tables-check resistor-mismatch \

@@ -337,7 +337,6 @@ class Regulator:
         devices["MB2"].ratio = 1.0
 
         # second stage from its gm/ID targets
-        vin = 1.8
         devices["M10"] = Device("M10", PMOS, _width(tables, PMOS, plan.input_l_um, ib, plan.input_gm_id, 0.8),
                                 plan.input_l_um, ratio=1.0)
         diode = _width(tables, NMOS, plan.diode_l_um, ib, plan.diode_gm_id, 0.9)
@@ -369,7 +368,6 @@ class Regulator:
         self.core_r_ohm = self._core_resistor()
         self.core_l_um = round(kit_passives.rppd_length_um(self.core_r_ohm, plan.core_resistor_w_um), 2)
         self.capacitors = self._capacitors()
-        self.pass_device = None
         self.pass_choice = self._choose_pass()
 
     # -------------------------------------------------------- sizing at tt, 27 C
@@ -623,13 +621,14 @@ class Regulator:
         for name, row in budgets.items():
             row["met"] = budget_met(row["figure"], row["limit"], row["sense"])
             row["listed"] = name in plan.listed_misses
-        typical = self.point("tt", 27.0, "typ", 2.5, 0.0)
+        _name, corner, temp, vdd, res, _cap = next(c for c in plan.corners if c[1] == "tt")
+        typical = self.point(corner, temp, res, vdd, 0.0)
         return {
             "devices": self.sizes(),
             "core_r_ohm": self.core_r_ohm,
-            "typical": {"ib_a": typical["ib_a"], "iq_a": typical["iq"]["total"],
+            "typical": {"vin_v": vdd, "ib_a": typical["ib_a"], "iq_a": typical["iq"]["total"],
                         "vout_v": self.first["vout_v"],
-                        "gate_full_v": self.point("tt", 27.0, "typ", 2.5, plan.load_max_a)["nodes"]["PG"],
+                        "gate_full_v": self.point(corner, temp, res, vdd, plan.load_max_a)["nodes"]["PG"],
                         "devices": typical["devices"], "nodes": typical["nodes"]},
             "grid": grid,
             "limits": limits,
@@ -687,8 +686,8 @@ def budget_faults(summary):
 def report(summary):
     grid = summary["grid"]
     lines = ["# Regulator DC sizing", "",
-             "Sizes at tt, 27 C, with IB = "
-             f"{summary['typical']['ib_a'] * 1e6:.2f} uA. The least saturation margin of each "
+             f"Sizes at tt, 27 C. Currents and gm/ID at the typical corner and {summary['typical']['vin_v']:g} V, "
+             f"with IB = {summary['typical']['ib_a'] * 1e6:.2f} uA. The least saturation margin of each "
              "device is taken over every table corner and temperature, at 1.8 and 3.3 V and at "
              "0 and 10 mA.", "",
              "| Device | Part | W (um) | L (um) | Instances | ID (uA) | gm/ID (1/V) | Least margin (mV) | at |",
