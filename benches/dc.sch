@@ -50,5 +50,9 @@ let iq = -i(vin)[points - 1] * 1e6
 let loadreg = abs(v(vout)[11 * points - 1] - v(vout)[points - 1]) * 1e3 / 10
 echo iq_ua = $&iq
 echo loadreg_mv_per_ma = $&loadreg
+
+* pass gate at 10 mA, against the second stage's floor in the sizing report
+let gate = v(pg)[11 * points - 1]
+echo gate_10ma_v = $&gate
 .endc
 "}

@@ -83,8 +83,10 @@ First design review
        floor by 150 mV at every table corner at 1.8 V: 1000 um, with 232 mV at
        ss, 120 C. ``tests/test_regulator.py`` holds the choice with unequal
        margins in either order, and the 10 mA gate at tt, 27 C against ngspice
-       (1.372 V predicted, 1.365 V simulated). Not built yet: the gate minimum
-       in the dc and loadstep benches.
+       (1.372 V predicted, 1.365 V simulated). The dc bench prints the 10 mA
+       gate: 0.562 V at slow_cold and 0.602 V at slow_hot, 1.8 V, against 0.566
+       and 0.605 V in the sizing. Not built yet: the gate minimum in the
+       loadstep bench.
    * - 6
      - The load step fails on the plan's own estimate at slow_hot. At 1.8 V,
        0.1 to 10 mA in 1 us and 50 pF, the estimated dip is 0.29 V against

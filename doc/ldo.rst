@@ -554,6 +554,11 @@ Quiescent current            39.6 uA     43.3 uA
 Pass gate at 10 mA           1.372 V     1.365 V
 ===========================  ==========  =======
 
+The dc bench also prints the pass gate at 10 mA (gate_10ma_v). At 1.8 V it
+reads 0.562 V at slow_cold and 0.602 V at slow_hot, against 0.566 and 0.605 V
+in the sizing, so the floor margins of 318 and 232 mV that the sizing reports
+stand within 4 mV on the schematic.
+
 The quiescent current reads 9 % high in ngspice because the core runs at
 2.23 uA there rather than the 2.02 uA the tables give, and every branch follows
 it. One difference between the two is the finger: the tables' reference device
@@ -564,8 +569,9 @@ DC rows on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The dc bench (``benches/dc.sch``) feeds the block from {vdd}, ties VSENSE to
-VOUT and N2 to PG, and prints vout at the load of the row, iq_ua at zero load
-and loadreg_mv_per_ma from a 0 to 10 mA sweep. The rows run on the committed
+VOUT and N2 to PG, and prints vout at the load of the row, iq_ua at zero load,
+loadreg_mv_per_ma from a 0 to 10 mA sweep and gate_10ma_v, which no row
+judges. The rows run on the committed
 netlist until the layout exists, so each is met on the schematic and still on
 the pending list. Figures from ``signoff sim signoff/ldo.toml dc --schematic
 --corner NAME --at vdd=1.8,3.3``:
