@@ -50,7 +50,7 @@ Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `d
 
 The committed copies are written from the sizing of `designs/ldo.toml`. The tests of the schematic step use the fixed sizes in `tests/cases/regulator_sizes.json`.
 
-The testbench `benches/dc.sch` feeds VIN from `{vdd}` and VREF from an ideal 0.6 V source, ties VSENSE to VOUT and N2 to PG, and prints `vout` at the load `iload`, `iq_ua` at zero load and `loadreg_mv_per_ma` from a 0 to 10 mA load sweep. ngspice does not always find the bias point at 1.8 V directly, and its optran fallback would hand on a pseudo-transient state that has not settled, so the bench turns optran off and starts every sweep just above 3.3 V, following the supply down to `vdd`.
+The testbench `benches/dc.sch` feeds VIN from `{vdd}` and VREF from an ideal 0.6 V source, ties VSENSE to VOUT and N2 to PG, and prints `vout` at the load `iload`, `iq_ua` at zero load, `loadreg_mv_per_ma` from a 0 to 10 mA load sweep, and the pass gate at 10 mA as `gate_10ma_v`. ngspice does not always find the bias point at 1.8 V directly, and its optran fallback would hand on a pseudo-transient state that has not settled, so the bench turns optran off and starts every sweep just above 3.3 V, following the supply down to `vdd`.
 
 ## DC sizing
 
