@@ -5,8 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
-from .files import read_toml
+from . import regulator, spice
 
 # Newton from ngspice's own guess fails on this loop at 1.8 V at some corners, and the
 # 10 us pseudo-transient it then falls back on stops short of the DC state and is
@@ -32,27 +31,11 @@ class StartError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    res: str
-    cap: str
-
-
 def corners(limits):
-    data = read_toml(limits, StartError, "limits file")
-    found = []
-    for entry in data.get("corner") or []:
-        try:
-            found.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]),
-                                str(entry.get("res", "typ")), str(entry.get("cap", "typ"))))
-        except (KeyError, TypeError, ValueError):
-            raise StartError(f"{limits}: a [[corner]] lacks its name, process or temp") from None
-    if not found:
-        raise StartError(f"{limits}: no [[corner]] entries")
-    return found
+    try:
+        return regulator.limits_corners(limits)
+    except regulator.RegulatorError as error:
+        raise StartError(str(error)) from None
 
 
 def deck(netlist, corner, vin, zero_state, load_a=0.0):

@@ -8,6 +8,7 @@ margin, the quiescent current and the pass device's operating point.
 
 import math
 import re
+from collections import namedtuple
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -86,7 +87,11 @@ def _value(table, key, where, low=0.0, high=math.inf, whole=False):
     return int(value) if whole else float(value)
 
 
-def _corners(path):
+Corner = namedtuple("Corner", "name process temp vdd res cap")
+
+
+def limits_corners(path):
+    """The [[corner]] entries of a limits file, in its order."""
     data = read_toml(path, RegulatorError, "limits file")
     corners = data.get("corner")
     if not isinstance(corners, list) or not corners:
@@ -94,9 +99,9 @@ def _corners(path):
     found = []
     for entry in corners:
         try:
-            found.append((str(entry["name"]), str(entry["process"]), float(entry["temp"]),
-                          float(entry["vdd"]), str(entry.get("res", "typ")),
-                          str(entry.get("cap", "typ"))))
+            found.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]),
+                                float(entry["vdd"]), str(entry.get("res", "typ")),
+                                str(entry.get("cap", "typ"))))
         except (KeyError, TypeError, ValueError):
             raise RegulatorError(f"{path}: a [[corner]] lacks name, process, temp or vdd") from None
     return tuple(found)
@@ -165,7 +170,7 @@ def load(path):
         iq_max_a=_value(budget, "iq_max_ua", f"{path} [budget]") * 1e-6,
         mim_area_max_um2=_value(budget, "mim_area_max_um2", f"{path} [budget]"),
         listed_misses=tuple(misses),
-        corners=_corners(path.parent / limits),
+        corners=limits_corners(path.parent / limits),
     )
 
 
