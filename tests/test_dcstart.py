@@ -51,3 +51,10 @@ def test_the_held_deck_sets_every_bias_line_to_its_rail(tmp_path):
     assert "mos_ss" in text and "res_wcs" in text and ".temp -40" in text
     free = dcstart.deck(tmp_path / "ldo.spice", corner, 1.8, False)
     assert ".ic" not in free and ".dc Vin 3.3 1.8 -0.01" in free
+
+
+def test_command_line_fails_cleanly_on_a_missing_netlist(tmp_path, capsys):
+    from amatchsizer.__main__ import main
+
+    assert main(["dc-start", str(LIMITS), str(tmp_path / "ldo.spice"), str(tmp_path / "out")]) == 2
+    assert "no netlist" in capsys.readouterr().err

@@ -216,3 +216,23 @@ def test_predicted_full_load_gate_against_ngspice(sized, tmp_path):
     deck = dcstart.deck(ROOT / "cells" / "ldo.spice", corner, 2.5, False, load_a=0.01)
     raw = spice.run(deck, tmp_path, "gate", init=(dcstart.OPTRAN,))
     assert float(raw["v(pg)"][-1]) == pytest.approx(sized["typical"]["gate_full_v"], abs=0.05)
+
+
+def test_second_stage_operating_point_against_ngspice(sized, kit, tmp_path):
+    """At slow_hot, 1.8 V and 10 mA: IB, M10's gm/ID, and M14's VDS and Vdsat, the tightest margin."""
+    corner = next(c for c in dcstart.corners(ROOT / "signoff" / "ldo.limits.toml") if c.name == "slow_hot")
+    saves = ("v(x1.nr) @n.x1.xm14.nsg13_hv_nmos[vds] @n.x1.xm14.nsg13_hv_nmos[vdss] "
+             "@n.x1.xm10.nsg13_hv_pmos[gm] @n.x1.xm10.nsg13_hv_pmos[ids]")
+    deck = dcstart.deck(ROOT / "cells" / "ldo.spice", corner, 1.8, False, load_a=0.01)
+    deck = deck.replace(".save v(vout)", f".save {saves} v(vout)")
+    raw = spice.run(deck, tmp_path, "point", init=(dcstart.OPTRAN,))
+    row = next(r for r in sized["limits"] if r["name"] == "slow_hot" and r["vin"] == 1.8)
+    predicted = row["devices"]["full"]
+
+    core = sized["devices"]["RB"]
+    ib = float(raw["v(x1.nr)"][-1]) / kit.rppd_ohm(core["w_um"], core["l_um"], corner.res, corner.temp)
+    assert ib == pytest.approx(row["ib_a"], rel=0.15)
+    gm_id = float(raw["@n.x1.xm10.nsg13_hv_pmos[gm]"][-1]) / float(raw["@n.x1.xm10.nsg13_hv_pmos[ids]"][-1])
+    assert gm_id == pytest.approx(predicted["M10"]["gm_id"], rel=0.1)
+    assert float(raw["@n.x1.xm14.nsg13_hv_nmos[vds]"][-1]) == pytest.approx(predicted["M14"]["vds_v"], rel=0.2)
+    assert float(raw["@n.x1.xm14.nsg13_hv_nmos[vdss]"][-1]) == pytest.approx(predicted["M14"]["vdsat_v"], rel=0.2)
