@@ -559,6 +559,12 @@ reads 0.562 V at slow_cold and 0.602 V at slow_hot, against 0.566 and 0.605 V
 in the sizing, so the floor margins of 318 and 232 mV that the sizing reports
 stand within 4 mV on the schematic.
 
+At slow_hot, 1.8 V and 10 mA, the corner of the tightest margin, an operating
+point of the same netlist gives IB = 2.40 uA against 2.23 uA predicted, M10 at
+gm/ID = 11.1 against 11.4, and M14 at VDS = 0.209 V and Vdsat = 0.145 V
+against 0.235 and 0.152 V, so M14's margin is 64 mV in ngspice rather than the
+83 mV of the sizing (``tests/test_regulator.py``).
+
 The quiescent current reads 9 % high in ngspice because the core runs at
 2.23 uA there rather than the 2.02 uA the tables give, and every branch follows
 it. One difference between the two is the finger: the tables' reference device
