@@ -15,6 +15,9 @@ SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py
 	signoff/ldo.limits.toml $(TABLES)
 BENCHES := dc
 
+# a step that fails, such as a sizing that misses a budget, leaves no target behind
+.DELETE_ON_ERROR:
+
 .PHONY: all setup layout netlist schematic benches check dc-start tables tables-check resistor-mismatch \
 	sizing mc-stage1 test signoff pending clean
 
@@ -61,8 +64,10 @@ tables: $(TABLES)
 $(TABLES) &: $(TABLE_SOURCES)
 	$(PYTHON) -m amatchsizer tables $(TABLE_SPEC) build/tables
 
+TABLE_POINTS := tests/cases/table_points.toml tests/cases/table_points_off_grid.toml
+
 tables-check: tables
-	$(PYTHON) -m amatchsizer tables-check tests/cases/table_points.toml build/tables
+	$(PYTHON) -m amatchsizer tables-check $(TABLE_POINTS) build/tables
 
 # WORKERS caps the parallel ngspice runs, and the table does not depend on it
 resistor-mismatch: $(MISMATCH_TABLE)

@@ -9,7 +9,7 @@ STEPS = {
     "netlist": "sizing.json (or a design file with sized arrays) -> folder for the netlists",
     "check": "sizing.json (or a design file with sized arrays), folder of the drawn GDS",
     "tables": "table file -> folder for the device tables and their plots",
-    "tables-check": "case file, folder of the device tables",
+    "tables-check": "case files, folder of the device tables",
     "resistor-mismatch": "-> table file of rppd and rhigh mismatch from kit Monte Carlo",
     "sizing": "design file, folder of the device tables -> folder for sizing.json and sizing.md",
     "mc-stage1": "sizing.json -> folder for the first stage's Monte Carlo runs and report",
@@ -18,8 +18,9 @@ STEPS = {
     "dc-start": "limits file, regulator netlist -> folder for the DC start-up runs and report",
 }
 
-# how many paths each step takes
+# how many paths each step takes; tables-check takes one or more case files before its folder
 PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3}
+AT_LEAST = {"tables-check": 2}
 
 
 def cell_step(step, source, outdir):
@@ -45,24 +46,36 @@ def cell_step(step, source, outdir):
 
 
 def tables_step(source, outdir):
+    import time
+
     from . import plots, tables
 
     spec = tables.load_spec(source)
-    for path in tables.build(spec, outdir):
-        print(path)
+    started = time.monotonic()
+    written = tables.build(spec, outdir)
+    seconds = time.monotonic() - started
+    for path in written:
+        print(f"{path}: {path.stat().st_size / 1e6:.1f} MB")
+    print(f"tables: {len(spec.runs())} runs in {seconds:.1f} s, "
+          f"{sum(path.stat().st_size for path in written) / 1e6:.1f} MB on disk")
     for path in plots.write(outdir, spec.lengths):
         print(path)
     return 0
 
 
-def tables_check_step(source, outdir):
+def tables_check_step(sources, outdir):
     from . import devicecheck
     from .lookup import Tables
 
-    cases = devicecheck.load_cases(source)
-    results = devicecheck.run(cases, Tables(outdir), outdir / "check")
-    print(devicecheck.report(results))
-    return 0 if all(r.passed for r in results) else 1
+    tables = Tables(outdir)
+    passed = True
+    loaded = [(source, devicecheck.load_cases(source)) for source in sources]
+    for source, cases in loaded:
+        results = devicecheck.run(cases, tables, outdir / "check")
+        print(f"{source}:")
+        print(devicecheck.report(results))
+        passed = passed and all(r.passed for r in results)
+    return 0 if passed else 1
 
 
 def resistor_mismatch_step(outfile, workers):
@@ -144,7 +157,10 @@ def main(argv=None):
                         help="Monte Carlo samples of mc-stage1 (default 300)")
     args = parser.parse_args(argv)
     count = PATHS.get(args.step, 2)
-    if len(args.paths) != count:
+    if args.step in AT_LEAST:
+        if len(args.paths) < AT_LEAST[args.step]:
+            parser.error(f"{args.step} takes at least {AT_LEAST[args.step]} paths, got {len(args.paths)}")
+    elif len(args.paths) != count:
         parser.error(f"{args.step} takes {count} path{'s' if count > 1 else ''}, got {len(args.paths)}")
     if args.workers is not None and args.workers < 1:
         parser.error("--workers must be at least 1")
@@ -166,7 +182,7 @@ def main(argv=None):
         if args.step == "tables":
             return tables_step(source, outdir)
         if args.step == "tables-check":
-            return tables_check_step(source, outdir)
+            return tables_check_step(args.paths[:-1], Path(args.paths[-1]))
         return cell_step(args.step, source, outdir)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"amatchsizer: {error}", file=sys.stderr)

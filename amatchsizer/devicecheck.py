@@ -11,14 +11,24 @@ from .files import read_toml
 from .kit import check_kit, device_info
 from .tables import CORNER_LIBRARY
 
-# agreement asked of each figure, as a fraction of the direct value
-LIMITS = {
-    "gm_id": 0.02,
-    "gm_gds": 0.02,
-    "cgg_w": 0.02,
-    "cgd_w": 0.02,
-    "ft": 0.05,
-    "ft_row": 0.01,
+# agreement asked of each figure, as a fraction of the direct value. Points on the
+# tables' L, VDS and VSB grid are held to the first set; points between grid values in
+# every axis but VGS to the second.
+LIMIT_SETS = {
+    "grid": {
+        "gm_id": 0.02,
+        "gm_gds": 0.02,
+        "cgg_w": 0.02,
+        "cgd_w": 0.02,
+        "ft": 0.05,
+        "ft_cgg": 0.01,
+    },
+    "off_grid": {
+        "id_w": 0.05,
+        "gm_id": 0.03,
+        "gm_gds": 0.10,
+        "cgg_w": 0.03,
+    },
 }
 PMOS_RAIL = 3.3
 CAP_FREQUENCY = 1e6
@@ -39,13 +49,22 @@ class BiasPoint:
     vds: float
     vsb: float
     figures: tuple
+    limits: str = "grid"
     misses: tuple = ()
     reason: str = ""
+
+    @property
+    def limit(self):
+        return LIMIT_SETS[self.limits]
 
 
 def load_cases(path):
     data = read_toml(path, CheckError, "cases")
     check_kit(data.get("kit"))
+    limits = data.get("limits", "grid")
+    if not isinstance(limits, str) or limits not in LIMIT_SETS:
+        raise CheckError(f"{path}: limits must be one of {', '.join(LIMIT_SETS)}, got {limits!r}")
+    allowed = LIMIT_SETS[limits]
     rows = data.get("point")
     if not isinstance(rows, list) or not rows:
         raise CheckError(f"{path}: no [[point]] entries")
@@ -58,8 +77,8 @@ def load_cases(path):
         device_info(row.get("device"))
         figures = row.get("figures")
         if (not isinstance(figures, list) or not figures
-                or not all(isinstance(f, str) and (f in LIMITS) for f in figures)):
-            raise CheckError(f"{where}: figures must be taken from {', '.join(LIMITS)}, got {figures!r}")
+                or not all(isinstance(f, str) and (f in allowed) for f in figures)):
+            raise CheckError(f"{where}: figures must be taken from {', '.join(allowed)}, got {figures!r}")
         numbers = {}
         for key in ("temp", "l_um", "vgs", "vds", "vsb"):
             value = row.get(key)
@@ -76,8 +95,8 @@ def load_cases(path):
         if misses and (not isinstance(reason, str) or len(reason.split()) < 3):
             raise CheckError(f"{where}: a listed miss needs a reason of three words or more")
         points.append(BiasPoint(name=name, device=row["device"], corner=corner,
-                                figures=tuple(figures), misses=tuple(misses), reason=reason,
-                                **numbers))
+                                figures=tuple(figures), limits=limits, misses=tuple(misses),
+                                reason=reason, **numbers))
     return points
 
 
@@ -205,6 +224,7 @@ def direct(point, w_um, ng, folder):
         raise CheckError(f"{point.name}: the AC sweep does not start at {CAP_FREQUENCY:g} Hz")
     gate_current = raw["i(vga)"]
     figures = {
+        "id_w": current / w_um,
         "gm_id": gm / current,
         "gm_gds": gm / gds,
         "cgg_w": capacitance(frequency[0], gate_current[0], -1) / w_um,
@@ -246,13 +266,13 @@ def compare(point, row, measured):
     """Table row against the direct figures for what the point names."""
     results = []
     for figure in point.figures:
-        if figure == "ft_row":
-            table = row["ft"]
+        if figure == "ft_cgg":
+            table = row["ft_cgg"]
             reference = row["gm_id"] * row["id_w"] / (2 * math.pi * row["cgg_w"])
         else:
             table, reference = row[figure], measured[figure]
         results.append(Comparison(point.name, figure, table, reference,
-                                  relative_error(table, reference), LIMITS[figure],
+                                  relative_error(table, reference), point.limit[figure],
                                   figure in point.misses))
     return results
 
@@ -277,3 +297,84 @@ def report(results):
     lines.append(f"tables-check: {len(results) - failed - listed} of {len(results)} figures agree, "
                  f"{listed} listed misses, {failed} failed")
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- sized devices
+
+# agreement asked of a sized device at its own W, L and fingers; Cgg/W is printed beside
+SIZED_LIMITS = {"id_w": 0.10, "gm_id": 0.10}
+SIZED_FIGURES = ("id_w", "gm_id", "cgg_w")
+
+
+@dataclass(frozen=True)
+class SizedDevice:
+    point: BiasPoint
+    w_um: float
+    ng: int
+
+
+def sized_devices(regulator, corner, temp):
+    """Every MOS device with an operating point at the typical supply, zero load, and the
+    pass device again at full load, each at one unit's W and fingers."""
+    typical = regulator["typical"]
+    rows = [(name, row) for name, row in typical["devices"].items()]
+    full = [r for r in regulator["limits"] if r["corner"] == corner and r["temp"] == temp
+            and r["vin"] == typical["vin_v"]]
+    if not full:
+        raise CheckError(f"the sizing has no full-load point at {corner}, {temp:g} C and {typical['vin_v']:g} V")
+    rows.append(("MP@10mA", full[0]["devices"]["full"]["MP"]))
+
+    found = []
+    for name, row in rows:
+        size = regulator["devices"].get(name.split("@")[0])
+        if size is None:
+            raise CheckError(f"the sizing has an operating point for {name} but no size")
+        for key in ("vgs_v", "vds_v", "vsb_v"):
+            if not isinstance(row.get(key), (int, float)) or not math.isfinite(row[key]):
+                raise CheckError(f"{name}: the sizing gives no {key}")
+        units = int(size["instances"])
+        point = BiasPoint(name=name, device=size["device"], corner=corner, temp=float(temp),
+                          l_um=float(size["l_um"]), vgs=float(row["vgs_v"]), vds=float(row["vds_v"]),
+                          vsb=float(row["vsb_v"]), figures=SIZED_FIGURES)
+        found.append(SizedDevice(point, float(size["w_um"]) / units, int(size.get("ng", 1))))
+    return found
+
+
+def check_sized(devices, tables, folder, listed=()):
+    """Table figures at each device's bias against a direct run of the device as drawn.
+
+    listed names (device, figure) misses that the design file accepts; such a pair must
+    still miss.
+    """
+    results = []
+    for sized in devices:
+        point = sized.point
+        row = tables.point(point.device, point.corner, point.temp, point.l_um, point.vds, point.vsb,
+                           vgs=point.vgs)
+        measured = direct(point, sized.w_um, sized.ng, folder)
+        for figure in SIZED_FIGURES:
+            error = relative_error(row[figure], measured[figure])
+            limit = SIZED_LIMITS.get(figure, math.inf)
+            results.append(Comparison(point.name, figure, row[figure], measured[figure], error, limit,
+                                      (point.name, figure) in listed))
+    return results
+
+
+def sized_report(devices, results, listed=()):
+    """listed holds (device, figure, error in percent) as the design file gives them."""
+    size = {d.point.name: d for d in devices}
+    given = {(name, figure): error for name, figure, error in listed}
+    lines = ["| Device | W (um) | ng | L (um) | VGS (V) | VDS (V) | VSB (V) | Figure | Table | Direct | "
+             "Error | Limit | Result |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        d = size[r.point]
+        limit = "printed" if math.isinf(r.limit) else f"{100 * r.limit:.0f} %"
+        verdict = "" if math.isinf(r.limit) else r.verdict
+        if (r.point, r.figure) in given:
+            verdict += f" (listed at {given[(r.point, r.figure)]:g} %)"
+        lines.append(f"| {r.point} | {d.w_um:g} | {d.ng} | {d.point.l_um:g} | {d.point.vgs:.4f} | "
+                     f"{d.point.vds:.3f} | {round(d.point.vsb, 6) + 0.0:.3f} | {r.figure} | {r.table:.4g} | {r.direct:.4g} | "
+                     f"{100 * r.error:.1f} % | {limit} | {verdict} |")
+    failed = sum(not r.passed for r in results)
+    lines += ["", f"{len(devices)} devices, {failed} failed"]
+    return "\n".join(lines) + "\n"

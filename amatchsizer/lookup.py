@@ -5,13 +5,23 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from .kit import KIT, check_kit, device_info
 from .tables import QUANTITIES, TableError, table_path
 
 AXES = ("corners", "temps", "l_um", "vds", "vsb", "vgs")
+
+# Between grid points the neighbouring curves are mixed at equal ID/W, not at equal VGS,
+# so a threshold shift moves the curve instead of bending it. VSB is weighted in
+# sqrt(VSB + BODY_V), in which the threshold is nearly straight, and L in log L, except
+# for the capacitances, which grow in proportion to L. gm/gds takes cubic weights along
+# VDS, because it peaks between grid values near 3 V.
+BODY_V = 0.8
+LOG_QUANTITIES = ("gm_gds", "ft", "ft_cgg")
+CAPACITANCES = ("cgg_w", "cgs_w", "cgd_w")
+CURVE_POINTS = 1200
 
 
 class Tables:
@@ -29,8 +39,8 @@ class Tables:
             self._devices[name] = DeviceTable(table_path(self.folder, name), name, self.kit)
         return self._devices[name]
 
-    def point(self, device, corner, temp, l_um, vds, vsb, **given):
-        return self.device(device).point(corner, temp, l_um, vds, vsb, **given)
+    def point(self, device, corner, temp, l_um, vds, vsb, clamp=False, **given):
+        return self.device(device).point(corner, temp, l_um, vds, vsb, clamp=clamp, **given)
 
 
 class DeviceTable:
@@ -77,6 +87,7 @@ class DeviceTable:
             self.data[q] = values
         if np.any(self.data["id_w"] <= 0):
             raise TableError(f"{self.path}: ID/W is not positive everywhere")
+        self._nodes = {}
 
     # ------------------------------------------------------------ one curve
 
@@ -89,38 +100,127 @@ class DeviceTable:
         raise TableError(f"{self.device}: no table at {temp} C; the tables hold "
                          f"{', '.join(f'{t:g}' for t in self.temps)} C")
 
-    def _inside(self, name, value, axis):
-        if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+    def _inside(self, name, value, axis, clamp, clamped):
+        """value on the axis; outside it fails, or with clamp moves to the nearer end and is noted."""
+        if axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+            return min(max(value, axis[0]), axis[-1])
+        if not clamp:
             raise TableError(f"{self.device}: {name} = {value:g} lies outside the table's "
                              f"{axis[0]:g} to {axis[-1]:g}")
-        return min(max(value, axis[0]), axis[-1])
+        used = float(min(max(value, axis[0]), axis[-1]))
+        clamped.append((name, float(value), used))
+        return used
 
-    def curve(self, corner, temp, l_um, vds, vsb):
-        """Every quantity against VGS at one corner, temperature, L, VDS and VSB."""
+    @staticmethod
+    def _weights(axis, value, transform, cubic=False):
+        """Grid indices and weights of value, linear in transform(value) or cubic over four."""
+        k = int(np.searchsorted(axis, value))
+        for near in (k - 1, k):
+            if 0 <= near < axis.size and math.isclose(axis[near], value, rel_tol=1e-9, abs_tol=1e-12):
+                return {near: 1.0}
+        x = transform(value)
+        if cubic and 2 <= k <= axis.size - 2:
+            ends = [transform(axis[i]) for i in range(k - 2, k + 2)]
+            weights = {}
+            for a, i in enumerate(range(k - 2, k + 2)):
+                weight = 1.0
+                for b, other in enumerate(ends):
+                    if a != b:
+                        weight *= (x - other) / (ends[a] - other)
+                weights[i] = weight
+            return weights
+        low, high = transform(axis[k - 1]), transform(axis[k])
+        share = (x - low) / (high - low)
+        return {k - 1: 1.0 - share, k: share}
+
+    def _node(self, c, t, i, j, k):
+        """VGS and every quantity against log ID/W at one grid point, on its rising branch."""
+        key = (c, t, i, j, k)
+        if key not in self._nodes:
+            values = {q: self.data[q][c, t, i, j, k] for q in QUANTITIES}
+            log_id = np.log(values["id_w"])
+            start = len(self.vgs) - 1
+            while start > 0 and values["gm_id"][start - 1] > 0 and log_id[start - 1] < log_id[start]:
+                start -= 1
+            if start > len(self.vgs) - 4:
+                raise TableError(f"{self.device}: ID does not rise with VGS at the top of the sweep")
+            x = log_id[start:]
+            splines = {"vgs": PchipInterpolator(x, self.vgs[start:])}
+            for q in QUANTITIES:
+                if q != "id_w":
+                    stored = values[q][start:]
+                    splines[q] = PchipInterpolator(x, np.log(stored) if q in LOG_QUANTITIES else stored)
+            self._nodes[key] = (x[0], x[-1], splines)
+        return self._nodes[key]
+
+    def curve(self, corner, temp, l_um, vds, vsb, clamp=False):
+        """Every quantity against VGS at one corner, temperature, L, VDS and VSB.
+
+        With clamp, an L, VDS or VSB outside the axes is taken at the nearer end, and the
+        curve's clamped lists each as (axis, asked, used); without it such a bias fails.
+        """
         c, t = self._index(corner, temp)
-        point = (math.log(self._inside("L", l_um, self.l_um)),
-                 self._inside("VDS", vds, self.vds),
-                 self._inside("VSB", vsb, self.vsb))
-        axes = (np.log(self.l_um), self.vds, self.vsb)
-        values = {}
-        for q in QUANTITIES:
-            grid = self.data[q][c, t]
-            if q == "id_w":
-                grid = np.log(grid)
-            values[q] = RegularGridInterpolator(axes, grid, method="linear")(np.array([point]))[0]
-        return Curve(self.device, self.vgs, values)
+        clamped = []
+        l_um = self._inside("L", l_um, self.l_um, clamp, clamped)
+        vds = self._inside("VDS", vds, self.vds, clamp, clamped)
+        vsb = self._inside("VSB", vsb, self.vsb, clamp, clamped)
 
-    def point(self, corner, temp, l_um, vds, vsb, **given):
-        return self.curve(corner, temp, l_um, vds, vsb).at(**given)
+        length = self._weights(self.l_um, l_um, math.log)
+        length_linear = self._weights(self.l_um, l_um, float)
+        drain = self._weights(self.vds, vds, float)
+        drain_cubic = self._weights(self.vds, vds, float, cubic=True)
+        body = self._weights(self.vsb, vsb, lambda v: math.sqrt(v + BODY_V))
+
+        if len(length) == len(drain) == len(body) == 1:
+            (i,), (j,), (k,) = length, drain, body
+            values = {q: self.data[q][c, t, i, j, k] for q in QUANTITIES}
+            values["id_w"] = np.log(values["id_w"])
+            return Curve(self.device, self.vgs, values, clamped)
+
+        nodes = []
+        for i in length:
+            for j in drain_cubic:
+                for k in body:
+                    weights = (length[i] * drain.get(j, 0.0) * body[k],
+                               length_linear[i] * drain.get(j, 0.0) * body[k],
+                               length[i] * drain_cubic[j] * body[k])
+                    if any(weights):
+                        nodes.append((weights, self._node(c, t, i, j, k)))
+        low = max(node[1][0] for node in nodes)
+        high = min(node[1][1] for node in nodes)
+        if not high > low:
+            raise TableError(f"{self.device}: the grid points around L = {l_um:g}, VDS = {vds:g}, "
+                             f"VSB = {vsb:g} share no range of current")
+
+        log_id = np.linspace(low, high, CURVE_POINTS)
+        values = {q: np.zeros_like(log_id) for q in ("vgs", *QUANTITIES) if q != "id_w"}
+        for (plain, capacitance, output), (_low, _high, splines) in nodes:
+            for q, spline in splines.items():
+                weight = capacitance if q in CAPACITANCES else output if q == "gm_gds" else plain
+                if weight:
+                    values[q] += weight * spline(log_id)
+        for q in LOG_QUANTITIES:
+            values[q] = np.exp(values[q])
+        vgs = values.pop("vgs")
+        values["id_w"] = log_id
+        return Curve(self.device, vgs, values, clamped)
+
+    def point(self, corner, temp, l_um, vds, vsb, clamp=False, **given):
+        curve = self.curve(corner, temp, l_um, vds, vsb, clamp=clamp)
+        found = curve.at(**given)
+        if clamp:
+            found["clamped"] = tuple(curve.clamped)
+        return found
 
 
 class Curve:
     """Quantities against VGS, with ID/W held as its logarithm for interpolation."""
 
-    def __init__(self, device, vgs, values):
+    def __init__(self, device, vgs, values, clamped=()):
         self.device = device
         self.vgs = vgs
         self.values = values
+        self.clamped = list(clamped)
         self.splines = {q: PchipInterpolator(vgs, v) for q, v in values.items()}
 
         # the usable branch: ID rises with VGS from here to the top of the sweep

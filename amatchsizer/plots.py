@@ -35,7 +35,7 @@ def design_curves(table, path, corner="tt", temp=27):
         axes[0].semilogy(gm_id, np.exp(values["id_w"]), label=label)
         axes[1].plot(gm_id, values["gm_gds"], label=label)
         axes[2].semilogy(gm_id, values["ft"], label=label)
-    for axis, name in zip(axes, ("ID/W (A/um)", "gm/gds", "ft = gm/(2 pi Cgg) (Hz)")):
+    for axis, name in zip(axes, ("ID/W (A/um)", "gm/gds", "ft, unity current gain (Hz)")):
         axis.set_xlabel("gm/ID (1/V)")
         axis.set_ylabel(name)
         axis.grid(True, which="both", alpha=0.3)

@@ -16,8 +16,8 @@ CORNER_LIBRARY = "cornerMOShv.lib"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 # quantities stored per unit of drawn width where the name ends in _w
-QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgs_w", "cgd_w", "vth", "vdsat")
-OPERATING_POINT = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "lp_cgbov", "vth", "vdss")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft", "ft_cgg", "cgg_w", "cgs_w", "cgd_w", "vth", "vdsat")
+OPERATING_POINT = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "cgsol", "cgdol", "lp_cgbov", "vth", "vdss")
 
 
 class TableError(ValueError):
@@ -182,18 +182,24 @@ def read_run(raw, spec, device, where):
     cgg = op["cgg"] + op["cgsol"] + op["cgdol"] + spec.ng * op["lp_cgbov"]
     cgs = op["cgs"] + op["cgsol"]
     cgd = op["cgd"] + op["cgdol"]
+    cdg = op["cdg"] + op["cgdol"]
     # gm may go negative near VGS = 0, where gate-induced drain leakage falls as the
     # gate opens; the lookup keeps to the branch where ID rises with VGS
     for label, values in (("Cgg", cgg), ("Cgs", cgs), ("Cgd", cgd), ("gds", op["gds"]),
                           ("ID", current)):
         if np.any(values <= 0):
             raise TableError(f"{where}: {label} is not positive everywhere")
+    if np.any(np.abs(cdg) >= cgg):
+        raise TableError(f"{where}: Cdg is not smaller than Cgg everywhere")
 
     return {
         "id_w": current / width,
         "gm_id": op["gm"] / current,
         "gm_gds": op["gm"] / op["gds"],
-        "ft": op["gm"] / (2 * math.pi * cgg),
+        # unity current gain with the drain at AC ground, where the drain also takes
+        # j w Cdg vg; gm/(2 pi Cgg) is kept apart as ft_cgg
+        "ft": op["gm"] / (2 * math.pi * np.sqrt(cgg ** 2 - cdg ** 2)),
+        "ft_cgg": op["gm"] / (2 * math.pi * cgg),
         "cgg_w": cgg / width,
         "cgs_w": cgs / width,
         "cgd_w": cgd / width,
@@ -206,7 +212,10 @@ def run_one(spec, device, corner, temp, folder, executable=None):
     name = f"{device}_{corner}_{temp:g}"
     where = f"{folder}/{name}"
     raw = spice.run(deck(spec, device, corner, temp), Path(folder) / name, name, executable)
-    return read_run(raw, spec, device, where)
+    result = read_run(raw, spec, device, where)
+    # each raw file is about 9 MB, and the table holds all that is read from it
+    raw.path.unlink()
+    return result
 
 
 # ---------------------------------------------------------------- whole build

@@ -1,4 +1,7 @@
+import os
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -7,7 +10,7 @@ from amatchsizer.kit import KitError
 from amatchsizer.lookup import DeviceTable, Tables
 from amatchsizer.tables import QUANTITIES, TableError, table_path
 
-from conftest import CASES, TABLES
+from conftest import CASES, ROOT, TABLES
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -176,3 +179,115 @@ def test_many_widths_refuse_a_value_off_the_table(device_tables):
     for bad in ([high * 1.01], [low * 0.99], [0.0], [], [float("nan")]):
         with pytest.raises(TableError):
             curve.at_id_w(bad)
+
+
+# ---------------------------------------------------------------- grid points and clamps
+
+def test_an_on_grid_query_returns_the_stored_curve(device_tables):
+    table = device_tables.device(PMOS)
+    c, t, i, j, k = 2, 1, 3, 5, 1
+    curve = table.curve(table.corners[c], table.temps[t], table.l_um[i], table.vds[j], table.vsb[k])
+    assert np.array_equal(curve.vgs, table.vgs)
+    for q in QUANTITIES:
+        stored = table.data[q][c, t, i, j, k]
+        assert np.array_equal(curve.values[q], np.log(stored) if q == "id_w" else stored), q
+
+    row = curve.at(vgs=float(table.vgs[48]))
+    for q in QUANTITIES:
+        assert row[q] == pytest.approx(table.data[q][c, t, i, j, k, 48], rel=1e-9), q
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_a_body_bias_between_grid_values_lies_between_them(device_tables, device):
+    table = device_tables.device(device)
+    low, high = table.vsb[1], table.vsb[2]
+    assert low < 0.4 < high
+    id_w = [table.point("tt", 27, 1.0, 1.0, vsb, vgs=1.0)["id_w"] for vsb in (low, 0.4, high)]
+    assert id_w[0] > id_w[1] > id_w[2]
+
+
+# axis, position in the bias (corner, temp, L, VDS, VSB), value asked and the edge it goes to
+OUTSIDE = [
+    ("L", 2, 0.449, 0.45),
+    ("L", 2, 10.01, 10.0),
+    ("VDS", 3, 0.09, 0.1),
+    ("VDS", 3, 3.31, 3.3),
+    ("VSB", 4, -0.01, 0.0),
+    ("VSB", 4, 1.21, 1.2),
+]
+
+
+@pytest.mark.parametrize("axis, place, asked, edge", OUTSIDE)
+def test_a_bias_off_an_axis_fails_naming_the_axis_and_its_range(device_tables, axis, place, asked, edge):
+    table = device_tables.device(NMOS)
+    span = {"L": table.l_um, "VDS": table.vds, "VSB": table.vsb}[axis]
+    bias = ["tt", 27, 1.0, 1.0, 0.0]
+    bias[place] = asked
+    words = f"{axis} = {asked:g} lies outside the table's {span[0]:g} to {span[-1]:g}"
+    with pytest.raises(TableError, match=words):
+        table.curve(*bias)
+    with pytest.raises(TableError, match=words):
+        device_tables.point(NMOS, *bias, vgs=1.0)
+
+
+@pytest.mark.parametrize("axis, place, asked, edge", OUTSIDE)
+def test_a_clamped_bias_is_read_at_the_edge_and_reported(device_tables, axis, place, asked, edge):
+    table = device_tables.device(NMOS)
+    bias = ["tt", 27, 1.0, 1.0, 0.0]
+    at_edge = list(bias)
+    bias[place], at_edge[place] = asked, edge
+    clamped = table.curve(*bias, clamp=True)
+    assert clamped.clamped == [(axis, asked, edge)]
+    reference = table.curve(*at_edge)
+    assert reference.clamped == []
+    for q in QUANTITIES:
+        assert np.array_equal(clamped.values[q], reference.values[q]), q
+
+    row = device_tables.point(NMOS, *bias, clamp=True, vgs=1.0)
+    assert row["clamped"] == ((axis, asked, edge),)
+    assert row["id_w"] == device_tables.point(NMOS, *at_edge, vgs=1.0)["id_w"]
+
+
+def test_every_clamped_axis_is_reported(device_tables):
+    row = device_tables.point(PMOS, "ss", 120, 12.0, 3.5, -0.2, clamp=True, vgs=1.5)
+    assert row["clamped"] == (("L", 12.0, 10.0), ("VDS", 3.5, 3.3), ("VSB", -0.2, 0.0))
+
+
+def test_only_a_clamped_query_carries_the_clamped_key(device_tables):
+    bias = ("tt", 27, 1.1, 1.2, 0.4)
+    assert device_tables.point(NMOS, *bias, clamp=True, vgs=1.0)["clamped"] == ()
+    plain = device_tables.point(NMOS, *bias, vgs=1.0)
+    assert "clamped" not in plain
+    assert set(plain) == {"vgs", *QUANTITIES}
+
+
+# ---------------------------------------------------------------- planted bug
+
+def patched_check(tmp_path, patch, cases):
+    """Check the real tables through a patched copy of the package."""
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    subprocess.run(["cp", "-r", str(ROOT / "amatchsizer"), str(copy)], check=True)
+    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)],
+                             cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    script = "\n".join([
+        "import sys",
+        "from amatchsizer import devicecheck",
+        "from amatchsizer.lookup import Tables",
+        f"cases = devicecheck.load_cases({str(cases)!r})",
+        f"results = devicecheck.run(cases, Tables({str(TABLES)!r}), 'check')",
+        "print(devicecheck.report(results))",
+        "sys.exit(0 if all(r.passed for r in results) else 1)",
+    ])
+    return subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
+                          env={"PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"],
+                               "PYTHONPATH": str(copy)})
+
+
+def test_capacitances_weighted_in_log_length_are_caught(tmp_path):
+    result = patched_check(tmp_path, "lookup_caps_in_log_l.patch", CASES / "table_points_off_grid.toml")
+    assert result.returncode == 1, result.stdout + result.stderr
+    failed = [line.split()[:2] for line in result.stdout.splitlines() if line.endswith("FAIL")]
+    assert failed
+    assert {figure for _name, figure in failed} == {"cgg_w"}

@@ -83,9 +83,9 @@ vds = 0.1
 vsb = 0.0
 figures = ["cgd_w"]
 
-# ft against gm/(2 pi Cgg) of the same row, and against the unity current gain with the
-# drain at AC ground. The second misses: the drain's capacitive current (Cdg, about 0.4 Cgg
-# in saturation) adds to the current gain, which crosses unity 6 to 10 % above gm/(2 pi Cgg).
+# ft against the unity current gain with the drain at AC ground, and ft_cgg against
+# gm/(2 pi Cgg) of the same row. The two differ by 5 to 10 %, because the drain's capacitive
+# current (Cdg, about 0.4 Cgg in saturation) adds to the current gain.
 [[point]]
 name = "nmos_ft"
 device = "sg13_hv_nmos"
@@ -95,9 +95,7 @@ l_um = 0.45
 vgs = 1.2
 vds = 1.0
 vsb = 0.0
-figures = ["ft_row", "ft"]
-misses = ["ft"]
-reason = "the current gain with the drain at AC ground carries the drain's Cdg current, which gm/(2 pi Cgg) leaves out"
+figures = ["ft_cgg", "ft"]
 
 [[point]]
 name = "pmos_ft"
@@ -108,9 +106,7 @@ l_um = 0.4
 vgs = 1.5
 vds = 1.0
 vsb = 0.0
-figures = ["ft_row", "ft"]
-misses = ["ft"]
-reason = "the current gain with the drain at AC ground carries the drain's Cdg current, which gm/(2 pi Cgg) leaves out"
+figures = ["ft_cgg", "ft"]
 
 [[point]]
 name = "nmos_ft_long"
@@ -121,9 +117,7 @@ l_um = 2.5
 vgs = 1.2
 vds = 1.0
 vsb = 0.0
-figures = ["ft_row", "ft"]
-misses = ["ft"]
-reason = "the current gain with the drain at AC ground carries the drain's Cdg current, which gm/(2 pi Cgg) leaves out"
+figures = ["ft_cgg", "ft"]
 
 [[point]]
 name = "pmos_ft_long"
@@ -134,6 +128,4 @@ l_um = 1.5
 vgs = 1.0
 vds = 1.0
 vsb = 0.0
-figures = ["ft_row", "ft"]
-misses = ["ft"]
-reason = "the current gain with the drain at AC ground carries the drain's Cdg current, which gm/(2 pi Cgg) leaves out"
+figures = ["ft_cgg", "ft"]

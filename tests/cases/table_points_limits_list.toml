@@ -1,0 +1,14 @@
+# Bias points whose set of limits is given as a list instead of a name
+kit = "ihp-sg13g2"
+limits = ["off_grid"]
+
+[[point]]
+name = "nmos_op"
+device = "sg13_hv_nmos"
+corner = "tt"
+temp = 27
+l_um = 1.1
+vgs = 0.8
+vds = 1.2
+vsb = 0.4
+figures = ["gm_id"]
