@@ -88,7 +88,7 @@ def resistor_mismatch_step(outfile, workers):
 def sizing_step(source, tables_folder, outdir):
     import json
 
-    from . import regulator, sizing, spice
+    from . import devicecheck, regulator, sizing, spice
     from .lookup import Tables
 
     tables = Tables(tables_folder)
@@ -96,7 +96,23 @@ def sizing_step(source, tables_folder, outdir):
     for path in sizing.write(result, outdir, source):
         print(path)
     faults = result.summary(source)["offset"]["faults"]
-    faults += regulator.budget_faults(json.loads((outdir / "sizing.json").read_text())["regulator"])
+    summary = json.loads((outdir / "sizing.json").read_text())["regulator"]
+    faults += regulator.budget_faults(summary)
+
+    # every sized device once more, directly at its own width, fingers and bias
+    listed = regulator.load(source).device_misses
+    devices = devicecheck.sized_devices(summary, "tt", 27.0)
+    checked = {(d.point.name, figure) for d in devices for figure in devicecheck.SIZED_LIMITS}
+    faults += [f"[[listed_device_miss]] {name} {figure} names no checked device and figure"
+               for name, figure, _ in listed if (name, figure) not in checked]
+    results = devicecheck.check_sized(devices, tables, outdir / "devices",
+                                      {(name, figure) for name, figure, _ in listed})
+    text = devicecheck.sized_report(devices, results, listed)
+    (outdir / "devices.md").write_text(f"<!-- written by python -m amatchsizer sizing {source} -->\n"
+                                       "# Sized devices against direct runs at tt, 27 C\n\n" + text)
+    print(text, end="")
+    faults += [f"{r.point} {r.figure}: table {r.table:.4g}, direct {r.direct:.4g} ({100 * r.error:.1f} %, "
+               f"{r.verdict})" for r in results if not r.passed]
     for fault in faults:
         print(f"amatchsizer: sizing misses its budget: {fault}", file=sys.stderr)
     return 1 if faults else 0

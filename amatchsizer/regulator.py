@@ -67,6 +67,7 @@ class Plan:
     iq_max_a: float
     mim_area_max_um2: float
     listed_misses: tuple
+    device_misses: tuple
     corners: tuple
 
 
@@ -133,6 +134,16 @@ def load(path):
     misses = budget.get("listed_misses", [])
     if not isinstance(misses, list) or any(m not in BUDGETS for m in misses):
         raise RegulatorError(f"{path} [budget]: listed_misses must name budgets among {', '.join(BUDGETS)}")
+    device_misses = []
+    entries = data.get("listed_device_miss", [])
+    if not isinstance(entries, list):
+        raise RegulatorError(f"{path}: listed_device_miss must be a list of [[listed_device_miss]] tables")
+    for entry in entries:
+        where = f"{path} [[listed_device_miss]]"
+        if not isinstance(entry, dict) or not isinstance(entry.get("device"), str) \
+                or entry.get("figure") not in ("id_w", "gm_id"):
+            raise RegulatorError(f"{where}: each needs a device and a figure, id_w or gm_id")
+        device_misses.append((entry["device"], entry["figure"], _value(entry, "error_pct", where)))
     limits = data.get("limits")
     if not isinstance(limits, str) or not limits:
         raise RegulatorError(f"{path}: limits must name the specification's limits file")
@@ -170,6 +181,7 @@ def load(path):
         iq_max_a=_value(budget, "iq_max_ua", f"{path} [budget]") * 1e-6,
         mim_area_max_um2=_value(budget, "mim_area_max_um2", f"{path} [budget]"),
         listed_misses=tuple(misses),
+        device_misses=tuple(device_misses),
         corners=limits_corners(path.parent / limits),
     )
 
@@ -290,15 +302,22 @@ class Device:
 _CURVES = {}
 
 
-def _lookup(tables, device, corner, temp, l_um, vds, vsb, **given):
-    """One operating point; curves are kept per 1 mV of VDS and VSB, which the sizing cannot resolve."""
+def _lookup(tables, device, corner, temp, l_um, vds, vsb, clamp=False, **given):
+    """One operating point; curves are kept per 1 mV of VDS and VSB, which the sizing cannot resolve.
+
+    A bias outside the tables' axes fails, unless clamp is given: then it is taken at the
+    nearer end of the axis, and the point's clamped lists each axis as (axis, asked, used).
+    """
     table = tables.device(device.device)
-    vds = round(min(max(vds, table.vds[0]), table.vds[-1]), 3)
-    vsb = round(min(max(vsb, table.vsb[0]), table.vsb[-1]), 3)
-    key = (id(table), corner, float(temp), device.l_um if l_um is None else l_um, vds, vsb)
+    vds, vsb = round(vds, 3), round(vsb, 3)
+    key = (id(table), corner, float(temp), device.l_um if l_um is None else l_um, vds, vsb, clamp)
     if key not in _CURVES:
-        _CURVES[key] = table.curve(corner, temp, key[3], vds, vsb)
-    return _CURVES[key].at(**given)
+        _CURVES[key] = table.curve(corner, temp, key[3], vds, vsb, clamp=clamp)
+    curve = _CURVES[key]
+    found = curve.at(**given)
+    if clamp:
+        found["clamped"] = tuple(curve.clamped)
+    return found
 
 
 def _width(tables, device, l_um, current, gm_id, vds, vsb=0.0):
@@ -369,6 +388,7 @@ class Regulator:
             devices[name] = Device(name, NMOS if topology.DEVICES[name][0] == NMOS else PMOS, w_um, l_um)
 
         self.devices = devices
+        self.clamps = []
         devices["MB6"] = Device("MB6", NMOS, self._cascode_bias_width(), plan.cascode_bias_l_um, ratio=1.0)
         self.core_r_ohm = self._core_resistor()
         self.core_l_um = round(kit_passives.rppd_length_um(self.core_r_ohm, plan.core_resistor_w_um), 2)
@@ -384,9 +404,8 @@ class Regulator:
         vgs6 = _lookup(self.tables, cascode, "tt", 27.0, None, 0.7, plan.fold_v,
                        id_w=ib / cascode.w_um)["vgs"]
         vcn = plan.fold_v + vgs6
-        table = self.tables.device(NMOS)
-        curve = table.curve("tt", 27.0, plan.cascode_bias_l_um, min(vcn, table.vds[-1]), 0.0)
-        return round(ib / curve.at(vgs=vcn)["id_w"], 2)
+        diode = self.tables.point(NMOS, "tt", 27.0, plan.cascode_bias_l_um, vcn, 0.0, vgs=vcn)
+        return round(ib / diode["id_w"], 2)
 
     def _core_resistor(self):
         """The rppd value that sets IB at tt, 27 C: VGS(MB1) - VGS(MB2) = IB R."""
@@ -444,9 +463,9 @@ class Regulator:
         idiv = self.divider_current(section, temp, vout)
         current["MP"] = load_a + idiv + current["M21"]
 
-        def at(name, vds, vsb=0.0):
+        def at(name, vds, vsb=0.0, clamp=False):
             d = dev[name]
-            return _lookup(tables, d, corner, temp, None, abs(vds), vsb, id_w=current[name] / d.w_um)
+            return _lookup(tables, d, corner, temp, None, vds, vsb, clamp, id_w=current[name] / d.w_um)
 
         nodes = {"VIN": vin, "VSS": 0.0, "VOUT": vout, "VREF": vref, "fb": vref}
         nodes["vbn"] = at("MB1", 0.7)["vgs"]
@@ -481,12 +500,18 @@ class Regulator:
             vds = sign * (nodes[drain] - nodes[source])
             vgs = sign * (nodes[gate] - nodes[source])
             vsb = sign * (nodes[source] - nodes[bulk])
-            found = at(name, vds, vsb)
+            # a device pushed out of saturation can leave the VDS axis; its margin is then
+            # negative at any Vdsat, and the edge value stands in, noted with its place
+            found = at(name, vds, vsb, clamp=True)
+            for axis, asked, used in found["clamped"]:
+                self.clamps.append({"device": name, "corner": corner, "temp": temp, "vin": vin,
+                                    "load_a": load_a, "pass_w_um": width,
+                                    "axis": axis, "asked": asked, "used": used})
             rows[name] = {"id_a": current[name], "gm_id": found["gm_id"], "vgs_v": found["vgs"],
-                          "vgs_nodes_v": vgs, "vds_v": vds, "vdsat_v": found["vdsat"],
+                          "vgs_nodes_v": vgs, "vds_v": vds, "vsb_v": vsb, "vdsat_v": found["vdsat"],
                           "margin_v": vds - found["vdsat"]}
         rows["MP"] = {"id_a": current["MP"], "gm_id": pass_point["gm_id"], "vgs_v": pass_point["vgs"],
-                      "vds_v": vin - vout, "vdsat_v": pass_point["vdsat"],
+                      "vds_v": vin - vout, "vsb_v": 0.0, "vdsat_v": pass_point["vdsat"],
                       "margin_v": vin - vout - pass_point["vdsat"],
                       "gm_s": pass_point["gm_id"] * current["MP"],
                       "gds_s": pass_point["gm_id"] * current["MP"] / pass_point["gm_gds"],
@@ -514,9 +539,7 @@ class Regulator:
     def _startup_leak(self, corner, temp, vin):
         """An upper bound on the pull-up stack's current: its top device alone with all of VIN."""
         top = self.devices["MS2"]
-        table = self.tables.device(PMOS)
-        l_um = min(max(top.l_um, table.l_um[0]), table.l_um[-1])
-        found = table.point(corner, temp, l_um, min(vin, table.vds[-1]), 0.0, vgs=min(vin, table.vgs[-1]))
+        found = self.tables.point(PMOS, corner, temp, top.l_um, vin, 0.0, vgs=vin)
         return found["id_w"] * top.w_um
 
     # -------------------------------------------------------- pass device
@@ -530,11 +553,13 @@ class Regulator:
         line = full["devices"]["MP"]["cgg_f"] + plan.capacitors_f["CC"]
         boost = full["devices"]["M14"]["id_a"] + line * swing / plan.edge_s
         m14 = self.devices["M14"]
-        boosted = _lookup(self.tables, m14, corner, temp, None, 0.5, 0.2, id_w=boost / m14.w_um)
-        floor = full["devices"]["M15"]["vdsat_v"] + boosted["vdsat"]
+        # nt sits where M11's diode and M14's VGS put it, far above M15's Vdsat
+        nt = max(full["nodes"]["nt"], full["devices"]["M15"]["vdsat_v"])
+        boosted = _lookup(self.tables, m14, corner, temp, None, 0.5, nt, id_w=boost / m14.w_um)
+        floor = nt + boosted["vdsat"]
         gate = full["nodes"]["PG"]
         return {"gate_v": gate, "floor_v": floor, "margin_v": gate - floor, "boost_a": boost,
-                "line_f": line, "swing_v": swing}
+                "line_f": line, "swing_v": swing, "nt_v": nt}
 
     def _table_points(self):
         table = self.tables.device(NMOS)
@@ -584,6 +609,7 @@ class Regulator:
         """Every table corner and temperature at both supplies, and every limits corner."""
         plan = self.plan
         vins = sorted({c[3] for c in plan.corners})
+        self.clamps = []
         grid = []
         for corner, temp in self._table_points():
             for vin in vins:
@@ -643,6 +669,7 @@ class Regulator:
             "capacitors": caps,
             "mim_area_um2": mim_area,
             "budgets": budgets,
+            "clamps": self.clamps,
         }
 
 
@@ -771,4 +798,17 @@ def report(summary):
         verdict = "met" if row["met"] else ("missed, listed" if row["listed"] else "MISSED")
         lines.append(f"| {text} | {row['figure'] * scale:.4g} {unit} | {row['sense']} "
                      f"{row['limit'] * scale:.4g} {unit} | {row['at']} | {verdict} |")
+
+    lines += ["", "## Lookups taken at the edge of the tables", ""]
+    clamps = sorted({(c["device"], c["corner"], c["temp"], c["vin"], c["load_a"], c["axis"], c["asked"], c["used"])
+                     for c in summary["clamps"]})
+    if not clamps:
+        lines.append("No lookup of the chosen design lay outside the tables' axes.")
+    else:
+        lines += ["A device whose bias lies outside the tables' axes is read at the nearer end of the axis, "
+                  "so its other figures there are the edge's.", "",
+                  "| Device | Corner | VIN (V) | Load (mA) | Axis | Asked | Used |", "|---|---|---|---|---|---|---|"]
+        for device, corner, temp, vin, load, axis, asked, used in clamps:
+            lines.append(f"| {device} | {corner} {temp:g} C | {vin:g} | {load * 1e3:g} | {axis} | "
+                         f"{asked:.3g} | {used:.3g} |")
     return "\n".join(lines) + "\n"

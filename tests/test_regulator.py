@@ -5,6 +5,7 @@ import pytest
 
 from amatchsizer import dcstart, regulator, spice, topology
 from amatchsizer.regulator import Regulator, RegulatorError
+from amatchsizer.tables import TableError
 
 from conftest import CASES, ROOT, edited_copy
 
@@ -208,7 +209,19 @@ def typical_bench():
 
 def test_predicted_output_and_quiescent_current_against_the_dc_bench(sized, typical_bench):
     assert typical_bench["vout"] == pytest.approx(sized["typical"]["vout_v"], abs=0.005)
-    assert typical_bench["iq_ua"] * 1e-6 == pytest.approx(sized["typical"]["iq_a"], rel=0.2)
+    assert typical_bench["iq_ua"] * 1e-6 == pytest.approx(sized["typical"]["iq_a"], rel=0.03)
+    assert typical_bench["gate_10ma_v"] == pytest.approx(sized["typical"]["gate_full_v"], rel=0.03)
+
+
+def test_predicted_bias_current_against_ngspice_at_the_typical_corner(sized, kit, tmp_path):
+    """IB is v(nr) over RB at the typical corner and 2.5 V, zero load."""
+    corner = dcstart.corners(ROOT / "signoff" / "ldo.limits.toml")[0]
+    deck = dcstart.deck(ROOT / "cells" / "ldo.spice", corner, 2.5, False)
+    deck = deck.replace(".save v(vout)", ".save v(x1.nr) v(vout)")
+    raw = spice.run(deck, tmp_path, "bias", init=(dcstart.OPTRAN,))
+    core = sized["devices"]["RB"]
+    ib = float(raw["v(x1.nr)"][-1]) / kit.rppd_ohm(core["w_um"], core["l_um"], corner.res, corner.temp)
+    assert ib == pytest.approx(sized["typical"]["ib_a"], rel=0.03)
 
 
 def test_predicted_full_load_gate_against_ngspice(sized, tmp_path):
@@ -236,3 +249,105 @@ def test_second_stage_operating_point_against_ngspice(sized, kit, tmp_path):
     assert gm_id == pytest.approx(predicted["M10"]["gm_id"], rel=0.1)
     assert float(raw["@n.x1.xm14.nsg13_hv_nmos[vds]"][-1]) == pytest.approx(predicted["M14"]["vds_v"], rel=0.2)
     assert float(raw["@n.x1.xm14.nsg13_hv_nmos[vdss]"][-1]) == pytest.approx(predicted["M14"]["vdsat_v"], rel=0.2)
+
+
+# ---------------------------------------------------------------- listed device misses
+
+def design_with(tmp_path, entry):
+    """The design file with its limits file by absolute path and entry ahead of [pair]."""
+    limits = 'limits = "../signoff/ldo.limits.toml"'
+    path = edited_copy(DESIGN, tmp_path, limits, f'limits = "{ROOT / "signoff" / "ldo.limits.toml"}"')
+    return edited_copy(path, tmp_path, "\n[pair]\n", f"\n{entry}\n[pair]\n")
+
+
+def test_the_design_lists_no_device_miss_unless_it_says_so(plan, tmp_path):
+    assert plan.device_misses == ()
+    entry = '[[listed_device_miss]]\ndevice = "M6"\nfigure = "id_w"\nerror_pct = 13.6\n'
+    assert regulator.load(design_with(tmp_path, entry)).device_misses == (("M6", "id_w", 13.6),)
+
+
+@pytest.mark.parametrize("entry, words", [
+    ('[[listed_device_miss]]\ndevice = "M6"\nfigure = "vth"\nerror_pct = 13.6\n', "a figure, id_w or gm_id"),
+    ('[[listed_device_miss]]\nfigure = "id_w"\nerror_pct = 13.6\n', "needs a device"),
+    ('[[listed_device_miss]]\ndevice = 6\nfigure = "id_w"\nerror_pct = 13.6\n', "needs a device"),
+    ('[[listed_device_miss]]\ndevice = "M6"\nfigure = "id_w"\nerror_pct = "13.6"\n', "error_pct must be a number"),
+    ('[[listed_device_miss]]\ndevice = "M6"\nfigure = "id_w"\n', "error_pct must be a number"),
+    ('[[listed_device_miss]]\ndevice = "M6"\nfigure = "id_w"\nerror_pct = -13.6\n', "error_pct must be a number"),
+    ('[listed_device_miss]\ndevice = "M6"\nfigure = "id_w"\nerror_pct = 13.6\n', "listed_device_miss"),
+    ('listed_device_miss = "M6"\n', "listed_device_miss"),
+    ('listed_device_miss = 3\n', "listed_device_miss"),
+])
+def test_a_garbled_listed_device_miss_fails(tmp_path, entry, words):
+    with pytest.raises(RegulatorError, match=words):
+        regulator.load(design_with(tmp_path, entry))
+
+
+# ---------------------------------------------------------------- lookups at the edge of the tables
+
+@pytest.fixture(scope="module")
+def resized(sizing_summary, device_tables, kit):
+    """The regulator sized afresh from the design file around the sized first stage."""
+    return regulator.size(DESIGN, sizing_summary, device_tables, kit)
+
+
+def test_a_lookup_off_the_tables_fails_unless_clamped(device_tables):
+    device = regulator.Device("M14", regulator.NMOS, 20.0, 1.0)
+    with pytest.raises(TableError, match="VDS = 3.4 lies outside the table's 0.1 to 3.3"):
+        regulator._lookup(device_tables, device, "tt", 27.0, None, 3.4, 0.0, id_w=1e-7)
+    found = regulator._lookup(device_tables, device, "tt", 27.0, None, 3.4, 0.0, True, id_w=1e-7)
+    assert found["clamped"] == (("VDS", 3.4, 3.3),)
+
+
+def test_a_device_off_the_vds_axis_is_recorded_as_a_clamp(resized, device_tables):
+    start = len(resized.clamps)
+    found = resized.point("ss", 120.0, "wcs", 1.8, 0.01, pass_w_um=500)
+    row = found["devices"]["M14"]
+    edge = float(device_tables.device(regulator.NMOS).vds[0])
+    assert abs(row["vds_v"]) < edge and row["margin_v"] < 0
+    clamps = [c for c in resized.clamps[start:] if c["device"] == "M14"]
+    assert clamps == [{"device": "M14", "corner": "ss", "temp": 120.0, "vin": 1.8, "load_a": 0.01,
+                       "pass_w_um": 500, "axis": "VDS", "asked": pytest.approx(row["vds_v"], abs=5e-4),
+                       "used": edge}]
+
+
+def test_report_lists_the_lookups_taken_at_the_edge(sized):
+    summary = {**sized, "clamps": []}
+    assert "No lookup of the chosen design lay outside the tables' axes." in regulator.report(summary)
+    clamp = {"device": "M14", "corner": "ss", "temp": 120.0, "vin": 1.8, "load_a": 0.01, "pass_w_um": 500.0,
+             "axis": "VDS", "asked": 0.056, "used": 0.1}
+    text = regulator.report({**sized, "clamps": [clamp, dict(clamp)]})
+    section = text.split("## Lookups taken at the edge of the tables", 1)[1]
+    assert section.count("| M14 | ss 120 C | 1.8 | 10 | VDS | 0.056 | 0.1 |") == 1
+    assert "No lookup" not in section
+
+
+# ---------------------------------------------------------------- the floor
+
+def every_floor(sized):
+    return [*sized["floors"], *(row["floor"] for row in sized["limits"])]
+
+
+def test_floor_is_nt_plus_a_positive_vdsat(sized):
+    for row in every_floor(sized):
+        assert row["floor_v"] - row["nt_v"] > 0
+
+
+def test_nt_is_at_least_m15_vdsat_at_full_load(sized):
+    vin = min(row["vin"] for row in sized["limits"])
+    load = max(row["load_a"] for row in sized["grid"])
+    for row in sized["floors"]:
+        full = next(g for g in sized["grid"] if (g["corner"], g["temp"], g["vin"], g["load_a"])
+                    == (row["corner"], row["temp"], vin, load))
+        vdsat = full["devices"]["M15"]["vdsat_v"]
+        assert row["nt_v"] == max(full["nodes"]["nt"], vdsat)
+        assert row["nt_v"] >= vdsat
+    for row in sized["limits"]:
+        assert row["floor"]["nt_v"] >= row["devices"]["full"]["M15"]["vdsat_v"]
+
+
+def test_floor_takes_the_boosted_m14_at_vsb_equal_to_nt(sized, device_tables):
+    m14 = sized["devices"]["M14"]
+    for row in sized["floors"]:
+        boosted = device_tables.point(regulator.NMOS, row["corner"], row["temp"], m14["l_um"], 0.5,
+                                      round(row["nt_v"], 3), id_w=row["boost_a"] / m14["w_um"])
+        assert row["floor_v"] - row["nt_v"] == pytest.approx(boosted["vdsat"], rel=1e-6)
