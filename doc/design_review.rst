@@ -1,8 +1,8 @@
 Design review of the plan
 =========================
 
-The plan of the regulator has had three design reviews before any regulator part
-was built. These tables name each finding, its severity, the fix now in the
+The plan of the regulator has had four design reviews, the first three before
+any regulator part was built. These tables name each finding, its severity, the fix now in the
 plan or the reason for none, and the test or run that covers it. Where a test
 belongs to a part that is not built yet, the row says so, and the case is on
 the pending list.
@@ -41,8 +41,8 @@ First design review
        outside CI.
      - ``make sizing`` prints the quiescent current branch by branch at every
        limits corner with that corner's resistor section, and fails above
-       80 uA: worst 56.05 uA at fast_hot, 3.3 V. The iq row on the dc bench
-       reads 32.85 to 60.97 uA on the schematic (``signoff run
+       80 uA: worst 54.6 uA at fast_hot, 3.3 V. The iq row on the dc bench
+       reads 30.01 to 55.47 uA on the schematic (``signoff run
        signoff/ldo.toml``). Not built yet: the row on the extracted netlist and
        the crossing run outside CI.
    * - 3
@@ -80,13 +80,14 @@ First design review
        above it. The dc and loadstep benches print the pass gate's minimum at
        the slow corners.
      - ``make sizing`` takes the least pass width whose 10 mA gate clears the
-       floor by 150 mV at every table corner at 1.8 V: 1000 um, with 232 mV at
-       ss, 120 C. ``tests/test_regulator.py`` holds the choice with unequal
-       margins in either order, and the 10 mA gate at tt, 27 C against ngspice
-       (1.372 V predicted, 1.365 V simulated). The dc bench prints the 10 mA
-       gate: 0.562 V at slow_cold and 0.602 V at slow_hot, 1.8 V, against 0.566
-       and 0.605 V in the sizing. Not built yet: the gate minimum in the
-       loadstep bench.
+       floor by 150 mV at every table corner at 1.8 V, with the floor taken as
+       V(nt) from the operating point plus the boosted M14's Vdsat: 1200 um,
+       with 156 mV at ss, 120 C. ``tests/test_regulator.py`` holds the choice
+       with unequal margins in either order, the floor's parts, and the 10 mA
+       gate at tt, 27 C against the dc bench within 3 % (1.419 V predicted,
+       1.412 V simulated). The dc bench prints the 10 mA gate: 0.607 V at
+       slow_cold and 0.661 V at slow_hot, 1.8 V, against 0.614 and 0.668 V in
+       the sizing. Not built yet: the gate minimum in the loadstep bench.
    * - 6
      - The load step fails on the plan's own estimate at slow_hot. At 1.8 V,
        0.1 to 10 mA in 1 us and 50 pF, the estimated dip is 0.29 V against
@@ -255,6 +256,67 @@ One reviewer read the revised plan and checked figures on the review-2 model.
      - M20 and M21 are budgeted apart, and the sizing shows 45 degrees at both
        probes at every corner within 80 uA, or lists the miss.
      - ``make sizing`` prints M20 and M21 apart at every limits corner (M21
-       10.0 uA at typical and 1.8 V, 14.7 uA at fast_hot and 3.3 V), and the
-       pass device's gm at zero load (0.29 to 0.49 mS). Not built yet: the
+       10.0 uA at typical and 1.8 V, 14.3 uA at fast_hot and 3.3 V), and the
+       pass device's gm at zero load (0.28 to 0.51 mS). Not built yet: the
        margins at both probes.
+
+Fourth design review
+--------------------
+
+One reviewer read the revised parts of the plan (device tables between grid
+points, supply rejection and supply transients, the new bench rows, the
+quarter_pair route, the hierarchical schematic) and ran ngspice on the
+committed schematic. That review gives no severities.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The quarter_pair fault could not fail before the layout, because the
+       build writes the netlist under ``build/`` while the configuration named
+       the committed copy.
+     - not graded
+     - The configuration names the built netlists, and ``[[rebuilt]]`` holds
+       the committed copies equal to them.
+     - Not built yet: the mc bench and the quarter_pair fault.
+   * - 18
+     - The off-grid table check asked for gm/ID that does not exist. At 120 C
+       the peak gm/ID is 20.4 to 21.1 (NMOS) and 17.9 to 18.9 (PMOS), and near
+       the peak 3 % in gm/ID is a factor of 1.6 in ID/W.
+     - not graded
+     - Every check point is given by its bias (L, VGS, VDS, VSB), and every
+       figure is compared at that bias, with gm/ID from about 5 up to 0.85 of
+       the point's own peak.
+     - ``tests/cases/table_points_off_grid.toml`` holds 30 points whose VGS
+       ``studies/offgrid_points/choose_points.py`` found from a direct sweep at
+       each point's own bias (peaks 18.6 to 23.7 at 120 C).
+       ``tests/test_devicecheck.py`` holds their placement between grid values
+       and their spread, and each figure against a direct run. ``make
+       tables-check`` prints them (120 of 120 within their limits).
+   * - 19
+     - The PSRR cross-check failed on a correct circuit, because the loop's
+       dominant pole lies below 1 Hz and VOUT against VIN is U-shaped.
+     - not graded
+     - AC at 1 mHz against the local slope over 10 mV either side of the same
+       VIN.
+     - Not built yet: the psrr bench.
+   * - 20
+     - The start-up peak already misses at 100 pF (1.404 V at slow_hot against
+       1.4 V).
+     - not graded
+     - The start-up peak is unmet and listed, and the two peaks are one sizing
+       constraint checked at 100 pF.
+     - Not built yet: the startup bench.
+   * - 21
+     - The falling line edge was unmeasured. From 3.3 to 1.8 V in 1 us, VOUT
+       falls to 0.29 to 0.44 V.
+     - not graded
+     - A project row of at least 1.0 V on the falling edge, and the supply
+       referencing of n1 against M10.
+     - Not built yet: the linestep bench.

@@ -320,16 +320,16 @@ current. With initial conditions the same fault is caught at every corner.
 ==========  =======  ========  =======  =======  ====================
 Corner      VIN (V)  VOUT (V)  IQ (uA)  vbn (V)  vbn after 20 us (V)
 ==========  =======  ========  =======  =======  ====================
-typical     1.8      1.2001    42.30    0.7162   0.7162
-typical     3.3      1.2001    44.48    0.7190   0.7190
-slow_cold   1.8      1.2001    32.85    0.7882   0.7882
-slow_cold   3.3      1.2001    35.04    0.7909   0.7909
-slow_hot    1.8      1.2002    44.97    0.6995   0.6995
-slow_hot    3.3      1.2002    46.80    0.7024   0.7024
-fast_hot    1.8      1.2003    58.69    0.6333   0.6333
-fast_hot    3.3      1.2003    60.97    0.6364   0.6364
-fast_cold   1.8      1.2001    42.91    0.7111   0.7111
-fast_cold   3.3      1.2001    45.58    0.7139   0.7139
+typical     1.8      1.2001    38.58    0.7060   0.7060
+typical     3.3      1.2001    40.63    0.7087   0.7087
+slow_cold   1.8      1.2001    30.01    0.7795   0.7795
+slow_cold   3.3      1.2001    32.09    0.7822   0.7822
+slow_hot    1.8      1.2002    40.95    0.6868   0.6868
+slow_hot    3.3      1.2002    42.66    0.6897   0.6897
+fast_hot    1.8      1.2003    53.33    0.6198   0.6198
+fast_hot    3.3      1.2003    55.47    0.6228   0.6228
+fast_cold   1.8      1.2001    39.15    0.7020   0.7020
+fast_cold   3.3      1.2001    41.68    0.7047   0.7047
 ==========  =======  ========  =======  =======  ====================
 
 The planted fault ``tests/faults/no_startup_injector.patch`` ties MS1's gate to
@@ -388,15 +388,18 @@ The sizes from ``make sizing`` on the tables of ``make tables``:
 ======  ============  ======  =======  =========  =======  ======  ==============
 Device  Role          W (um)  L (um)   Units      ID (uA)  gm/ID   Headroom (mV)
 ======  ============  ======  =======  =========  =======  ======  ==============
-M2, M3  input pair    29      0.8      4          2        18.9    251 (ss, -40 C)
+M2, M3  input pair    29      0.8      4          2        18.9    250 (ss, -40 C)
 M4, M5  folding sink  38      10       4          4        10.4    243 (ss, 120 C)
-M8, M9  mirror load   13      10       2          2        5.6     26 (ss, -40 C)
-M1      tail          19.24   2        1          4        10.0
-M6, M7  cascode       1.96    1        1          2        12.0
+M8, M9  mirror load   12      10       2          2        5.4     19 (ss, -40 C)
+M1      tail          19.2    2        1          4        10.0
+M6, M7  cascode       4.73    2        1          2        12.0
 ======  ============  ======  =======  =========  =======  ======  ==============
 
 The tail and the cascodes are sized from a gm/ID target alone, because their
-mismatch does not reach the output to first order. The divider arms are rppd,
+mismatch does not reach the output to first order. The cascodes use L = 2 um
+rather than 1 um, because at 1 um they came out 2.04 um wide, and a direct run
+of a device that narrow carries 13.6 % more current than the tables' per-width
+figure (section DC sizing, Sized devices against direct runs). The divider arms are rppd,
 1.5 um wide and 697.6 um long for 120 kOhm each.
 
 =================  ================  ======  ====================  ======
@@ -410,7 +413,7 @@ Second stage       0.42              2.0 %   0.42                  0.6 %
 3 sigma at VOUT    8.92                      16.44
 =================  ================  ======  ====================  ======
 
-The drawn area of the six devices and the two arms is 3159 um2. Three things in
+The drawn area of the six devices and the two arms is 3139 um2. Three things in
 this result differ from the plan's budget:
 
 - The sinks take 14.4 % and the mirror 1.3 %, against the plan's 12 % for both.
@@ -421,9 +424,9 @@ this result differ from the plan's budget:
 - The divider arms are 1047 um2 each, not the plan's 460 um2. The rppd model
   adds a width term to its area term, so at a fixed resistance a narrow arm
   matches worse than an area law says, and 1.5 um is the cheapest width.
-- The least headroom is the cascode's under n1 at ss, -40 C (26 mV over the
+- The least headroom is the cascode's under n1 at ss, -40 C (19 mV over the
   50 mV margin), because the mirror's low gm/ID gives it a VSG near 1.08 V
-  there (the headroom bench below reads 1.076 V).
+  there (the headroom bench below reads 1.089 V).
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
@@ -442,13 +445,13 @@ sigma of the same six devices.
 ==============  =======  ==========  ==============  =====
 Case            Samples  Sigma (mV)  Predicted (mV)  Ratio
 ==============  =======  ==========  ==============  =====
-Clean           300      1.435       1.455           0.986
-Quartered pair  300      2.756       2.723           1.012
+Clean           300      1.434       1.455           0.986
+Quartered pair  300      2.755       2.723           1.012
 ==============  =======  ==========  ==============  =====
 
 Both rows come from ``make mc-stage1``. The tests run the same bench with 40 samples of each case and require the
 ratio within 0.7 to 1.3, which a factor of 2 or of sqrt(2) cannot pass. With
-seed 1 they read 1.547 mV clean (ratio 1.063) and 3.006 mV quartered (1.104). A
+seed 1 they read 1.548 mV clean (ratio 1.064) and 3.007 mV quartered (1.104). A
 planted bug that counts one device of each pair instead of two is caught by it.
 The same bench at ss, -40 C and 1.8 V without mismatch gives the pair's VSG that
 the headroom check takes from the tables within 20 mV.
@@ -463,7 +466,7 @@ the sizing first solves the constant-gm core, VGS(MB1) - VGS(MB2) = IB RB, from
 the tables at each corner and temperature with that corner's rppd. The rppd
 value comes from the kit's model file (sheet resistance of the section, width
 offset, end resistance and temperature coefficients), and the tests hold it to
-an ngspice run of the kit's rppd within 0.2 %. RB is 37.2 kOhm (1 x 144.6 um),
+an ngspice run of the kit's rppd within 0.2 %. RB is 39.95 kOhm (1 x 155.2 um),
 which gives IB = 2.0 uA at tt, 27 C.
 
 Devices with a gm/ID target take their width from the tables at tt, 27 C (M10
@@ -483,93 +486,141 @@ Sizes and least margins, from ``make sizing`` (ID and gm/ID at tt, 27 C and
 ======  ======  ======  =====  =======  =====  ===========  ====================
 Device  W (um)  L (um)  Units  ID (uA)  gm/ID  Margin (mV)  Least at
 ======  ======  ======  =====  =======  =====  ===========  ====================
-MB1     19      10      2      2.02     10.4   403          ff 120 C 1.8 V 0 mA
-MB2     76      10      8      2.02     16.0   744          ss -40 C 1.8 V 0 mA
-MB3     9.62    2       1      2.02     10.0   897          ss -40 C 1.8 V 0 mA
-MB4     9.62    2       1      2.02     10.0   487          ff 120 C 1.8 V 0 mA
+MB1     19      10      2      2.01     10.4   401          ff 120 C 1.8 V 0 mA
+MB2     76      10      8      2.01     16.5   741          ss -40 C 1.8 V 0 mA
+MB3     9.6     2       1      2.01     10.0   893          ss -40 C 1.8 V 0 mA
+MB4     9.6     2       1      2.01     10.0   486          ff 120 C 1.8 V 0 mA
 MS1     1       1       1                      switch
 MS2     0.3     10      1                      switch
 MS3     0.3     10      1                      switch
 MS4     0.3     10      1                      switch
 MS5     4       1       1                      switch
-MB5     9.62    2       1      2.02     10.0   254          sf 120 C 1.8 V 0 mA
-MB6     1.14    10      1      2.02     3.4    677          ff 120 C 1.8 V 0 mA
-M1      19.24   2       1      4.05     10.0   324          ss -40 C 1.8 V 0 mA
-M2      29      0.8     4      2.02     18.9   447          ff 120 C 3.3 V 0 mA
-M3      29      0.8     4      2.02     18.9   447          ff 120 C 3.3 V 0 mA
-M4      38      10      4      4.05     10.4   140          ss -40 C 1.8 V 0 mA
-M5      38      10      4      4.05     10.4   140          ss -40 C 1.8 V 0 mA
-M6      1.96    1       1      2.02     12.3   124          fs 120 C 1.8 V 0 mA
-M7      1.96    1       1      2.02     12.3   502          ss 120 C 1.8 V 0 mA
-M8      13      10      2      2.02     5.6    625          ff 120 C 1.8 V 0 mA
-M9      13      10      2      2.02     5.6    233          ff 120 C 3.3 V 0 mA
-M10     31.07   2       1      2.02     15.0   583          sf 120 C 1.8 V 0 mA
-M11     1.09    4       1      2.02     5.0    578          ff 120 C 1.8 V 0 mA
-M12     24.05   2       1      5.06     10.0   93           ff 120 C 3.3 V 0 mA
-M13     1.09    4       1      2.02     5.0    206          ss 120 C 1.8 V 10 mA
-M14     31.36   1       1      3.03     22.0   83           ss 120 C 1.8 V 10 mA
-M15     28.5    10      3      3.03     10.4   96           ss -40 C 1.8 V 0 mA
-M16     9.62    2       1      2.02     10.0   963          ss -40 C 1.8 V 0 mA
-M17     0.55    4       1      1.01     5.0    89           ff 120 C 3.3 V 0 mA
-M20     5.59    1       1      1.01     19.9   363          ff 120 C 1.8 V 0 mA
-M21     55.9    1       10     10.1     20.1   1047         ff 120 C 3.3 V 0 mA
-MP      1000    0.45    16     15.1     24.7   174          ss 120 C 1.8 V 10 mA
+MB5     9.6     2       1      2.01     10.0   313          sf 120 C 1.8 V 0 mA
+MB6     1.29    10      1      2.01     3.6    655          ff 120 C 1.8 V 0 mA
+M1      19.2    2       1      4.03     10.0   321          ss -40 C 1.8 V 0 mA
+M2      29      0.8     4      2.01     18.9   460          ff 120 C 3.3 V 0 mA
+M3      29      0.8     4      2.01     18.9   460          ff 120 C 3.3 V 0 mA
+M4      38      10      4      4.03     10.4   148          ss -40 C 1.8 V 0 mA
+M5      38      10      4      4.03     10.4   148          ss -40 C 1.8 V 0 mA
+M6      4.73    2       1      2.01     12.0   132          fs 120 C 1.8 V 0 mA
+M7      4.73    2       1      2.01     12.0   520          ss 120 C 1.8 V 0 mA
+M8      12      10      2      2.01     5.4    630          ff 120 C 1.8 V 0 mA
+M9      12      10      2      2.01     5.4    224          ff 120 C 3.3 V 0 mA
+M10     31.09   2       1      2.01     15.0   591          sf 120 C 1.8 V 0 mA
+M11     1.09    4       1      2.01     5.0    573          ff 120 C 1.8 V 0 mA
+M12     24      2       1      5.04     10.0   84           ff 120 C 3.3 V 0 mA
+M13     1.09    4       1      2.01     5.0    273          ss 120 C 1.8 V 10 mA
+M14     21.93   1       1      3.02     22.2   165          ss 120 C 1.8 V 10 mA
+M15     28.5    10      3      3.02     10.4   98           ss -40 C 1.8 V 0 mA
+M16     9.6     2       1      2.01     10.0   960          ss -40 C 1.8 V 0 mA
+M17     0.55    4       1      1.01     5.0    93           ff 120 C 3.3 V 0 mA
+M20     5.56    1       1      1.01     19.9   362          ff 120 C 1.8 V 0 mA
+M21     55.6    1       10     10.1     20.1   1047         ff 120 C 3.3 V 0 mA
+MP      1200    0.45    16     15.1     24.9   209          ss 120 C 1.8 V 10 mA
 ======  ======  ======  =====  =======  =====  ===========  ====================
 
-RB, R1 and R2 are rppd (1 x 144.6 um, and 1.5 x 697.6 um for each divider arm).
+RB, R1 and R2 are rppd (1 x 155.2 um, and 1.5 x 697.6 um for each divider arm).
 Cm is three cmim squares of 36.19 um, Ct two of 35.02 um and Cc one of
-36.46 um, 7711 um2 of MIM in all. M14 is the tightest device (83 mV at ss,
-120 C, 1.8 V and 10 mA, where the pass gate is lowest), then M17 (89 mV at ff,
-120 C, 3.3 V) and M12 (93 mV at ff, 120 C, 3.3 V, where the zero-load pass gate
-is highest).
+36.46 um, 7711 um2 of MIM in all. M12 is the tightest device (84 mV at ff,
+120 C, 3.3 V, where the zero-load pass gate is highest), then M17 (93 mV at the
+same point) and M15 (98 mV at ss, -40 C, 1.8 V). M14 keeps 165 mV at ss, 120 C,
+1.8 V and 10 mA, where the pass gate is lowest.
 
 Three budgets are held, each at its worst corner. ``make sizing`` fails when
 one is missed and the design file does not list the miss.
 
-=============================================  ===========  ======  ===================
-Budget                                         Figure       Limit   Worst at
-=============================================  ===========  ======  ===================
-Quiescent current at zero load                 56.05 uA     80 uA   fast_hot, 3.3 V
-10 mA pass gate above the second stage's floor 232 mV       150 mV  ss, 120 C, 1.8 V
-MIM area of Cm, Ct and Cc                      7711 um2     12000   all
-=============================================  ===========  ======  ===================
+==============================================  ===========  ======  ===================
+Budget                                          Figure       Limit   Worst at
+==============================================  ===========  ======  ===================
+Quiescent current at zero load                  54.6 uA      80 uA   fast_hot, 3.3 V
+10 mA pass gate above the second stage's floor  156 mV       150 mV  ss, 120 C, 1.8 V
+MIM area of Cm, Ct and Cc                       7711 um2     12000   all
+==============================================  ===========  ======  ===================
 
 The quiescent current is printed branch by branch, with M20 (0.5 IB, taken from
 M16's branch) and M21 (5 IB, through the pass device) apart. The floor is
-Vdsat(M15) + Vdsat(M14), with M14's current raised by what the gate line needs
-at the end of a 1 us load edge: (Cgg of the pass device at 10 mA + Cc) times
-the gate swing from 0.1 to 10 mA, over 1 us. The pass device is the least width
-on the design's list (500 to 2000 um) that keeps 150 mV above that floor at
-every table corner at 1.8 V, and 1000 um is the first that does.
+V(nt) + Vdsat(M14), with V(nt) from the operating point at 10 mA (and at least
+Vdsat(M15)), and M14's current raised by what the gate line needs at the end of
+a 1 us load edge: (Cgg of the pass device at 10 mA + Cc) times the gate swing
+from 0.1 to 10 mA, over 1 us. M14's Vdsat is looked up at VSB = V(nt). The pass
+device is the least width on the design's list (500 to 2000 um) that keeps
+150 mV above that floor at every table corner at 1.8 V, and 1200 um is the first
+that does.
 
-The dc bench holds these predictions at the typical corner (tests in
-``tests/test_regulator.py``, ``signoff sim signoff/ldo.toml dc --schematic
---corner typical --at vdd=2.5`` and an operating point at 10 mA):
+An earlier sizing took the floor as Vdsat(M15) + Vdsat(M14), as if nt sat at
+M15's saturation voltage. nt sits where M11's diode and M14's VGS put it, about
+0.36 V at ss, 120 C, so that rule read 158 mV at 800 um where M14 in fact kept
+22 mV (10 mV in ngspice: VDS 0.158 V against Vdsat 0.148 V). With V(nt) in the
+floor, 800 um reads 14 mV, 1000 um 97 mV and 1200 um 156 mV.
 
-===========================  ==========  =======
-Figure at tt, 27 C, 2.5 V    Predicted   ngspice
-===========================  ==========  =======
+The dc bench holds these predictions at the typical corner. IB is v(nr) over
+RB's value at that corner, from an operating point of the committed netlist,
+the quiescent current is the bench's iq_ua (``signoff sim signoff/ldo.toml dc
+--schematic --corner typical --at vdd=2.5``), and the gate is the bench's
+gate_10ma_v. ``tests/test_regulator.py`` holds each within 3 %.
+
+===========================  ==========  ========  =======
+Figure at tt, 27 C, 2.5 V    Predicted   ngspice   Error
+===========================  ==========  ========  =======
 VOUT                         1.2 V       1.2001 V
-Quiescent current            39.6 uA     43.3 uA
-Pass gate at 10 mA           1.372 V     1.365 V
-===========================  ==========  =======
+IB                           2.015 uA    2.008 uA  +0.3 %
+Quiescent current            39.51 uA    39.50 uA  +0.02 %
+Pass gate at 10 mA           1.419 V     1.412 V   +0.5 %
+===========================  ==========  ========  =======
+
+Before the tables were mended, the sizing read IB 9 % low (2.02 against
+2.23 uA) and the quiescent current with it. The cause was MB2, which sits at
+about 75 mV of VSB, between the old table's VSB values of 0 and 0.6 V. The old
+lookup mixed those two curves at equal VGS, and at the off-grid check point
+n_core_tt (the same device, L = 10 um, VSB 75 mV, gm/ID 16) it read ID/W 11 %
+low (Device tables, section Second simulations). At gm/ID 16 that is about
+6.5 mV of VGS, and the core's VGS difference is only the 75 mV across RB, so IB
+came out about 9 % low.
 
 The dc bench also prints the pass gate at 10 mA (gate_10ma_v). At 1.8 V it
-reads 0.562 V at slow_cold and 0.602 V at slow_hot, against 0.566 and 0.605 V
-in the sizing, so the floor margins of 318 and 232 mV that the sizing reports
-stand within 4 mV on the schematic.
+reads 0.607 V at slow_cold and 0.661 V at slow_hot, against 0.614 and 0.668 V
+in the sizing, so the floor margins of 274 and 156 mV that the sizing reports
+stand within 7 mV on the schematic.
 
-At slow_hot, 1.8 V and 10 mA, the corner of the tightest margin, an operating
-point of the same netlist gives IB = 2.40 uA against 2.23 uA predicted, M10 at
-gm/ID = 11.1 against 11.4, and M14 at VDS = 0.209 V and Vdsat = 0.145 V
-against 0.235 and 0.152 V, so M14's margin is 64 mV in ngspice rather than the
-83 mV of the sizing (``tests/test_regulator.py``).
+At slow_hot, 1.8 V and 10 mA, an operating point of the same netlist gives
+IB = 2.158 uA against 2.177 uA predicted, M10 at gm/ID = 11.41 against 11.48,
+and M14 at VDS = 0.299 V and Vdsat = 0.148 V against 0.312 and 0.147 V, so
+M14's margin is 151 mV in ngspice and 165 mV in the sizing
+(``tests/test_regulator.py``).
 
-The quiescent current reads 9 % high in ngspice because the core runs at
-2.23 uA there rather than the 2.02 uA the tables give, and every branch follows
-it. One difference between the two is the finger: the tables' reference device
-has 5 um fingers and the core's units are single fingers of 9.5 um. The cause
-was not traced further.
+Lookups at the edge of the tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables end at VDS = 0.1 V, and a lookup outside L, VDS or VSB fails. The
+sizing asks for a clamp only where it evaluates each device's row: a device
+pushed far out of saturation can leave the VDS axis, and its margin is then
+negative whatever Vdsat is. Each such lookup is kept with its device, corner,
+supply and load, and ``build/ldo/sizing.md`` lists those of the chosen design.
+The present design has none. The pass-width search meets them in the widths it
+rejects: at 500 um the gate at ss, 120 C, 1.8 V and 10 mA falls to within a few
+millivolts of nt, and M14's VDS leaves the axis.
+
+Sized devices against direct runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables' reference device is 10 um wide in two 5 um fingers, and the sized
+devices range from 0.55 um single fingers (M17) to 31 um single fingers (M10)
+and 15 um fingers (the pass device). ``make sizing`` therefore runs every MOS
+device that has an operating point once more, directly in ngspice at one unit's
+W, L and fingers, at its VGS, VDS and VSB from the sizing at tt, 27 C, 2.5 V and
+zero load, and the pass device again at 10 mA. It prints the table's ID/W,
+gm/ID and Cgg/W beside the direct ones (``build/ldo/devices.md``) and fails when
+ID/W or gm/ID differs by more than 10 %, unless the design file lists the miss
+with its figure under ``[[listed_device_miss]]``. The start-up switches have no
+operating point in the sizing and are not run.
+
+All 27 hold. The largest errors are the narrow diodes: MB6 (1.29 um, L = 10 um)
+reads ID/W 9.0 % high, M11 and M13 (1.09 um, L = 4 um) about 5 %, and M14
+(21.9 um single finger) 6.0 %. gm/ID is within 1.1 % everywhere, and Cgg/W,
+which is printed only, within 8 % (M17). The wide fingers of M10 and the pass
+device read within 0.8 and 3.6 %. The cascodes M6 and M7 missed at L = 1 um
+(2.04 um wide, ID/W 13.6 % high in the direct run) and now use L = 2 um, where
+they are 4.73 um wide and read within 0.3 %.
 
 DC rows on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -585,15 +636,15 @@ the pending list. Figures from ``signoff sim signoff/ldo.toml dc --schematic
 ==========  ================  ======================  ===============================
 Corner      VOUT (V)          IQ at 1.8 / 3.3 V (uA)  Load regulation (mV/mA)
 ==========  ================  ======================  ===============================
-typical     1.2001            42.30 / 44.48           0.00009 / 0.00009
-slow_cold   1.2001            32.85 / 35.04           0.00005 / 0.00004
-slow_hot    1.2002            44.97 / 46.80           0.00016 / 0.00012
-fast_hot    1.2003            58.69 / 60.97           0.00033 / 0.00034
-fast_cold   1.2001            42.91 / 45.58           0.00005 / 0.00006
+typical     1.2001            38.58 / 40.63           0.00007 / 0.00008
+slow_cold   1.2001            30.01 / 32.09           0.00004 / 0.00004
+slow_hot    1.2002            40.95 / 42.66           0.00018 / 0.00018
+fast_hot    1.2003            53.33 / 55.47           0.00029 / 0.00034
+fast_cold   1.2001            39.15 / 41.68           0.00004 / 0.00005
 ==========  ================  ======================  ===============================
 
 VOUT is the same at 0, 0.1 and 10 mA to the printed digit. The worst figures
-are 1.2003 V, 60.97 uA (fast_hot, 3.3 V, against 80 uA) and 0.00034 mV/mA
+are 1.2003 V, 55.47 uA (fast_hot, 3.3 V, against 80 uA) and 0.00034 mV/mA
 (against 0.5 mV/mA). The loop's DC gain leaves only a few microvolts between no
 load and 10 mA, which is why the bench lists loadreg_mv_per_ma in as_printed.
 

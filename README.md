@@ -37,7 +37,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|---|
 | `ldo_pair` | input pair M2 and M3, sg13_hv_pmos, 4 units of W = 7.25 um, L = 0.8 um each | two rows ABBA over BAAB, a dummy at each row end, own n-well tied to the source node, ntap ring |
 | `ldo_fold` | folding sinks M4 and M5, sg13_hv_nmos, 4 units of W = 9.5 um, L = 10 um each | one row ABABBABA, a dummy at each end, hv ptap ring tied to the source node (VSS) |
-| `ldo_mirror` | mirror load M8 and M9, sg13_hv_pmos, 2 units of W = 6.5 um, L = 10 um each | one row ABBA, a dummy at each end, own n-well tied to the source node (VIN), ntap ring |
+| `ldo_mirror` | mirror load M8 and M9, sg13_hv_pmos, 2 units of W = 6 um, L = 10 um each | one row ABBA, a dummy at each end, own n-well tied to the source node (VIN), ntap ring |
 
 Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `da`, `db` (drains of the first and second device) and `ga`, `gb` (their gates), labelled on Metal3. The parent ties `ga` to `gb` where the gates are common. The sizes are the matching sizer's, from `build/ldo/sizing.json`. The committed netlists `cells/CELL.spice` are written by `python -m amatchsizer netlist`, with one instance for every unit, and sign-off holds each equal to the copy that the build writes under `build/netlist`.
 
@@ -54,7 +54,7 @@ The testbench `benches/dc.sch` feeds VIN from `{vdd}` and VREF from an ideal 0.6
 
 ## DC sizing
 
-`make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a fixed multiple of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor, or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
+`make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a fixed multiple of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor (V(nt) from the operating point plus M14's saturation voltage at its boosted current), or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. A lookup outside the tables' axes fails, except where the sizing evaluates each device's row; there it is taken at the edge of the axis, and `build/ldo/sizing.md` lists every such lookup of the chosen design. After sizing, every MOS device with an operating point is run once directly in ngspice at one unit's W, L and fingers and its own bias at tt, 27 C, and the pass device again at 10 mA. `make sizing` prints the table's ID/W, gm/ID and Cgg/W beside the direct figures (also in `build/ldo/devices.md`) and fails when ID/W or gm/ID differs by more than 10 %, unless a `[[listed_device_miss]]` entry in the design file names the device, the figure and its error. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
 
 ## Matching sizer
 
@@ -68,10 +68,10 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 
 | Target | Does |
 |---|---|
-| `tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into `build/tables`, with plots |
-| `tables-check` | runs the tables' bias points afresh in ngspice and prints each figure against the table |
+| `tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into `build/tables`, with plots, and prints the build time and size on disk |
+| `tables-check` | runs the tables' bias points afresh in ngspice, on the grid and between grid values, and prints each figure against the table |
 | `resistor-mismatch` | runs the resistor Monte Carlo and writes the fitted laws to `build/mismatch/resistor_mismatch.toml` (`WORKERS=N` caps the parallel ngspice runs) |
-| `sizing` | sizes the first stage's matched devices and the divider, then every other device, into `build/ldo/sizing.json` and `build/ldo/sizing.md` |
+| `sizing` | sizes the first stage's matched devices and the divider, then every other device, into `build/ldo/sizing.json` and `build/ldo/sizing.md`, and runs every sized device directly against the tables |
 | `mc-stage1` | runs 300 Monte Carlo samples of the sized first stage, clean and with the pair quartered, against the prediction (outside CI) |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
@@ -84,4 +84,4 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 
 ## Design notes
 
-The note Device tables (`doc/tables.rst`) describes how the gm/ID tables are swept, what they store, how the lookup answers, and how they compare with fresh ngspice runs. The folder `doc` also holds the regulator's design note, Capacitor-less LDO for the LNA supply, which describes the regulator as planned and the first stage's matched devices as sized and drawn, and the table Design review of the plan, which lists the findings of the plan's two design reviews with the test or run that covers each. The study Loop probes on the regulator's small-signal model, under `studies`, gives the figures of the second review's first case.
+The note Device tables (`doc/tables.rst`) describes how the gm/ID tables are swept, what they store, how the lookup answers between grid points, and how they compare with fresh ngspice runs on and between grid points. The study under `studies/offgrid_points` writes the off-grid check points and scores the tables on a random draw of further points. The folder `doc` also holds the regulator's design note, Capacitor-less LDO for the LNA supply, which describes the regulator as planned and the first stage's matched devices as sized and drawn, and the table Design review of the plan, which lists the findings of the plan's two design reviews with the test or run that covers each. The study Loop probes on the regulator's small-signal model, under `studies`, gives the figures of the second review's first case.
