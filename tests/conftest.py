@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +12,27 @@ CASES = ROOT / "tests" / "cases"
 
 
 SIZING = ROOT / "build" / "ldo" / "sizing.json"
+
+
+def patched_copy(folder, patch, extra=()):
+    """A copy of the package, and of the project folders in extra, with one planted bug applied."""
+    copy = folder / "copy"
+    copy.mkdir()
+    for name in extra:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        subprocess.run(["cp", "-r", str(ROOT / name), str(copy / name)], check=True)
+    subprocess.run(["cp", "-r", str(ROOT / "amatchsizer"), str(copy)], check=True)
+    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)],
+                             cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return copy
+
+
+def run_in(copy, lines):
+    """A Python script run in copy, with the package imported from there."""
+    return subprocess.run([sys.executable, "-c", "\n".join(lines)], cwd=copy, capture_output=True, text=True,
+                          env={"PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"],
+                               "PYTHONPATH": str(copy)})
 
 
 def edited_copy(source, folder, old, new):

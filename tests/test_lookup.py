@@ -1,7 +1,4 @@
-import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -10,7 +7,7 @@ from amatchsizer.kit import KitError
 from amatchsizer.lookup import DeviceTable, Tables
 from amatchsizer.tables import QUANTITIES, TableError, table_path
 
-from conftest import CASES, ROOT, TABLES
+from conftest import CASES, TABLES, patched_copy, run_in
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -265,13 +262,8 @@ def test_only_a_clamped_query_carries_the_clamped_key(device_tables):
 
 def patched_check(tmp_path, patch, cases):
     """Check the real tables through a patched copy of the package."""
-    copy = tmp_path / "copy"
-    copy.mkdir()
-    subprocess.run(["cp", "-r", str(ROOT / "amatchsizer"), str(copy)], check=True)
-    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)],
-                             cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    script = "\n".join([
+    copy = patched_copy(tmp_path, patch)
+    return run_in(copy, [
         "import sys",
         "from amatchsizer import devicecheck",
         "from amatchsizer.lookup import Tables",
@@ -280,9 +272,6 @@ def patched_check(tmp_path, patch, cases):
         "print(devicecheck.report(results))",
         "sys.exit(0 if all(r.passed for r in results) else 1)",
     ])
-    return subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
-                          env={"PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"],
-                               "PYTHONPATH": str(copy)})
 
 
 def test_capacitances_weighted_in_log_length_are_caught(tmp_path):

@@ -1,7 +1,4 @@
 import dataclasses
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -10,7 +7,7 @@ from amatchsizer import spice, tables
 from amatchsizer.kit import KitError
 from amatchsizer.tables import QUANTITIES, TableError
 
-from conftest import CASES, ROOT
+from conftest import CASES, patched_copy, run_in
 
 
 def one_run(spec, device="sg13_hv_nmos"):
@@ -167,14 +164,8 @@ def test_cdg_as_large_as_cgg_is_refused(one_instance, share):
 
 def patched_build(tmp_path, patch):
     """Build tt, 27 C tables with a patched copy of the generator, then check them."""
-    copy = tmp_path / "copy"
-    (copy / "tests").mkdir(parents=True)
-    subprocess.run(["cp", "-r", str(ROOT / "amatchsizer"), str(ROOT / "designs"), str(copy)], check=True)
-    subprocess.run(["cp", "-r", str(CASES), str(copy / "tests")], check=True)
-    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)],
-                             cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    script = "\n".join([
+    copy = patched_copy(tmp_path, patch, extra=("designs", "tests/cases"))
+    return run_in(copy, [
         "import dataclasses, sys",
         "from amatchsizer import devicecheck, tables",
         "from amatchsizer.lookup import Tables",
@@ -187,9 +178,6 @@ def patched_build(tmp_path, patch):
         "print(devicecheck.report(results))",
         "sys.exit(0 if all(r.passed for r in results) else 1)",
     ])
-    return subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
-                          env={"PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"],
-                               "PYTHONPATH": str(copy)})
 
 
 def test_overlap_left_out_is_refused(tmp_path):
