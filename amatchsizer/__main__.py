@@ -96,8 +96,10 @@ def sizing_step(source, tables_folder, outdir):
     for path in sizing.write(result, outdir, source):
         print(path)
     faults = result.summary(source)["offset"]["faults"]
-    summary = json.loads((outdir / "sizing.json").read_text())["regulator"]
+    written = json.loads((outdir / "sizing.json").read_text())
+    summary = written["regulator"]
     faults += regulator.budget_faults(summary)
+    faults += written["stability"]["faults"]
 
     # every sized device once more, directly at its own width, fingers and bias
     listed = regulator.load(source).device_misses

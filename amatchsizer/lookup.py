@@ -22,6 +22,8 @@ BODY_V = 0.8
 LOG_QUANTITIES = ("gm_gds", "ft", "ft_cgg")
 CAPACITANCES = ("cgg_w", "cgs_w", "cgd_w")
 CURVE_POINTS = 1200
+# what a grid node's interpolator holds against log ID/W, in its columns' order
+NODE_QUANTITIES = ("vgs", *(q for q in QUANTITIES if q != "id_w"))
 
 
 class Tables:
@@ -145,12 +147,11 @@ class DeviceTable:
             if start > len(self.vgs) - 4:
                 raise TableError(f"{self.device}: ID does not rise with VGS at the top of the sweep")
             x = log_id[start:]
-            splines = {"vgs": PchipInterpolator(x, self.vgs[start:])}
-            for q in QUANTITIES:
-                if q != "id_w":
-                    stored = values[q][start:]
-                    splines[q] = PchipInterpolator(x, np.log(stored) if q in LOG_QUANTITIES else stored)
-            self._nodes[key] = (x[0], x[-1], splines)
+            columns = [self.vgs[start:]]
+            for q in NODE_QUANTITIES[1:]:
+                stored = values[q][start:]
+                columns.append(np.log(stored) if q in LOG_QUANTITIES else stored)
+            self._nodes[key] = (x[0], x[-1], PchipInterpolator(x, np.column_stack(columns)))
         return self._nodes[key]
 
     def curve(self, corner, temp, l_um, vds, vsb, clamp=False):
@@ -193,12 +194,12 @@ class DeviceTable:
                              f"VSB = {vsb:g} share no range of current")
 
         log_id = np.linspace(low, high, CURVE_POINTS)
-        values = {q: np.zeros_like(log_id) for q in ("vgs", *QUANTITIES) if q != "id_w"}
-        for (plain, capacitance, output), (_low, _high, splines) in nodes:
-            for q, spline in splines.items():
-                weight = capacitance if q in CAPACITANCES else output if q == "gm_gds" else plain
-                if weight:
-                    values[q] += weight * spline(log_id)
+        mixed = np.zeros((log_id.size, len(NODE_QUANTITIES)))
+        for (plain, capacitance, output), (_low, _high, spline) in nodes:
+            weights = np.array([capacitance if q in CAPACITANCES else output if q == "gm_gds" else plain
+                                for q in NODE_QUANTITIES])
+            mixed += spline(log_id) * weights
+        values = {q: mixed[:, k] for k, q in enumerate(NODE_QUANTITIES)}
         for q in LOG_QUANTITIES:
             values[q] = np.exp(values[q])
         vgs = values.pop("vgs")
@@ -213,6 +214,20 @@ class DeviceTable:
         return found
 
 
+class _Splines(dict):
+    """One interpolator per quantity, each made when first asked for."""
+
+    def __init__(self, vgs, values):
+        super().__init__()
+        self._vgs = vgs
+        self._values = values
+
+    def __missing__(self, q):
+        spline = PchipInterpolator(self._vgs, self._values[q])
+        self[q] = spline
+        return spline
+
+
 class Curve:
     """Quantities against VGS, with ID/W held as its logarithm for interpolation."""
 
@@ -221,7 +236,10 @@ class Curve:
         self.vgs = vgs
         self.values = values
         self.clamped = list(clamped)
-        self.splines = {q: PchipInterpolator(vgs, v) for q, v in values.items()}
+        self.splines = _Splines(vgs, values)
+        # every quantity in one interpolator, which costs little more than one of them
+        self._names = tuple(values)
+        self._all = PchipInterpolator(vgs, np.column_stack([values[q] for q in self._names]))
 
         # the usable branch: ID rises with VGS from here to the top of the sweep
         rising = values["gm_id"] > 0
@@ -231,10 +249,22 @@ class Curve:
         if not rising[-1]:
             raise TableError(f"{device}: ID does not rise with VGS at the top of the sweep")
         self.start = start
+        self._starts = {}
 
     def _value(self, q, vgs):
         value = float(self.splines[q](vgs))
         return math.exp(value) if q == "id_w" else value
+
+    def _monotonic_start(self, q, branch_rises):
+        """First index of the stretch, ending at the top of the sweep, where q keeps its sense."""
+        key = (q, branch_rises)
+        if key not in self._starts:
+            steps = np.diff(self.values[q][self.start:])
+            keeps = (steps > 0) == branch_rises
+            keeps &= steps != 0
+            broken = np.flatnonzero(~keeps)
+            self._starts[key] = self.start + (int(broken[-1]) + 1 if broken.size else 0)
+        return self._starts[key]
 
     def _solve(self, q, target, branch_rises):
         """VGS at which q meets target, on the part of the branch where q is monotonic."""
@@ -242,14 +272,8 @@ class Curve:
         if q == "id_w" and target <= 0:
             raise TableError(f"{self.device}: ID/W must be positive, got {target:g}")
         key = math.log(target) if q == "id_w" else target
-        # walk down from the top while the quantity keeps its sense
         end = len(self.vgs) - 1
-        first = end
-        while first > self.start:
-            step = values[first] - values[first - 1]
-            if (step > 0) != branch_rises or step == 0:
-                break
-            first -= 1
+        first = self._monotonic_start(q, branch_rises)
         low, high = sorted((values[first], values[end]))
         if not low <= key <= high:
             shown = (math.exp(low), math.exp(high)) if q == "id_w" else (low, high)
@@ -279,6 +303,11 @@ class Curve:
                 first -= 1
             self._fine = (fine[first:], log_id[first:])
         return self._fine
+
+    def iv(self):
+        """VGS on a 0.1 mV grid and ID/W there, along the branch where ID/W rises."""
+        fine, log_id = self._branch()
+        return fine, np.exp(log_id)
 
     def id_w_span(self):
         """Least and greatest ID/W that at_id_w answers."""
@@ -331,5 +360,8 @@ class Curve:
             point = self._solve("id_w", value, branch_rises=True)
 
         result = {"vgs": point}
-        result.update({q: self._value(q, point) for q in QUANTITIES})
+        row = self._all(point)
+        found = dict(zip(self._names, (float(x) for x in row)))
+        found["id_w"] = math.exp(found["id_w"])
+        result.update({q: found[q] for q in QUANTITIES})
         return result

@@ -6,9 +6,10 @@ follow from the tables device by device, which gives each device's saturation
 margin, the quiescent current and the pass device's operating point.
 """
 
+import copy
 import math
 import re
-from collections import namedtuple
+from collections import OrderedDict, namedtuple
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,6 +37,8 @@ class RegulatorError(ValueError):
 
 @dataclass(frozen=True)
 class Plan:
+    """The design file's targets for the regulator around the matched first stage."""
+
     ib_a: float
     core_ratio: int
     core_resistor_w_um: float
@@ -48,13 +51,10 @@ class Plan:
     diode_gm_id: float
     common_gate_l_um: float
     common_gate_gm_id: float
-    common_gate_ratio: float
-    pullup_ratio: float
     feed_source_ratio: float
     feed_subtract_ratio: float
     booster_l_um: float
     booster_gm_id: float
-    feed_forward_units: int
     pass_l_um: float
     pass_w_um: tuple
     pass_segments: int
@@ -62,13 +62,43 @@ class Plan:
     floor_margin_v: float
     load_max_a: float
     edge_s: float
-    capacitors_f: dict
+    search: dict
     mim_side_max_um: float
     iq_max_a: float
     mim_area_max_um2: float
     listed_misses: tuple
     device_misses: tuple
     corners: tuple
+
+
+@dataclass(frozen=True)
+class Choice:
+    """What the stability sizing chooses: second-stage currents in IB, M21's units and
+    the three compensation capacitors."""
+
+    input_ratio: float
+    mirror_ratio: float
+    common_gate_ratio: float
+    feed_forward_units: int
+    cm_f: float
+    ct_f: float
+    cc_f: float
+
+    @property
+    def pullup_ratio(self):
+        """M12 carries M13's copy of M10 and M14's current."""
+        return self.input_ratio * self.mirror_ratio + self.common_gate_ratio
+
+    def capacitors(self):
+        return {"CM": self.cm_f, "CT": self.ct_f, "CC": self.cc_f}
+
+
+# the stability search: each a list in the design file's [stability.search]
+SEARCH = {"input_ratio": "M10's current in IB (gm2)",
+          "mirror_ratio": "M13 over M11 (gm2 and the pull-up M12)",
+          "common_gate_ratio": "M14's and M15's current in IB (gmt1)",
+          "feed_forward_units": "M21 in units of M20 (gmf and the pass current at zero load)",
+          "cc_pf": "Cc (pF)"}
 
 
 def _section(data, key, path):
@@ -118,6 +148,18 @@ def load(path):
     device = _section(data, "pass", path)
     caps = _section(data, "compensation", path)
     budget = _section(data, "budget", path)
+    stability = _section(data, "stability", path)
+    search = {}
+    where = f"{path} [stability.search]"
+    lists = _section(stability, "search", f"{path} [stability]")
+    for key in SEARCH:
+        values = lists.get(key)
+        if not isinstance(values, list) or not values or any(
+                isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0
+                or (key == "feed_forward_units" and v != int(v)) for v in values):
+            kind = "whole numbers" if key == "feed_forward_units" else "numbers"
+            raise RegulatorError(f"{where}: {key} must be a list of positive {kind}, got {values!r}")
+        search[key] = tuple(sorted(int(v) if key == "feed_forward_units" else float(v) for v in values))
 
     where = f"{path} [startup]"
     sizes = {}
@@ -161,13 +203,10 @@ def load(path):
         diode_gm_id=_value(stage, "diode_gm_id", f"{path} [second_stage]", high=30),
         common_gate_l_um=_value(stage, "common_gate_l_um", f"{path} [second_stage]"),
         common_gate_gm_id=_value(stage, "common_gate_gm_id", f"{path} [second_stage]", high=30),
-        common_gate_ratio=_value(stage, "common_gate_ratio", f"{path} [second_stage]"),
-        pullup_ratio=_value(stage, "pullup_ratio", f"{path} [second_stage]"),
         feed_source_ratio=_value(stage, "feed_source_ratio", f"{path} [second_stage]"),
         feed_subtract_ratio=_value(stage, "feed_subtract_ratio", f"{path} [second_stage]"),
         booster_l_um=_value(output, "booster_l_um", f"{path} [output]"),
         booster_gm_id=_value(output, "booster_gm_id", f"{path} [output]", high=30),
-        feed_forward_units=_value(output, "feed_forward_units", f"{path} [output]", whole=True),
         pass_l_um=_value(device, "l_um", f"{path} [pass]"),
         pass_w_um=tuple(float(w) for w in sorted(widths)),
         pass_segments=_value(device, "segments", f"{path} [pass]", whole=True),
@@ -175,8 +214,7 @@ def load(path):
         floor_margin_v=_value(device, "floor_margin_v", f"{path} [pass]", high=1.0),
         load_max_a=_value(device, "load_max_ma", f"{path} [pass]") * 1e-3,
         edge_s=_value(device, "edge_us", f"{path} [pass]") * 1e-6,
-        capacitors_f={name: _value(caps, key, f"{path} [compensation]") * 1e-12
-                      for name, key in (("CM", "cm_pf"), ("CT", "ct_pf"), ("CC", "cc_pf"))},
+        search=search,
         mim_side_max_um=_value(caps, "unit_side_max_um", f"{path} [compensation]"),
         iq_max_a=_value(budget, "iq_max_ua", f"{path} [budget]") * 1e-6,
         mim_area_max_um2=_value(budget, "mim_area_max_um2", f"{path} [budget]"),
@@ -299,7 +337,10 @@ class Device:
         return self.w_um / self.instances
 
 
-_CURVES = {}
+# curves kept for reuse; the oldest go first, because every load moves the pass-gate devices'
+# VDS and a full check would otherwise hold gigabytes of them
+_CURVES = OrderedDict()
+CURVES_KEPT = 1000
 
 
 def _lookup(tables, device, corner, temp, l_um, vds, vsb, clamp=False, **given):
@@ -311,8 +352,12 @@ def _lookup(tables, device, corner, temp, l_um, vds, vsb, clamp=False, **given):
     table = tables.device(device.device)
     vds, vsb = round(vds, 3), round(vsb, 3)
     key = (id(table), corner, float(temp), device.l_um if l_um is None else l_um, vds, vsb, clamp)
-    if key not in _CURVES:
+    if key in _CURVES:
+        _CURVES.move_to_end(key)
+    else:
         _CURVES[key] = table.curve(corner, temp, key[3], vds, vsb, clamp=clamp)
+        if len(_CURVES) > CURVES_KEPT:
+            _CURVES.popitem(last=False)
     curve = _CURVES[key]
     found = curve.at(**given)
     if clamp:
@@ -325,14 +370,38 @@ def _width(tables, device, l_um, current, gm_id, vds, vsb=0.0):
     return round(current / point["id_w"], 2)
 
 
+_BIAS = {}
+
+# devices whose drain sits on the pass-gate line, so that their bias moves with the load
+LOAD_DEVICES = ("M12", "M13", "M14")
+
+
+def _small_signal(found, current, w_um, gmb):
+    """gm, gds, gmb and the gate capacitances of one device from its table point.
+
+    Cgb is what Cgg leaves after Cgs and Cgd. Cdg, the drain's transcapacitance from the
+    gate, comes back from ft = gm / (2 pi sqrt(Cgg^2 - Cdg^2)).
+    """
+    gm = found["gm_id"] * current
+    cgg = found["cgg_w"] * w_um
+    cgs = found["cgs_w"] * w_um
+    cgd = found["cgd_w"] * w_um
+    unity = gm / (2 * math.pi * found["ft"])
+    return {"gm_s": gm, "gds_s": gm / found["gm_gds"], "gmb_s": gmb, "cgg_f": cgg, "cgs_f": cgs,
+            "cgd_f": cgd, "cgb_f": max(cgg - cgs - cgd, 0.0),
+            "cdg_f": math.sqrt(max(cgg * cgg - unity * unity, 0.0))}
+
+
 class Regulator:
     """Sizes of every device, and the operating points that follow at one corner."""
 
-    def __init__(self, plan, first_stage, tables, kit_passives):
+    def __init__(self, plan, first_stage, tables, kit_passives, choice, pass_w_um=None):
         self.plan = plan
+        self.choice = choice
         self.tables = tables
         self.passives = kit_passives
         self.first = first_stage
+        self._states = {}
         ib = plan.ib_a
         devices = {}
         stage = first_stage["devices"]
@@ -343,7 +412,7 @@ class Regulator:
 
         # PMOS sources copy the tail's L and current density
         tail = devices["M1"]
-        for name, ratio in (("MB3", 1.0), ("MB4", 1.0), ("MB5", 1.0), ("M12", plan.pullup_ratio),
+        for name, ratio in (("MB3", 1.0), ("MB4", 1.0), ("MB5", 1.0), ("M12", choice.pullup_ratio),
                             ("M16", plan.feed_source_ratio)):
             devices[name] = Device(name, PMOS, round(tail.w_um * ratio / tail.ratio, 2), tail.l_um,
                                    ratio=ratio)
@@ -352,7 +421,7 @@ class Regulator:
         sink = devices["M4"]
         unit_ratio = sink.ratio / sink.instances
         for name, ratio in (("MB1", 1.0), ("MB2", float(plan.core_ratio)),
-                            ("M15", plan.common_gate_ratio)):
+                            ("M15", choice.common_gate_ratio)):
             units = ratio / unit_ratio
             if abs(units - round(units)) > 1e-9:
                 raise RegulatorError(f"{name}: {ratio:g} IB is not a whole number of folding-sink units")
@@ -360,28 +429,29 @@ class Regulator:
                                    ratio=ratio)
         devices["MB2"].ratio = 1.0
 
-        # second stage from its gm/ID targets
-        devices["M10"] = Device("M10", PMOS, _width(tables, PMOS, plan.input_l_um, ib, plan.input_gm_id, 0.8),
-                                plan.input_l_um, ratio=1.0)
-        diode = _width(tables, NMOS, plan.diode_l_um, ib, plan.diode_gm_id, 0.9)
-        devices["M11"] = Device("M11", NMOS, diode, plan.diode_l_um, ratio=1.0)
-        devices["M13"] = Device("M13", NMOS, diode, plan.diode_l_um, ratio=plan.pullup_ratio - plan.common_gate_ratio)
-        if abs(devices["M13"].ratio - 1.0) > 1e-9:
-            raise RegulatorError("the pull-up M12 must carry M14's current plus one IB for M13, "
-                                 "so that M13 copies M11 at one to one")
+        # second stage from its gm/ID targets; M12 carries M13's copy of M10 and M14's current
+        first = choice.input_ratio
+        devices["M10"] = Device("M10", PMOS, _width(tables, PMOS, plan.input_l_um, first * ib, plan.input_gm_id,
+                                                    0.8), plan.input_l_um, ratio=first)
+        diode = _width(tables, NMOS, plan.diode_l_um, first * ib, plan.diode_gm_id, 0.9)
+        devices["M11"] = Device("M11", NMOS, diode, plan.diode_l_um, ratio=first)
+        devices["M13"] = Device("M13", NMOS, round(diode * choice.mirror_ratio, 2), plan.diode_l_um,
+                                ratio=first * choice.mirror_ratio)
         devices["M14"] = Device("M14", NMOS, _width(tables, NMOS, plan.common_gate_l_um,
-                                                    plan.common_gate_ratio * ib, plan.common_gate_gm_id,
+                                                    choice.common_gate_ratio * ib, plan.common_gate_gm_id,
                                                     1.0, 0.3),
-                                plan.common_gate_l_um, ratio=plan.common_gate_ratio)
-        devices["M17"] = Device("M17", NMOS, round(diode * plan.feed_subtract_ratio, 2), plan.diode_l_um,
+                                plan.common_gate_l_um, ratio=choice.common_gate_ratio)
+        # M17 copies M11 into nf at feed_subtract_ratio IB, whatever M10 carries
+        devices["M17"] = Device("M17", NMOS, round(diode * plan.feed_subtract_ratio / first, 2), plan.diode_l_um,
                                 ratio=plan.feed_subtract_ratio)
         booster_ratio = plan.feed_source_ratio - plan.feed_subtract_ratio
         if booster_ratio <= 0:
             raise RegulatorError("M16 must source more than M17 takes, or M20 and M21 carry nothing")
         booster = _width(tables, NMOS, plan.booster_l_um, booster_ratio * ib, plan.booster_gm_id, 0.7)
         devices["M20"] = Device("M20", NMOS, booster, plan.booster_l_um, ratio=booster_ratio)
-        devices["M21"] = Device("M21", NMOS, booster * plan.feed_forward_units, plan.booster_l_um,
-                                plan.feed_forward_units, ratio=booster_ratio * plan.feed_forward_units)
+        units = choice.feed_forward_units
+        devices["M21"] = Device("M21", NMOS, booster * units, plan.booster_l_um, units,
+                                ratio=booster_ratio * units)
 
         # start-up switches as the design file gives them
         for name, (w_um, l_um) in plan.startup.items():
@@ -393,7 +463,17 @@ class Regulator:
         self.core_r_ohm = self._core_resistor()
         self.core_l_um = round(kit_passives.rppd_length_um(self.core_r_ohm, plan.core_resistor_w_um), 2)
         self.capacitors = self._capacitors()
-        self.pass_choice = self._choose_pass()
+        if pass_w_um is None:
+            self.pass_choice = self._choose_pass()
+        else:
+            self.pass_choice, self.pass_best = pass_w_um, (pass_w_um, None)
+
+    def with_capacitors(self, choice):
+        """The same devices and operating points with other compensation capacitors."""
+        other = copy.copy(self)
+        other.choice = choice
+        other.capacitors = other._capacitors()
+        return other
 
     # -------------------------------------------------------- sizing at tt, 27 C
 
@@ -429,7 +509,7 @@ class Regulator:
 
     def _capacitors(self):
         found = {}
-        for name, value in self.plan.capacitors_f.items():
+        for name, value in self.choice.capacitors().items():
             units = 1
             while self.passives.cmim_side_um(value / units) > self.plan.mim_side_max_um:
                 units += 1
@@ -442,11 +522,18 @@ class Regulator:
 
     def bias_current(self, corner, temp, section, vin):
         resistor = self.passives.rppd_ohm(self.plan.core_resistor_w_um, self.core_l_um, section, temp)
-        try:
-            return brentq(lambda i: self._core_gap(corner, temp, i, resistor, vin) - i * resistor,
-                          0.05 * self.plan.ib_a, 10 * self.plan.ib_a, xtol=1e-12)
-        except (ValueError, TableError) as error:
-            raise RegulatorError(f"the bias core has no operating point at {corner}, {temp:g} C: {error}") from None
+        one, two = self.devices["MB1"], self.devices["MB2"]
+        # the core is the same in every candidate of the stability search
+        key = (id(self.tables), corner, float(temp), round(vin, 6), resistor, one.w_um, one.l_um, two.w_um,
+               two.l_um)
+        if key not in _BIAS:
+            try:
+                _BIAS[key] = brentq(lambda i: self._core_gap(corner, temp, i, resistor, vin) - i * resistor,
+                                    0.05 * self.plan.ib_a, 10 * self.plan.ib_a, xtol=1e-12)
+            except (ValueError, TableError) as error:
+                raise RegulatorError(f"the bias core has no operating point at {corner}, {temp:g} C: "
+                                     f"{error}") from None
+        return _BIAS[key]
 
     def divider_current(self, section, temp, vout):
         divider = self.first["divider"]
@@ -454,20 +541,51 @@ class Regulator:
         return vout / (2 * arm)
 
     def point(self, corner, temp, section, vin, load_a, pass_w_um=None):
-        """Currents, node voltages and saturation margins at one corner, supply and load."""
-        plan, tables, dev = self.plan, self.tables, self.devices
+        """Currents, node voltages, saturation margins and small-signal values at one corner,
+        supply and load."""
+        plan, dev = self.plan, self.devices
+        width = pass_w_um or self.pass_choice
+        state = self._bias_state(corner, temp, section, vin, width)
+        current = dict(state["current"])
+        current["MP"] = load_a + state["idiv_a"] + current["M21"]
+        nodes = dict(state["nodes"])
+        vout = nodes["VOUT"]
+        pass_point = _lookup(self.tables, Device("MP", PMOS, width, plan.pass_l_um), corner, temp, None,
+                             vin - vout, 0.0, id_w=current["MP"] / width)
+        nodes["PG"] = nodes["N2"] = vin - pass_point["vgs"]
+
+        rows = dict(state["rows"])
+        for name in LOAD_DEVICES:
+            rows[name] = self._row(name, dev[name], nodes, current[name], corner, temp, vin, load_a, width)
+        mp = {"id_a": current["MP"], "gm_id": pass_point["gm_id"], "vgs_v": pass_point["vgs"],
+              "vds_v": vin - vout, "vsb_v": 0.0, "vdsat_v": pass_point["vdsat"],
+              "margin_v": vin - vout - pass_point["vdsat"]}
+        mp.update(_small_signal(pass_point, current["MP"], width, 0.0))
+        rows["MP"] = mp
+        return {"ib_a": state["ib_a"], "idiv_a": state["idiv_a"], "nodes": nodes, "devices": rows,
+                "iq": state["iq"]}
+
+    def _bias_state(self, corner, temp, section, vin, pass_w_um=None):
+        """Everything at one corner and supply that does not move with the load.
+
+        The second stage and the feed-forward branch balance at the zero-load pass gate.
+        """
+        width = pass_w_um or self.pass_choice
+        key = (corner, float(temp), section, round(vin, 6), width)
+        if key in self._states:
+            return self._states[key]
+        plan, dev = self.plan, self.devices
         vout = self.first["vout_v"]
         vref = self.first["vref_v"]
         ib = self.bias_current(corner, temp, section, vin)
         current = {name: d.ratio * ib for name, d in dev.items()}
         idiv = self.divider_current(section, temp, vout)
-        current["MP"] = load_a + idiv + current["M21"]
 
-        def at(name, vds, vsb=0.0, clamp=False):
+        def at(name, vds, vsb=0.0):
             d = dev[name]
-            return _lookup(tables, d, corner, temp, None, vds, vsb, clamp, id_w=current[name] / d.w_um)
+            return _lookup(self.tables, d, corner, temp, None, vds, vsb, id_w=current[name] / d.w_um)
 
-        nodes = {"VIN": vin, "VSS": 0.0, "VOUT": vout, "VREF": vref, "fb": vref}
+        nodes = {"VIN": vin, "VSS": 0.0, "VOUT": vout, "VSENSE": vout, "VREF": vref, "fb": vref}
         nodes["vbn"] = at("MB1", 0.7)["vgs"]
         nodes["vbp"] = vin - at("MB4", 0.9)["vgs"]
         nodes["nr"] = ib * self.passives.rppd_ohm(plan.core_resistor_w_um, self.core_l_um, section, temp)
@@ -478,46 +596,96 @@ class Regulator:
         nodes["fold2"] = nodes["fold3"] = fold
         nodes["tail"] = vref + at("M2", 0.5)["vgs"]
         nodes["nd"] = vin - at("M8", 1.0)["vgs"]
-        nodes["n1"] = vin - at("M10", 1.0)["vgs"]
-        nodes["nm"] = at("M11", 0.8)["vgs"]
-        nt = 0.3
-        for _ in range(4):
-            nt = nodes["nm"] - at("M14", 0.8, nt)["vgs"]
-        nodes["nt"] = nt
-        nodes["nf"] = at("M20", 0.7)["vgs"]
-
-        width = pass_w_um or self.pass_choice
-        pass_point = _lookup(tables, Device("MP", PMOS, width, plan.pass_l_um), corner, temp, None,
-                             vin - vout, 0.0, id_w=current["MP"] / width)
-        nodes["PG"] = nodes["N2"] = vin - pass_point["vgs"]
+        self._second_stage(current, nodes, corner, temp, vin, idiv, width)
 
         rows = {}
         for name, d in dev.items():
-            drain, gate, source, bulk = topology.DEVICES[name][1]
-            if name in SWITCHES:
+            if name in SWITCHES or name in LOAD_DEVICES:
                 continue
-            sign = -1.0 if d.device == PMOS else 1.0
-            vds = sign * (nodes[drain] - nodes[source])
-            vgs = sign * (nodes[gate] - nodes[source])
-            vsb = sign * (nodes[source] - nodes[bulk])
-            # a device pushed out of saturation can leave the VDS axis; its margin is then
-            # negative at any Vdsat, and the edge value stands in, noted with its place
-            found = at(name, vds, vsb, clamp=True)
-            for axis, asked, used in found["clamped"]:
-                self.clamps.append({"device": name, "corner": corner, "temp": temp, "vin": vin,
-                                    "load_a": load_a, "pass_w_um": width,
-                                    "axis": axis, "asked": asked, "used": used})
-            rows[name] = {"id_a": current[name], "gm_id": found["gm_id"], "vgs_v": found["vgs"],
-                          "vgs_nodes_v": vgs, "vds_v": vds, "vsb_v": vsb, "vdsat_v": found["vdsat"],
-                          "margin_v": vds - found["vdsat"]}
-        rows["MP"] = {"id_a": current["MP"], "gm_id": pass_point["gm_id"], "vgs_v": pass_point["vgs"],
-                      "vds_v": vin - vout, "vsb_v": 0.0, "vdsat_v": pass_point["vdsat"],
-                      "margin_v": vin - vout - pass_point["vdsat"],
-                      "gm_s": pass_point["gm_id"] * current["MP"],
-                      "gds_s": pass_point["gm_id"] * current["MP"] / pass_point["gm_gds"],
-                      "cgg_f": pass_point["cgg_w"] * width, "cgd_f": pass_point["cgd_w"] * width}
-        return {"ib_a": ib, "idiv_a": idiv, "nodes": nodes, "devices": rows,
-                "iq": self._quiescent(current, idiv, vin, corner, temp)}
+            rows[name] = self._row(name, d, nodes, current[name], corner, temp, vin, None, None)
+        state = {"ib_a": ib, "idiv_a": idiv, "current": current, "nodes": nodes, "rows": rows,
+                 "iq": self._quiescent(current, idiv, vin, corner, temp)}
+        self._states[key] = state
+        return state
+
+    def _second_stage(self, current, nodes, corner, temp, vin, idiv, width):
+        """Currents and nodes of the second stage and the feed-forward branch at zero load.
+
+        Each mirror copies at its own VDS, not at a ratio of IB, because M21's twenty
+        units copy M20's diode from VOUT and carry the pass device's current at zero load.
+        The sources M12, M15 and M16 take their gate voltage from the bias lines, M13 and
+        M15 balance the pass-gate line, the diode M11 sets M10's current, and M17 leaves
+        M20 what M16 gives beyond it.
+        """
+        dev, tables = self.devices, self.tables
+        vout = nodes["VOUT"]
+
+        def copy(name, vgs, vds, vsb=0.0):
+            d = dev[name]
+            return _lookup(tables, d, corner, temp, None, vds, vsb, vgs=vgs)["id_w"] * d.w_um
+
+        def gate(name, amps, vds, vsb=0.0):
+            d = dev[name]
+            return _lookup(tables, d, corner, temp, None, vds, vsb, id_w=amps / d.w_um)["vgs"]
+
+        pass_device = Device("MP", PMOS, width, self.plan.pass_l_um)
+        nt, nf, nm = 0.3, 0.6, 0.6
+        for _ in range(6):
+            found = _lookup(tables, pass_device, corner, temp, None, vin - vout, 0.0,
+                            id_w=(idiv + current["M21"]) / width)
+            n2 = vin - found["vgs"]
+            current["M12"] = copy("M12", vin - nodes["vbp"], vin - n2)
+            current["M15"] = copy("M15", nodes["vbn"], nt)
+            current["M16"] = copy("M16", vin - nodes["vbp"], vin - nf)
+            current["M14"] = current["M15"]
+            current["M13"] = current["M12"] - current["M15"]
+            if current["M13"] <= 0:
+                raise RegulatorError(f"M12 carries less than M15 at {corner}, {temp:g} C, {vin:g} V")
+            nm = gate("M13", current["M13"], n2)
+            current["M11"] = current["M10"] = copy("M11", nm, nm)
+            for _ in range(4):
+                nt = nm - gate("M14", current["M14"], max(n2 - nt, 0.1), nt)
+            current["M17"] = copy("M17", nm, nf)
+            current["M20"] = current["M16"] - current["M17"]
+            if current["M20"] <= 0:
+                raise RegulatorError(f"M17 takes all of M16's current at {corner}, {temp:g} C, {vin:g} V")
+            for _ in range(3):
+                nf = gate("M20", current["M20"], nf)
+            current["M21"] = copy("M21", nf, vout)
+        nodes["nm"], nodes["nt"], nodes["nf"] = nm, nt, nf
+        nodes["n1"] = vin - gate("M10", current["M10"], vin - nm)
+
+    def _row(self, name, d, nodes, current, corner, temp, vin, load_a, width):
+        """One device's operating point and small-signal values at the node voltages given."""
+        drain, gate, source, bulk = topology.DEVICES[name][1]
+        sign = -1.0 if d.device == PMOS else 1.0
+        vds = sign * (nodes[drain] - nodes[source])
+        vgs = sign * (nodes[gate] - nodes[source])
+        vsb = sign * (nodes[source] - nodes[bulk])
+        # a device pushed out of saturation can leave the VDS axis; its margin is then
+        # negative at any Vdsat, and the edge value stands in, noted with its place
+        found = _lookup(self.tables, d, corner, temp, None, vds, vsb, True, id_w=current / d.w_um)
+        for axis, asked, used in found["clamped"]:
+            self.clamps.append({"device": name, "corner": corner, "temp": temp, "vin": vin,
+                                "load_a": load_a, "pass_w_um": width,
+                                "axis": axis, "asked": asked, "used": used})
+        row = {"id_a": current, "gm_id": found["gm_id"], "vgs_v": found["vgs"],
+               "vgs_nodes_v": vgs, "vds_v": vds, "vsb_v": vsb, "vdsat_v": found["vdsat"],
+               "margin_v": vds - found["vdsat"]}
+        gmb = 0.0
+        if d.device == NMOS and vsb > 1e-3:
+            gmb = self._body_gm(d, corner, temp, vds, vsb, found["vgs"])
+        row.update(_small_signal(found, current, d.w_um, gmb))
+        return row
+
+    def _body_gm(self, d, corner, temp, vds, vsb, vgs):
+        """gmb = -dID/dVSB at fixed VGS and VDS, by a central difference across the VSB axis."""
+        step = min(0.05, vsb)
+        axis = self.tables.device(d.device).vsb
+        high = min(vsb + step, float(axis[-1]))
+        ids = [_lookup(self.tables, d, corner, temp, None, vds, v, True, vgs=vgs)["id_w"] * d.w_um
+               for v in (vsb - step, high)]
+        return (ids[0] - ids[1]) / (high - vsb + step)
 
     def _quiescent(self, current, idiv, vin, corner, temp):
         """Every current drawn from VIN at zero load, by branch."""
@@ -550,7 +718,7 @@ class Regulator:
         light = self.point(corner, temp, section, vin, 1e-4, pass_w_um)
         full = self.point(corner, temp, section, vin, plan.load_max_a, pass_w_um)
         swing = light["nodes"]["PG"] - full["nodes"]["PG"]
-        line = full["devices"]["MP"]["cgg_f"] + plan.capacitors_f["CC"]
+        line = full["devices"]["MP"]["cgg_f"] + self.choice.cc_f
         boost = full["devices"]["M14"]["id_a"] + line * swing / plan.edge_s
         m14 = self.devices["M14"]
         # nt sits where M11's diode and M14's VGS put it, far above M15's Vdsat
@@ -569,9 +737,15 @@ class Regulator:
         plan = self.plan
         vin = min(c[3] for c in plan.corners)
         best = None
+        points = list(self._table_points())
         for width in plan.pass_w_um:
-            least = min(self.floor(corner, temp, SECTIONS[corner], vin, width)["margin_v"]
-                        for corner, temp in self._table_points())
+            least = math.inf
+            for k, (corner, temp) in enumerate(points):
+                least = min(least, self.floor(corner, temp, SECTIONS[corner], vin, width)["margin_v"])
+                if least < plan.floor_margin_v and width != plan.pass_w_um[-1]:
+                    # a point that fails goes first for the next width, which saves the rest
+                    points.insert(0, points.pop(k))
+                    break
             best = (width, least)
             if least >= plan.floor_margin_v:
                 break
@@ -610,6 +784,7 @@ class Regulator:
         plan = self.plan
         vins = sorted({c[3] for c in plan.corners})
         self.clamps = []
+        self._states = {}
         grid = []
         for corner, temp in self._table_points():
             for vin in vins:
@@ -690,10 +865,6 @@ def worst_margin(grid, name):
         raise RegulatorError(f"no operating point holds {name}")
     margin, row = min(rows, key=lambda item: item[0])
     return margin, f"{row['corner']} {row['temp']:g} C {row['vin']:g} V {row['load_a'] * 1e3:g} mA"
-
-
-def size(design_path, first_stage, tables, kit_passives=None):
-    return Regulator(load(design_path), first_stage, tables, kit_passives or passives())
 
 
 # ---------------------------------------------------------------- report

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, regulator, resmismatch
+from . import mismatch, regulator, resmismatch, stability
 from .files import read_toml
 from .kit import check_kit, device_info
 
@@ -644,7 +644,12 @@ def size(source, tables, models_dir):
     targets = load(source)
     resistor = resmismatch.load(targets.divider.table)[targets.divider.device]
     result = search(tables, targets, models_dir, resistor)
-    result.regulator = regulator.size(source, result.summary(source), tables).summary()
+    plan = regulator.load(source)
+    goals = stability.load_targets(source, plan)
+    found = stability.size(plan, result.summary(source), tables, regulator.passives(), goals)
+    result.regulator = found[0].summary()
+    result.stability = stability.summary(*found, goals)
+    result.stability["faults"] = stability.faults(found[2], goals, plan)
     return result
 
 
@@ -653,10 +658,12 @@ def write(result, outdir, source):
     outdir.mkdir(parents=True, exist_ok=True)
     summary = result.summary(source)
     summary["regulator"] = result.regulator
+    summary["stability"] = result.stability
     json_path = outdir / "sizing.json"
     json_path.write_text(json.dumps(summary, indent=1) + "\n")
     md_path = outdir / "sizing.md"
-    md_path.write_text(report(summary) + "\n" + regulator.report(result.regulator))
+    md_path.write_text(report(summary) + "\n" + regulator.report(result.regulator) + "\n"
+                       + stability.report(result.stability))
     return json_path, md_path
 
 

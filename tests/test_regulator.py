@@ -90,7 +90,8 @@ def test_pass_width_is_the_least_that_clears_the_floor(plan, margins, expected, 
 def test_the_regulator_targets_load(plan):
     assert plan.ib_a == pytest.approx(2e-6)
     assert [c[0] for c in plan.corners] == ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
-    assert plan.capacitors_f["CC"] == pytest.approx(2e-12)
+    assert plan.search["cc_pf"] == (4.5, 6.0)
+    assert plan.search["feed_forward_units"] == (15, 20, 25)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -98,7 +99,7 @@ def test_the_regulator_targets_load(plan):
     ("w_um = [500,", "w_um = [-500,", "w_um must be a list"),
     ("listed_misses = []", 'listed_misses = ["noise"]', "listed_misses"),
     ("MS5 = {w_um = 4.0, l_um = 1.0}", "MS5 = {w_um = 4.0}", "l_um"),
-    ("feed_forward_units = 10", "feed_forward_units = 2.5", "whole number"),
+    ("booster_gm_id = 20.0", "booster_gm_id = 40.0", "booster_gm_id"),
     ('limits = "../signoff/ldo.limits.toml"', 'limits = "nowhere.toml"', "limits file"),
 ])
 def test_broken_design_files_fail(tmp_path, old, new, words):
@@ -161,14 +162,20 @@ def test_every_device_keeps_a_saturation_margin(sized):
             assert regulator.worst_margin(sized["grid"], name)[0] > 0, name
 
 
-def test_quiescent_current_adds_up_from_its_branches(sized):
-    """Hand sum: 16.5 IB of branch current, M21's 5 IB among them, and 1.2 V over the 240 kOhm divider."""
+def test_quiescent_current_adds_up_from_its_branches(sized, sizing_summary):
+    """Hand sum: 7 IB in the bias, cascode bias and first stage, the second stage's and the
+    feed-forward branch's own currents, and 1.2 V over the 240 kOhm divider."""
     typical = [row for row in sized["limits"] if row["name"] == "typical" and row["vin"] == 2.5][0]
     ib = typical["ib_a"]
-    expected = (2 + 1 + 2 + 2 + 3.5 + 0.5 + 0.5 + 5) * ib + typical["iq"]["start-up"] + 1.2 / 240e3
+    zero = typical["devices"]["zero"]
+    branches = sum(zero[name]["id_a"] for name in ("M10", "M12", "M17", "M20", "M21"))
+    expected = 7 * ib + branches + typical["iq"]["start-up"] + 1.2 / 240e3
     assert typical["iq"]["total"] == pytest.approx(expected, rel=0.01)
-    assert typical["iq"]["M20"] == pytest.approx(0.5 * ib)
-    assert typical["iq"]["M21"] == pytest.approx(10 * typical["iq"]["M20"], rel=1e-3)
+
+    # M21 copies M20 at VOUT, M20 at its own VGS, so it carries a little more than its units
+    units = sizing_summary["stability"]["choice"]["feed_forward_units"]
+    assert typical["iq"]["M21"] == pytest.approx(units * typical["iq"]["M20"], rel=0.15)
+    assert typical["iq"]["M21"] > units * typical["iq"]["M20"]
 
 
 def test_mim_area_by_hand(sized):
@@ -286,8 +293,12 @@ def test_a_garbled_listed_device_miss_fails(tmp_path, entry, words):
 
 @pytest.fixture(scope="module")
 def resized(sizing_summary, device_tables, kit):
-    """The regulator sized afresh from the design file around the sized first stage."""
-    return regulator.size(DESIGN, sizing_summary, device_tables, kit)
+    """The regulator sized afresh at the stability sizing's choice around the sized first stage."""
+    first = {k: v for k, v in sizing_summary.items() if k not in ("regulator", "stability")}
+    c = sizing_summary["stability"]["choice"]
+    choice = regulator.Choice(c["input_ratio"], c["mirror_ratio"], c["common_gate_ratio"],
+                              c["feed_forward_units"], c["cm_f"], c["ct_f"], c["cc_f"])
+    return regulator.Regulator(regulator.load(DESIGN), first, device_tables, kit, choice)
 
 
 def test_a_lookup_off_the_tables_fails_unless_clamped(device_tables):
