@@ -81,12 +81,11 @@ class Reduced:
         self.curves["MP"] = (vgs, ids)
         self.pass_cgg = (vgs, curve.splines["cgg_w"](vgs) * width)
         self.pass_cgd = (vgs, curve.splines["cgd_w"](vgs) * width)
-        for low, high in ((light_a, heavy_a),):
-            for load in (low, high):
-                need = load + self.idiv + rows["M21"]["id_a"]
-                if not ids[0] < need < ids[-1]:
-                    raise StepError(f"the pass device's curve at {corner} {temp:g} C does not reach "
-                                    f"{need * 1e3:.3g} mA")
+        for load in (light_a, heavy_a):
+            need = load + self.idiv + rows["M21"]["id_a"]
+            if not ids[0] < need < ids[-1]:
+                raise StepError(f"the pass device's curve at {corner} {temp:g} C does not reach "
+                                f"{need * 1e3:.3g} mA")
         self.cm, self.ct, self.cc = capacitors["CM"], capacitors["CT"], capacitors["CC"]
         self.cl = cl_f
         self.c1 = rows["M10"]["cgg_f"] + rows["M7"]["cgd_f"] + rows["M9"]["cgd_f"]

@@ -41,9 +41,10 @@ First design review
        outside CI.
      - ``make sizing`` prints the quiescent current branch by branch at every
        limits corner with that corner's resistor section, and fails above
-       80 uA: worst 54.6 uA at fast_hot, 3.3 V. The iq row on the dc bench
-       reads 30.01 to 55.47 uA on the schematic (``signoff run
-       signoff/ldo.toml``). Not built yet: the row on the extracted netlist and
+       80 uA: worst 78.6 uA at fast_hot, 3.3 V, after the stability sizing
+       spent the allowance on M12 and M21. The iq row on the dc bench reads
+       41.50 to 78.37 uA on the schematic (``signoff sim signoff/ldo.toml dc
+       --schematic`` at each limits corner). Not built yet: the row on the extracted netlist and
        the crossing run outside CI.
    * - 3
      - The quarter_pair fault clears the mismatch row by a thin margin. At the
@@ -69,7 +70,15 @@ First design review
      - p1 = 2 GBW at every load, p2 = 4 GBW at the worst point (zero load,
        100 pF, the corner with the lowest p2), and p2 >= 4 GBW asserted at
        every other load.
-     - Not built yet: the sizing's placement and assertion, and the proof.
+     - ``make sizing`` places Cm and Ct by these rules over every table
+       corner and asserts p1/GBW >= 2 and p2/GBW >= 4 (each within 1 %) at
+       all 2340 load points: least 2.00 and 4.00 (Capacitor-less LDO for the
+       LNA supply, section Stability sizing). ``tests/test_loop.py`` holds the
+       placement at its binding point and the closed forms against a hand
+       calculation and the nodal solution; the closed-form p1 matches no pole
+       of the circuit there (a factor 2.47), a listed miss.
+       ``tests/test_stability.py`` holds each constraint just inside and just
+       past its limit. Not built yet: the proof.
    * - 5
      - The pass-width rule leaves the pass gate on the second stage's floor. At
        ss, -40 C, 1.8 V and 10 mA, M14 and M15 sit at the edge of saturation
@@ -81,13 +90,13 @@ First design review
        the slow corners.
      - ``make sizing`` takes the least pass width whose 10 mA gate clears the
        floor by 150 mV at every table corner at 1.8 V, with the floor taken as
-       V(nt) from the operating point plus the boosted M14's Vdsat: 1200 um,
-       with 156 mV at ss, 120 C. ``tests/test_regulator.py`` holds the choice
-       with unequal margins in either order, the floor's parts, and the 10 mA
-       gate at tt, 27 C against the dc bench within 3 % (1.419 V predicted,
-       1.412 V simulated). The dc bench prints the 10 mA gate: 0.607 V at
-       slow_cold and 0.661 V at slow_hot, 1.8 V, against 0.614 and 0.668 V in
-       the sizing. Not built yet: the gate minimum in the loadstep bench.
+       V(nt) from the operating point plus the boosted M14's Vdsat: 1300 um
+       with Cc at 6 pF, with 166 mV at ss, 120 C. ``tests/test_regulator.py``
+       holds the choice with unequal margins in either order, the floor's
+       parts, and the 10 mA gate at tt, 27 C against the dc bench within 3 %
+       (1.438 V predicted, 1.431 V simulated). The dc bench prints the 10 mA
+       gate: 0.626 V at slow_cold and 0.685 V at slow_hot, 1.8 V, against
+       0.632 and 0.691 V in the sizing. Not built yet: the gate minimum in the loadstep bench.
    * - 6
      - The load step fails on the plan's own estimate at slow_hot. At 1.8 V,
        0.1 to 10 mA in 1 us and 50 pF, the estimated dip is 0.29 V against
@@ -98,8 +107,13 @@ First design review
        The sizing report prints the estimated dip at every corner, and the
        loadstep bench runs both directions at slow_hot 1.8 V and fast_hot
        3.3 V on the schematic first.
-     - Not built yet: the sizing's dip estimate and the load_step_undershoot
-       and load_step_overshoot rows.
+     - ``make sizing`` estimates both edges with a reduced large-signal model
+       at slow_hot 1.8 V and fast_hot 3.3 V, at 10, 50 and 100 pF, and fails
+       above 150 mV: 67.3 mV undershoot (slow_hot, 100 pF) and 148.9 mV
+       overshoot (slow_hot, 10 pF). ``tests/test_stability.py`` holds the
+       estimate to a hand calculation with the loop frozen and its currents to
+       the loop model's rows. Not built yet: the loadstep bench and the
+       load_step_undershoot and load_step_overshoot rows.
    * - 7
      - The rebuilt check compares the sized schematic with itself. When the
        design targets change and the schematic is not regenerated, CI wrote the
@@ -130,10 +144,13 @@ First design review
        that ``python3 studies/review2/probe_loops.py`` prints. The sizing
        sets the values.
      - ``make sizing`` takes the MIM area of Cm, Ct and Cc from the same values
-       as the schematic (7711 um2 at the plan's budget values), held by a hand
-       calculation in ``tests/test_regulator.py`` and an AC run of the kit's
-       cmim. Not built yet: the closed forms against the nodal solution, Cgg at
-       the operating point in the model, and the current-density check.
+       as the model and the schematic (9817 um2), held in
+       ``tests/test_stability.py`` and by an AC run of the kit's cmim in
+       ``tests/test_regulator.py``. The model takes every gate capacitance
+       from the tables at each load's operating point, and the nodal model
+       judges CL = 10 pF. ``tests/test_loop.py`` holds the closed forms
+       against the nodal solution at one point (DC gain within 0.33 %, unity
+       crossing within 11 %). Not built yet: the current-density check.
 
 Second design review
 --------------------
@@ -164,11 +181,14 @@ core, the first stage and the start-up bench do not exist.
        oscillates at 20.5 MHz at 10 mA and 100 pF while the VOUT-VSENSE probe
        reads 86.6 degrees. The worst point is 100 pF, not the 10 pF of the
        case.
-     - Not built yet. The rules (a pass-gate probe with 45 degrees at every
-       load and CL, the mirror node in the model, load steps at 10 and 100 pF
-       as well as 50 pF) are in Capacitor-less LDO for the LNA supply, section
-       Loop measurement. The plan's budget values miss the pass-gate rule in
-       the model, so the sizing must meet it.
+     - The model is built. It carries the mirror nodes nm and nf, reads the
+       pass-gate probe at every load point, and counts open-loop
+       right-half-plane poles. ``make sizing`` holds at least 45 degrees at
+       both probes at every load, CL and corner (least 46.6 degrees at the
+       pass-gate probe, ff, -40 C, 3.3 V, 0.1 mA, 100 pF), and
+       ``tests/test_loop.py`` holds both probes against an ngspice run of the
+       same linear network. Not built yet: the loop bench, the load steps at
+       10 and 100 pF, and the proof on transistors.
    * - 2
      - At power-up VOUT can follow VIN well above 1.2 V before the input pair
        conducts, and the start-up row reads only the settled value.
@@ -216,8 +236,10 @@ One reviewer read the revised plan and checked figures on the review-2 model.
      - Cc sits on N2's side of the pass-gate break and is its own element in
        the model, where the pass-gate probe's crossover at 10 mA moves by a
        factor of 2 without Cgg.
-     - The schematic draws Cc from N2 to VOUT (``cells/ldo.spice``). Not built
-       yet: the model, the proof and the drop_cgg fault.
+     - The schematic draws Cc from N2 to VOUT (``cells/ldo.spice``), and the
+       model stamps Cc between N2 and VOUT, apart from the pass device's
+       gate capacitances on PG (``amatchsizer/loop.py``). Not built yet: the
+       proof and the drop_cgg fault.
    * - 13
      - The load step lost its estimate while every term moved the wrong way.
        At slow_hot, 1.8 V and 50 pF the Cm-branch estimate is about 0.76 V.
@@ -225,9 +247,10 @@ One reviewer read the revised plan and checked figures on the review-2 model.
      - The sizing holds its own dip estimate, with Cc's charge and the
        boosters' current, under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V,
        and the loadstep bench runs on the schematic with the loop bench.
-     - Not built yet: the dip estimate and the loadstep bench. The boosters
-       M14 and M20 are in the schematic (Capacitor-less LDO for the LNA
-       supply, section Circuit).
+     - ``make sizing`` holds its estimate of both edges under 150 mV at
+       slow_hot 1.8 V and fast_hot 3.3 V as a constraint of the search, with
+       Cc's charge on the gate line and M14's large-signal current (67.3 and
+       148.9 mV at worst). Not built yet: the loadstep bench.
    * - 14
      - The pass-gate probe had no place to go: the second stage's output and
        the pass gate are one net inside the block, and the block holds no
@@ -245,8 +268,8 @@ One reviewer read the revised plan and checked figures on the review-2 model.
      - Cc stays, because the pass-gate rule cannot be met without it at 10 mA
        in any variant swept, and the regulator note records it.
      - Recorded with its reason and costs in Capacitor-less LDO for the LNA
-       supply, section Circuit; its MIM area (1329 um2) is in the sizing's
-       budget. Not built yet: the psrr and linestep benches that show the
+       supply, section Circuit; its MIM area (3988 um2 at 6 pF) is in the
+       sizing's budget. Not built yet: the psrr and linestep benches that show the
        costs.
    * - 16
      - The quiescent budget was not shown to buy the zero-load margin. At zero
@@ -255,10 +278,11 @@ One reviewer read the revised plan and checked figures on the review-2 model.
      - serious
      - M20 and M21 are budgeted apart, and the sizing shows 45 degrees at both
        probes at every corner within 80 uA, or lists the miss.
-     - ``make sizing`` prints M20 and M21 apart at every limits corner (M21
-       10.0 uA at typical and 1.8 V, 14.3 uA at fast_hot and 3.3 V), and the
-       pass device's gm at zero load (0.28 to 0.51 mS). Not built yet: the
-       margins at both probes.
+     - ``make sizing`` prints M20 and M21 apart at every limits corner, and
+       its search raises M21 to twenty units and the pull-up M12 to 4 IB
+       until both probes hold 45 degrees at every corner and load within the
+       quiescent-current row (78.6 uA at fast_hot, 3.3 V; 78.37 uA on the dc
+       bench). Not built yet: both probes on transistors.
 
 Fourth design review
 --------------------

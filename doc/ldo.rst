@@ -97,28 +97,33 @@ keep theirs.
 Device  Drain    Gate     Source   Reason
 ======  =======  =======  =======  ====================================================================
 M10     nm       n1       VIN      n1 sits a PMOS source-gate voltage below VIN, so a PMOS takes it
-                                   without a level shift; it carries IB at gm/ID = 15 (gm2 near 30 uS)
+                                   without a level shift; it carries 1.5 IB at gm/ID = 15 (gm2 near
+                                   90 uS through M13)
 M11     nm       nm       VSS      diode of the gm2 path's mirror; the thesis's Rt = 1/gmt at the node
                                    that drives gmt and Gm1 (section 4.1.2). Its gm/ID of 5 lifts nm
                                    so that nt clears M15's saturation voltage
-M13     N2       nm       VSS      copies M11 one to one into n2, so n2 rises with n1: the gm2 path,
+M13     N2       nm       VSS      copies M11 two to one into n2, so n2 rises with n1: the gm2 path,
                                    with one mirror node, which carries the stage's DC gain
 M14     N2       nm       nt       common-gate gmt1 from nt into n2, so n2 rises with nt. On an
                                    undershoot Cm pulls n1 down and nm up while Ct pulls nt down, so its
                                    VGS grows by both swings (the thesis's 2 delta V, section 4.3) and its
                                    current, which no tail limits, discharges the pass gate
-M15     nt       vbn      VSS      1.5 IB sink at nt. Its output resistance degenerates M14, so at DC
+M15     nt       vbn      VSS      IB sink at nt. Its output resistance degenerates M14, so at DC
                                    M14 carries M15's current and its gate path adds no gain (Gm1 =
                                    1/rds15, equation 4.5)
-M12     N2       vbp      VIN      pull-up of n2, 2.5 IB: M13's IB and M14's 1.5 IB
+M12     N2       vbp      VIN      pull-up of n2, 4 IB: M13's 3 IB and M14's IB. It is also the only
+                                   pull-up of the pass gate when the load falls (section Stability and
+                                   load step)
 M16     nf       vbp      VIN      source of the feed-forward branch, IB
-M17     nf       nm       VSS      takes half of M11's current out of nf, so M20 gets IB - I11/2,
-                                   which rises with n1
+M17     nf       nm       VSS      copies a third of M11's current out of nf, so M20 gets
+                                   IB - I11/3, which rises with n1
 M20     nf       nf       VSS      overshoot booster: on an overshoot Cm lifts n1, M10 and M17 turn off
                                    and M20 takes all of M16's current, twice its quiescent 0.5 IB
-M21     VOUT     nf       VSS      feed-forward gmf, ten units of M20: 5 IB (10 uA) at rest, sinking
-                                   more from VOUT as n1 rises
-MP      VOUT     PG       VIN      pass device, 16 segments of 62.5/0.45 um in 5 fingers
+M21     VOUT     nf       VSS      feed-forward gmf, twenty units of M20: 10 IB at rest (22.8 uA at
+                                   typical, because each unit copies M20 at VOUT), sinking more from
+                                   VOUT as n1 rises. Its current also sets the pass device's current
+                                   at zero load
+MP      VOUT     PG       VIN      pass device, 16 segments of 81.25/0.45 um in 5 fingers
 ======  =======  =======  =======  ====================================================================
 
 With these connections n1, n2 and nf all rise with FB, and the pass device
@@ -140,36 +145,70 @@ device's own Cgd, so the thesis's elements stay as they are. It has three
 costs. It lowers the supply rejection near 100 kHz (about 30 to 36 dB in the
 linear model, against 39 to 56 dB without it, close to the 30 dB stretch row),
 it couples a VIN step straight to the pass gate, so the line-step bench must
-also hold the 1.4 V peak, and its 2 pF take 1329 um2 of MIM. The capacitor
-values are the plan's budget values (Cm 5.91 pF, Ct 3.69 pF, Cc 2 pF) until the
-stability sizing sets them.
+also hold the 1.4 V peak, and its 6 pF take 3988 um2 of MIM. The stability
+sizing sets the three values (section Stability sizing): Cm 6.11 pF, Ct 2.66 pF
+and Cc 6.00 pF, 9817 um2 of MIM in all.
 
 The feedback divider is two equal rppd resistors of 120 kOhm, so FB is VSENSE/2.
 
 Small-signal model and pole placement
 -------------------------------------
 
-The model is the one of Capacitor-less LDO Design Techniques for Portable
-Applications in Nanometer CMOS, section 4.1.2 (figure 4.4): nodes n1, nt, n2
-and VOUT, transconductances gm1, gm2, gmt1, gmp and gmf, Cm and Ct, and the
-divider with beta = 0.5. The pass device's Cgd is a capacitor between n2 and
-VOUT, and C2 is its gate capacitance at the operating point of each load.
+The model (``amatchsizer/loop.py``) is the network of Capacitor-less LDO Design
+Techniques for Portable Applications in Nanometer CMOS, section 4.1.2 (figure
+4.4), built device by device from the operating points of the DC sizing. Every
+transistor of the regulator enters with its gm, gds, gmb, Cgs, Cgd and Cgb from
+the tables at its own bias, and with the drain's transcapacitance Cdg, which the
+tables give back through ft. The divider, Cm, Ct, Cc and the load capacitance
+complete it. Its nodes n1, nt, N2 and VOUT are the figure's. The mirror nodes
+nm and nf, the folding nodes and the two ends of the pass-gate line, N2 and PG,
+are ours, so C2 is not one lumped capacitor: the pass device's Cgs and Cgb sit
+from PG to VIN, its Cgd from PG to VOUT, the second stage's drains on N2, and Cc
+from N2 to VOUT, on N2's side of the pass-gate break. The bias lines, VIN, VREF
+and VSS are AC grounds, and the load is an ideal current source. The drain
+junction capacitances are not in the tables and are left out; at N2 they are
+tens of femtofarads against a few picofarads.
 
-Sizing sets p1 = 2 GBW, which holds at every load, and p2 = 4 GBW at the worst
-point (zero load, CL = 100 pF, the corner with the lowest p2), and asserts
-p2 >= 4 GBW at every other load. The nodal solution, not the closed forms,
-judges CL = 10 pF, where Cm + Ct is close to the load.
+Each probe is a Middlebrook double injection solved on the same matrices: a
+series voltage source and a shunt current into the return side, in turn,
+between VOUT and VSENSE (probe A) and between N2 and PG (probe B). The model
+also counts the right-half-plane poles of the closed loop and of each probe's
+open system, which is the network with the forward side's device (M2 for probe
+A, the pass device for probe B) no longer controlled by its gate.
 
-The model also carries the mirror node of the non-inverting second stage, with
-the mirror's transconductance and capacitance from the sizing, because a pole
-there falls into the inner loops described below.
+The closed forms take the figure's lumped values from the same device rows: gm1
+is the pair's, R1 the mirror's and the cascode's output resistance at n1, gm2 is
+M10 through the mirror M11 to M13, gmt1 is M14 with its body, R2 the resistance
+at N2 with M14 degenerated by M15, C2 the pass device's Cgg with the Cgd of M12,
+M13 and M14, and RL the pass device, M21 and the divider at VOUT. They give the
+DC gain gm1 gm2 gmp R1 R2 RL, the dominant pole 1/(gm2 gmp R1 R2 RL Cm),
+GBW = gm1/Cm, p1 = gm2 gmt1/((gm2 + gmt1) Ct) and p2 as a1/a2 of the second
+factor of equation 4.9,
 
-The budget values of the plan are not such a placement. With gm1 = 24 uS,
-gm2 = gmt1 = 60 uS, Cm = 7.6 pF, Ct = 2 pF and C2 = 1.0 pF, the closed forms
-give a GBW of 503 kHz, p1 = 2.39 MHz and p2 = 1.40 MHz at zero load and
-100 pF, so p1 lies above p2. The rule with these transconductances gives
-Ct = 3.69 pF and Cm = 5.91 pF. Both sets of figures are printed by
-``python3 studies/review2/probe_loops.py``. The sizing sets the final values.
+    p2 = (gm2 + gmt1) gmp Ct RL / (C2 (gmt1 CL RL + Ct)),
+
+which is equation 4.14 where gmt1 CL RL is much larger than Ct (case I, light
+load) and equation 4.22 where it is much smaller (case II). The Butterworth
+placement p2 = 2 p1 = 4 GBW cannot hold in both load cases, so the sizing takes
+Cm as the least value for which p1 >= 2 GBW at every corner, and Ct as the least
+for which p2 >= 4 GBW at zero load and 100 pF at every corner. p2 then equals
+4 GBW at its worst corner and lies above it elsewhere, and the check asserts
+both ratios at every load point, each within 1 %.
+
+``tests/test_loop.py`` holds the model together. The closed forms agree with the
+nodal solution at tt, 27 C, 1.8 V, zero load and 100 pF: the DC loop gain over
+beta within 0.33 %, the -3 dB frequency within 0.33 % and the unity crossing
+within 11 % of beta GBW. A hand calculation of GBW, p1 and case I p2 at the same
+point agrees with the closed forms within 0.5 %. Written element by element as
+an ngspice deck of linear sources, resistors and capacitors, the same network
+gives both probes' loop gains within 6.2e-10 (probe A) and 1.0e-11 (probe B) of
+the model's, and probe A equals the return ratio of the pair's gate
+transconductance within 6e-4 at 1 kHz. One comparison misses and stays in as a
+listed miss: the closed-form p1 does not match a pole of probe A's open system
+(the nearest lies a factor 2.47 away), because at the placement p2/p1 is only 2
+to 3, where the second factor's roots are a complex pair rather than two real
+poles. The placement therefore steers by a p1 that is not a pole of the circuit,
+and the nodal model's margins, not the closed forms, judge stability.
 
 Loop measurement
 ----------------
@@ -250,6 +289,113 @@ The loop is therefore measured by these rules:
 With the plan's budget values the model misses the 45 degrees at the pass-gate
 probe at three of the four load and CL points, so the sizing has to meet this
 rule rather than only the placement above.
+
+Stability sizing
+----------------
+
+``make sizing`` chooses the second stage's currents, M21's units, Cc, and Cm and
+Ct by the placement, so that every constraint below holds at every load point:
+zero and 25 log-spaced loads from 1 uA to 10 mA, CL of 10, 50 and 100 pF, VIN of
+1.8 and 3.3 V, at every corner and temperature of the tables (2340 points). At
+each load the pass device's operating point is solved from the tables with
+ID = Iload + Idiv + If, and the devices on the pass-gate line (M12, M13, M14)
+move with its gate. The second stage and the feed-forward branch are balanced at
+each mirror's own VDS, because M21's twenty units copy M20 from VOUT and carry
+the pass current at zero load: with whole multiples of IB the sizing read the
+quiescent current 5 % low against the dc bench, and now reads 78.58 against
+78.37 uA at fast_hot, 3.3 V.
+
+The search takes M10 at 1 or 1.5 IB, M13 at two or three times M11, M14 and M15
+at 1 or 1.5 IB, M21 of 15, 20 or 25 units and Cc of 4.5 or 6 pF, cheapest
+quiescent current first. For each, the pass device is chosen again (its floor
+moves with M14 and with Cc's charge), Cm and Ct are placed, and the candidate is
+screened at the limits corners' process and temperature, five loads and CL of
+10 and 100 pF. The first that holds every constraint there is checked at every
+load point. These lists are the neighbourhood that a wider scan found
+(``studies/stability_search``): the pass-gate probe needs Cc of 4.5 pF or more
+and M14 at no more than 1 IB, and the falling load edge needs a strong pull-up
+of N2, because M12 alone must lift the pass gate and Cc with it.
+
+The chosen design, from ``make sizing`` at f589dda (26 candidates screened, the
+last one checked in full, 157 s for the stability sizing on one core):
+
+==============================================  ==========  ==========  ==================================
+Constraint                                      Figure      Limit       Worst at
+==============================================  ==========  ==========  ==================================
+p1 / GBW                                        2.00        >= 1.98     sf, -40 C, 1.8 V, 10 mA
+p2 / GBW                                        4.00        >= 3.96     ff, 120 C, 1.8 V, 0 mA, 100 pF
+Phase margin, VOUT-VSENSE probe                 63.4 deg    >= 45 deg   ff, 120 C, 1.8 V, 0 mA, 100 pF
+Phase margin, N2-PG probe                       46.6 deg    >= 45 deg   ff, -40 C, 3.3 V, 0.1 mA, 100 pF
+Closed-loop right-half-plane poles              0           0
+Quiescent current at zero load                  78.58 uA    <= 80 uA    fast_hot, 3.3 V
+MIM area of Cm, Ct and Cc                       9817 um2    <= 12000
+Load-step undershoot estimate                   67.3 mV     <= 150 mV   slow_hot, 1.8 V, 100 pF
+Load-step overshoot estimate                    148.9 mV    <= 150 mV   slow_hot, 1.8 V, 10 pF
+==============================================  ==========  ==========  ==================================
+
+M10 carries 1.5 IB, M13 copies M11 two to one, M14 and M15 carry IB, M21 has
+twenty units, and the pass device is 1300 um. Cm is 6.11 pF, Ct 2.66 pF and Cc
+6.00 pF. With either probe's loop opened the system has no right-half-plane
+pole at any point, so every Bode reading is a stability test. The least margin
+at each corner and temperature:
+
+==========  =======================================  =========================  ==============================  ===================
+Corner      VOUT-VSENSE: margin, crossover           at                         N2-PG: margin, crossover        at
+==========  =======================================  =========================  ==============================  ===================
+tt -40 C    66.1 deg, 515 kHz                        1.8 V, 0 mA, 100 pF        47.9 deg, 5.17 MHz              3.3 V, 0.07 mA
+tt 27 C     65.8 deg, 474 kHz                        1.8 V, 0 mA, 100 pF        49.1 deg, 5.19 MHz              3.3 V, 0.1 mA
+tt 120 C    65.5 deg, 442 kHz                        1.8 V, 0 mA, 100 pF        49.5 deg, 4.48 MHz              3.3 V, 0.1 mA
+ss -40 C    67.6 deg, 417 kHz                        1.8 V, 0 mA, 100 pF        49.0 deg, 4.19 MHz              3.3 V, 0.05 mA
+ss 27 C     67.4 deg, 384 kHz                        1.8 V, 0 mA, 100 pF        50.2 deg, 4.17 MHz              3.3 V, 0.07 mA
+ss 120 C    67.0 deg, 357 kHz                        1.8 V, 0 mA, 100 pF        50.7 deg, 3.58 MHz              3.3 V, 0.07 mA
+ff -40 C    64.1 deg, 648 kHz                        1.8 V, 0 mA, 100 pF        46.6 deg, 6.39 MHz              3.3 V, 0.1 mA
+ff 27 C     63.8 deg, 598 kHz                        1.8 V, 0 mA, 100 pF        47.9 deg, 5.62 MHz              3.3 V, 0.1 mA
+ff 120 C    63.4 deg, 558 kHz                        1.8 V, 0 mA, 100 pF        48.3 deg, 5.62 MHz              3.3 V, 0.15 mA
+sf -40 C    66.0 deg, 522 kHz                        1.8 V, 0 mA, 100 pF        47.6 deg, 5.21 MHz              3.3 V, 0.07 mA
+sf 27 C     65.7 deg, 481 kHz                        1.8 V, 0 mA, 100 pF        48.8 deg, 5.24 MHz              3.3 V, 0.1 mA
+sf 120 C    65.4 deg, 448 kHz                        1.8 V, 0 mA, 100 pF        49.3 deg, 4.52 MHz              3.3 V, 0.1 mA
+fs -40 C    66.2 deg, 507 kHz                        1.8 V, 0 mA, 100 pF        48.2 deg, 5.12 MHz              3.3 V, 0.07 mA
+fs 27 C     65.9 deg, 467 kHz                        1.8 V, 0 mA, 100 pF        49.4 deg, 4.46 MHz              3.3 V, 0.07 mA
+fs 120 C    65.5 deg, 435 kHz                        1.8 V, 0 mA, 100 pF        49.8 deg, 4.44 MHz              3.3 V, 0.1 mA
+==========  =======================================  =========================  ==============================  ===================
+
+Every N2-PG worst point is at 100 pF. The VOUT-VSENSE probe is weakest at zero
+load and 100 pF, the thesis's worst case, and the N2-PG probe between 0.05 and
+0.15 mA, as the transistor runs of the plan found. These are the model's
+figures. The loop bench has not been run on the new schematic yet, so neither
+probe is measured on transistors, and the phase_margin row stays pending.
+
+Load-step estimate
+~~~~~~~~~~~~~~~~~~
+
+The load step, 0.1 to 10 mA and back in 1 us, is carried by the fast paths
+rather than by the loop's bandwidth, so the sizing estimates it with a reduced
+large-signal model (``amatchsizer/loadstep.py``) integrated in time. Its states
+are VOUT, n1, nt and the pass gate, coupled by Cm, Ct, Cc, the pass device's
+Cgd and CL. The first stage is a transconductor that saturates at its tail
+current, and M10, M11, M13, M14, M17, M20, M21 and the pass device each follow
+their table curve at their own bias, so M14's current grows with both the rise
+of nm and the fall of nt, as the thesis's booster does, and Cc's charge moves
+with the gate. The deviation is read from the settled value before each edge.
+
+===========  ========  =======  ================  ===============
+Corner       VIN (V)   CL (pF)  Undershoot (mV)   Overshoot (mV)
+===========  ========  =======  ================  ===============
+slow_hot     1.8       10       56.9              148.9
+slow_hot     1.8       50       62.3              134.4
+slow_hot     1.8       100      67.3              124.0
+fast_hot     3.3       10       46.3              91.9
+fast_hot     3.3       50       52.5              81.0
+fast_hot     3.3       100      56.6              73.9
+===========  ========  =======  ================  ===============
+
+The falling edge is the hard one, at 10 pF, because M12's fixed current must
+lift the pass gate and Cc by about 0.7 V while the excess pass current charges
+the load. ``tests/test_stability.py`` holds the estimate to a hand calculation with the
+loop frozen (VOUT falls by the ramp's charge over the capacitance it sees, within
+1 %), and its large-signal currents to the small-signal rows of the loop model
+within 15 % for a 1 mV step at n1. The loadstep bench has not been built, so
+neither edge is measured on transistors yet.
 
 Start-up
 --------
@@ -461,7 +607,7 @@ DC sizing
 
 ``make sizing`` sizes the rest of the regulator around the matched first
 stage, from the device tables, and adds it to ``build/ldo/sizing.json`` and
-``build/ldo/sizing.md``. Every branch current is a fixed multiple of IB, so
+``build/ldo/sizing.md``. Every branch current is set by a copy of IB, so
 the sizing first solves the constant-gm core, VGS(MB1) - VGS(MB2) = IB RB, from
 the tables at each corner and temperature with that corner's rppd. The rppd
 value comes from the kit's model file (sheet resistance of the section, width
@@ -470,7 +616,9 @@ an ngspice run of the kit's rppd within 0.2 %. RB is 39.95 kOhm (1 x 155.2 um),
 which gives IB = 2.0 uA at tt, 27 C.
 
 Devices with a gm/ID target take their width from the tables at tt, 27 C (M10
-at 15, M11 and M13 at 5, M14 at 22, M20 at 20). Node voltages then follow
+at 15, M11 and M13 at 5, M14 at 22, M20 at 20). The bias and the first stage
+carry whole multiples of IB; the second stage and the feed-forward branch carry
+what each mirror copies at its own VDS (section Stability sizing). Node voltages then follow
 device by device (the bias lines, the folding node from vcn, n1 from M10's
 source-gate voltage, nm, nt from M14 with its body effect, nf, and the pass
 gate from the pass device at its load), and each device's saturation margin is
@@ -505,26 +653,26 @@ M5      38      10      4      4.03     10.4   148          ss -40 C 1.8 V 0 mA
 M6      4.73    2       1      2.01     12.0   132          fs 120 C 1.8 V 0 mA
 M7      4.73    2       1      2.01     12.0   520          ss 120 C 1.8 V 0 mA
 M8      12      10      2      2.01     5.4    630          ff 120 C 1.8 V 0 mA
-M9      12      10      2      2.01     5.4    224          ff 120 C 3.3 V 0 mA
-M10     31.09   2       1      2.01     15.0   591          sf 120 C 1.8 V 0 mA
-M11     1.09    4       1      2.01     5.0    573          ff 120 C 1.8 V 0 mA
-M12     24      2       1      5.04     10.0   84           ff 120 C 3.3 V 0 mA
-M13     1.09    4       1      2.01     5.0    273          ss 120 C 1.8 V 10 mA
-M14     21.93   1       1      3.02     22.2   165          ss 120 C 1.8 V 10 mA
-M15     28.5    10      3      3.02     10.4   98           ss -40 C 1.8 V 0 mA
-M16     9.6     2       1      2.01     10.0   960          ss -40 C 1.8 V 0 mA
-M17     0.55    4       1      1.01     5.0    93           ff 120 C 3.3 V 0 mA
-M20     5.56    1       1      1.01     19.9   362          ff 120 C 1.8 V 0 mA
-M21     55.6    1       10     10.1     20.1   1047         ff 120 C 3.3 V 0 mA
-MP      1200    0.45    16     15.1     24.9   209          ss 120 C 1.8 V 10 mA
+M9      12      10      2      2.01     5.4    221          ff 120 C 3.3 V 0 mA
+M10     46.64   2       1      2.98     15.0   594          sf 120 C 1.8 V 0 mA
+M11     1.63    4       1      2.98     5.0    571          ff 120 C 2.5 V 0 mA
+M12     38.4    2       1      8.03     10.0   116          ff 120 C 3.3 V 0 mA
+M13     3.26    4       1      6.04     5.0    297          ss 120 C 1.8 V 10 mA
+M14     14.62   1       1      2        22.2   189          ss 120 C 1.8 V 10 mA
+M15     19      10      2      2        10.4   99           ss -40 C 1.8 V 0 mA
+M16     9.6     2       1      2.02     10.0   960          ss -40 C 1.8 V 0 mA
+M17     0.54    4       1      0.98     5.0    100          ff 120 C 1.8 V 0 mA
+M20     5.56    1       1      1.04     19.8   365          ff 120 C 1.8 V 0 mA
+M21     111.2   1       20     22.8     19.5   1045         ff 120 C 3.3 V 0 mA
+MP      1300    0.45    16     27.8     24.2   221          ss 120 C 1.8 V 10 mA
 ======  ======  ======  =====  =======  =====  ===========  ====================
 
 RB, R1 and R2 are rppd (1 x 155.2 um, and 1.5 x 697.6 um for each divider arm).
-Cm is three cmim squares of 36.19 um, Ct two of 35.02 um and Cc one of
-36.46 um, 7711 um2 of MIM in all. M12 is the tightest device (84 mV at ff,
-120 C, 3.3 V, where the zero-load pass gate is highest), then M17 (93 mV at the
-same point) and M15 (98 mV at ss, -40 C, 1.8 V). M14 keeps 165 mV at ss, 120 C,
-1.8 V and 10 mA, where the pass gate is lowest.
+Cm is three cmim squares of 36.8 um, Ct two of 29.72 um and Cc three of
+36.46 um, 9817 um2 of MIM in all. M15 is the tightest device (99 mV at ss,
+-40 C, 1.8 V), then M17 (100 mV at ff, 120 C, 1.8 V) and M12 (116 mV at ff,
+120 C, 3.3 V, where the zero-load pass gate is highest). M14 keeps 189 mV at
+ss, 120 C, 1.8 V and 10 mA, where the pass gate is lowest.
 
 Three budgets are held, each at its worst corner. ``make sizing`` fails when
 one is missed and the design file does not list the miss.
@@ -532,20 +680,20 @@ one is missed and the design file does not list the miss.
 ==============================================  ===========  ======  ===================
 Budget                                          Figure       Limit   Worst at
 ==============================================  ===========  ======  ===================
-Quiescent current at zero load                  54.6 uA      80 uA   fast_hot, 3.3 V
-10 mA pass gate above the second stage's floor  156 mV       150 mV  ss, 120 C, 1.8 V
-MIM area of Cm, Ct and Cc                       7711 um2     12000   all
+Quiescent current at zero load                  78.6 uA      80 uA   fast_hot, 3.3 V
+10 mA pass gate above the second stage's floor  166 mV       150 mV  ss, 120 C, 1.8 V
+MIM area of Cm, Ct and Cc                       9817 um2     12000   all
 ==============================================  ===========  ======  ===================
 
-The quiescent current is printed branch by branch, with M20 (0.5 IB, taken from
-M16's branch) and M21 (5 IB, through the pass device) apart. The floor is
+The quiescent current is printed branch by branch, with M20 (about 0.5 IB,
+taken from M16's branch) and M21 (about 10 IB, through the pass device) apart. The floor is
 V(nt) + Vdsat(M14), with V(nt) from the operating point at 10 mA (and at least
 Vdsat(M15)), and M14's current raised by what the gate line needs at the end of
 a 1 us load edge: (Cgg of the pass device at 10 mA + Cc) times the gate swing
 from 0.1 to 10 mA, over 1 us. M14's Vdsat is looked up at VSB = V(nt). The pass
 device is the least width on the design's list (500 to 2000 um) that keeps
-150 mV above that floor at every table corner at 1.8 V, and 1200 um is the first
-that does.
+150 mV above that floor at every table corner at 1.8 V, and 1300 um is the first
+that does with Cc at 6 pF.
 
 An earlier sizing took the floor as Vdsat(M15) + Vdsat(M14), as if nt sat at
 M15's saturation voltage. nt sits where M11's diode and M14's VGS put it, about
@@ -564,8 +712,8 @@ Figure at tt, 27 C, 2.5 V    Predicted   ngspice   Error
 ===========================  ==========  ========  =======
 VOUT                         1.2 V       1.2001 V
 IB                           2.015 uA    2.008 uA  +0.3 %
-Quiescent current            39.51 uA    39.50 uA  +0.02 %
-Pass gate at 10 mA           1.419 V     1.412 V   +0.5 %
+Quiescent current            56.17 uA    55.25 uA  +1.7 %
+Pass gate at 10 mA           1.438 V     1.431 V   +0.5 %
 ===========================  ==========  ========  =======
 
 Before the tables were mended, the sizing read IB 9 % low (2.02 against
@@ -578,15 +726,23 @@ low (Device tables, section Second simulations). At gm/ID 16 that is about
 came out about 9 % low.
 
 The dc bench also prints the pass gate at 10 mA (gate_10ma_v). At 1.8 V it
-reads 0.607 V at slow_cold and 0.661 V at slow_hot, against 0.614 and 0.668 V
-in the sizing, so the floor margins of 274 and 156 mV that the sizing reports
-stand within 7 mV on the schematic.
+reads 0.626 V at slow_cold and 0.685 V at slow_hot, against 0.632 and 0.691 V
+in the sizing, so the floor margins that the sizing reports stand within 7 mV on
+the schematic.
 
 At slow_hot, 1.8 V and 10 mA, an operating point of the same netlist gives
-IB = 2.158 uA against 2.177 uA predicted, M10 at gm/ID = 11.41 against 11.48,
-and M14 at VDS = 0.299 V and Vdsat = 0.148 V against 0.312 and 0.147 V, so
-M14's margin is 151 mV in ngspice and 165 mV in the sizing
+IB = 2.158 uA against 2.177 uA predicted, M10 at gm/ID = 11.52 against 11.51,
+and M14 at VDS = 0.331 V and Vdsat = 0.147 V against 0.336 and 0.147 V, so
+M14's margin is 183 mV in ngspice and 189 mV in the sizing
 (``tests/test_regulator.py``).
+
+The second stage's currents come from each mirror at its own VDS. At the
+typical corner, 2.5 V and zero load, an operating point of the committed netlist
+gives M21 22.79 uA against 22.77 uA in the sizing, M20 1.045 against 1.044 uA,
+M12 7.98 against 8.03 uA, and M10 2.88 against 2.98 uA. With the currents taken
+as whole multiples of IB the sizing read M21 at 20.1 uA and the quiescent
+current 5 % low, because M20's diode sits at about 0.6 V and its twenty copies
+at VOUT.
 
 Lookups at the edge of the tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -614,11 +770,12 @@ ID/W or gm/ID differs by more than 10 %, unless the design file lists the miss
 with its figure under ``[[listed_device_miss]]``. The start-up switches have no
 operating point in the sizing and are not run.
 
-All 27 hold. The largest errors are the narrow diodes: MB6 (1.29 um, L = 10 um)
-reads ID/W 9.0 % high, M11 and M13 (1.09 um, L = 4 um) about 5 %, and M14
-(21.9 um single finger) 6.0 %. gm/ID is within 1.1 % everywhere, and Cgg/W,
-which is printed only, within 8 % (M17). The wide fingers of M10 and the pass
-device read within 0.8 and 3.6 %. The cascodes M6 and M7 missed at L = 1 um
+All 27 hold. The largest errors are the narrow diodes and M14: MB6 (1.29 um,
+L = 10 um) reads ID/W 9.0 % high, M14 (14.6 um single finger) 4.9 %, M11
+(1.63 um, L = 4 um) 4.0 % and M13 (3.26 um) 1.4 %. gm/ID is within 1.2 %
+everywhere, and Cgg/W, which is printed only, within 8.2 % (M17). The wide
+fingers of M10 (46.6 um) and the pass device (81.25 um segments in 16.25 um
+fingers) read within 0.8 and 3.7 %. The cascodes M6 and M7 missed at L = 1 um
 (2.04 um wide, ID/W 13.6 % high in the direct run) and now use L = 2 um, where
 they are 4.73 um wide and read within 0.3 %.
 
@@ -636,16 +793,18 @@ the pending list. Figures from ``signoff sim signoff/ldo.toml dc --schematic
 ==========  ================  ======================  ===============================
 Corner      VOUT (V)          IQ at 1.8 / 3.3 V (uA)  Load regulation (mV/mA)
 ==========  ================  ======================  ===============================
-typical     1.2001            38.58 / 40.63           0.00007 / 0.00008
-slow_cold   1.2001            30.01 / 32.09           0.00004 / 0.00004
-slow_hot    1.2002            40.95 / 42.66           0.00018 / 0.00018
-fast_hot    1.2003            53.33 / 55.47           0.00029 / 0.00034
-fast_cold   1.2001            39.15 / 41.68           0.00004 / 0.00005
+typical     1.2001            54.06 / 56.65           0.00005 / 0.00005
+slow_cold   1.2001            41.50 / 44.08           0.00003 / 0.00002
+slow_hot    1.2002            57.78 / 59.98           0.00011 / 0.00010
+fast_hot    1.2003            75.59 / 78.37           0.00016 / 0.00017
+fast_cold   1.2001            54.49 / 57.65           0.00004 / 0.00003
 ==========  ================  ======================  ===============================
 
 VOUT is the same at 0, 0.1 and 10 mA to the printed digit. The worst figures
-are 1.2003 V, 55.47 uA (fast_hot, 3.3 V, against 80 uA) and 0.00034 mV/mA
-(against 0.5 mV/mA). The loop's DC gain leaves only a few microvolts between no
+are 1.2003 V, 78.37 uA (fast_hot, 3.3 V, against 80 uA) and 0.00017 mV/mA
+(against 0.5 mV/mA). The quiescent current is now within 2 % of its row: the
+stability sizing spends it on M12's pull-up and on M21 (section Stability
+sizing). The loop's DC gain leaves only a few microvolts between no
 load and 10 mA, which is why the bench lists loadreg_mv_per_ma in as_printed.
 
 ngspice does not find this circuit's operating point from its own guess at
