@@ -187,8 +187,11 @@ core, the first stage and the start-up bench do not exist.
        both probes at every load, CL and corner (least 46.6 degrees at the
        pass-gate probe, ff, -40 C, 3.3 V, 0.1 mA, 100 pF), and
        ``tests/test_loop.py`` holds both probes against an ngspice run of the
-       same linear network. Not built yet: the loop bench, the load steps at
-       10 and 100 pF, and the proof on transistors.
+       same linear network, and a first double injection on the schematic
+       (``studies/loop_on_transistors``, eight points at 3.3 V) reads within
+       1.9 degrees of the model at VOUT-VSENSE and 1.2 degrees at N2-PG. Not
+       built yet: the loop bench, the load steps at 10 and 100 pF, and the
+       proof on transistors.
    * - 2
      - At power-up VOUT can follow VIN well above 1.2 V before the input pair
        conducts, and the start-up row reads only the settled value.

@@ -362,8 +362,12 @@ fs 120 C    65.5 deg, 435 kHz                        1.8 V, 0 mA, 100 pF        
 Every N2-PG worst point is at 100 pF. The VOUT-VSENSE probe is weakest at zero
 load and 100 pF, the thesis's worst case, and the N2-PG probe between 0.05 and
 0.15 mA, as the transistor runs of the plan found. These are the model's
-figures. The loop bench has not been run on the new schematic yet, so neither
-probe is measured on transistors, and the phase_margin row stays pending.
+figures. A first double-injection run of both probes on the committed schematic
+(``studies/loop_on_transistors``, eight points at 3.3 V at tt 27 C, ff -40 C and
+ss 120 C) reads within 1.9 degrees of the model at VOUT-VSENSE and 1.2 degrees
+at N2-PG, with crossovers within 6 %: 46.3 against 46.6 degrees at ff, -40 C,
+0.1 mA and 100 pF, the model's worst point. The loop bench, the proof and 1.8 V
+on transistors are not built yet, so the phase_margin row stays pending.
 
 Load-step estimate
 ~~~~~~~~~~~~~~~~~~
