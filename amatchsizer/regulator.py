@@ -351,7 +351,7 @@ def _lookup(tables, device, corner, temp, l_um, vds, vsb, clamp=False, **given):
     """
     table = tables.device(device.device)
     vds, vsb = round(vds, 3), round(vsb, 3)
-    key = (id(table), corner, float(temp), device.l_um if l_um is None else l_um, vds, vsb, clamp)
+    key = (table, corner, float(temp), device.l_um if l_um is None else l_um, vds, vsb, clamp)
     if key in _CURVES:
         _CURVES.move_to_end(key)
     else:
@@ -524,7 +524,7 @@ class Regulator:
         resistor = self.passives.rppd_ohm(self.plan.core_resistor_w_um, self.core_l_um, section, temp)
         one, two = self.devices["MB1"], self.devices["MB2"]
         # the core is the same in every candidate of the stability search
-        key = (id(self.tables), corner, float(temp), round(vin, 6), resistor, one.w_um, one.l_um, two.w_um,
+        key = (self.tables, corner, float(temp), round(vin, 6), resistor, one.w_um, one.l_um, two.w_um,
                two.l_um)
         if key not in _BIAS:
             try:

@@ -35,6 +35,18 @@ def run_in(copy, lines):
                                "PYTHONPATH": str(copy)})
 
 
+def chosen_regulator(sizing_summary, tables, pass_w_um=None):
+    """The regulator at the stability sizing's choice, around the sized first stage."""
+    from amatchsizer import regulator
+
+    first = {k: v for k, v in sizing_summary.items() if k not in ("regulator", "stability")}
+    c = sizing_summary["stability"]["choice"]
+    choice = regulator.Choice(c["input_ratio"], c["mirror_ratio"], c["common_gate_ratio"],
+                              c["feed_forward_units"], c["cm_f"], c["ct_f"], c["cc_f"])
+    return regulator.Regulator(regulator.load(ROOT / "designs" / "ldo.toml"), first, tables,
+                               regulator.passives(), choice, pass_w_um)
+
+
 def edited_copy(source, folder, old, new):
     """A copy of source in folder with the first old replaced by new."""
     text = source.read_text()

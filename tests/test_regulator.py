@@ -7,7 +7,7 @@ from amatchsizer import dcstart, regulator, spice, topology
 from amatchsizer.regulator import Regulator, RegulatorError
 from amatchsizer.tables import TableError
 
-from conftest import CASES, ROOT, edited_copy
+from conftest import CASES, ROOT, chosen_regulator, edited_copy
 
 DESIGN = ROOT / "designs" / "ldo.toml"
 
@@ -292,13 +292,9 @@ def test_a_garbled_listed_device_miss_fails(tmp_path, entry, words):
 # ---------------------------------------------------------------- lookups at the edge of the tables
 
 @pytest.fixture(scope="module")
-def resized(sizing_summary, device_tables, kit):
+def resized(sizing_summary, device_tables):
     """The regulator sized afresh at the stability sizing's choice around the sized first stage."""
-    first = {k: v for k, v in sizing_summary.items() if k not in ("regulator", "stability")}
-    c = sizing_summary["stability"]["choice"]
-    choice = regulator.Choice(c["input_ratio"], c["mirror_ratio"], c["common_gate_ratio"],
-                              c["feed_forward_units"], c["cm_f"], c["ct_f"], c["cc_f"])
-    return regulator.Regulator(regulator.load(DESIGN), first, device_tables, kit, choice)
+    return chosen_regulator(sizing_summary, device_tables)
 
 
 def test_a_lookup_off_the_tables_fails_unless_clamped(device_tables):

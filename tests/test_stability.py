@@ -7,7 +7,7 @@ import pytest
 from amatchsizer import loadstep, loop, regulator, stability
 from amatchsizer.stability import StabilityError
 
-from conftest import ROOT, edited_copy
+from conftest import ROOT, chosen_regulator, edited_copy
 
 DESIGN = ROOT / "designs" / "ldo.toml"
 
@@ -28,14 +28,9 @@ def chosen(sizing_summary):
 
 
 @pytest.fixture(scope="module")
-def reg(plan, sizing_summary, device_tables):
+def reg(sizing_summary, device_tables):
     """The regulator at the sizing's choice and pass width."""
-    first = {k: v for k, v in sizing_summary.items() if k not in ("regulator", "stability")}
-    c = sizing_summary["stability"]["choice"]
-    choice = regulator.Choice(c["input_ratio"], c["mirror_ratio"], c["common_gate_ratio"],
-                              c["feed_forward_units"], c["cm_f"], c["ct_f"], c["cc_f"])
-    return regulator.Regulator(plan, first, device_tables, regulator.passives(), choice,
-                               sizing_summary["stability"]["pass_w_um"])
+    return chosen_regulator(sizing_summary, device_tables, sizing_summary["stability"]["pass_w_um"])
 
 
 # ---------------------------------------------------------------- verdicts
