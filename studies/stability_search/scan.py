@@ -58,6 +58,7 @@ def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else 1
     ops = list(itertools.product(LISTS["input_ratio"], LISTS["mirror_ratio"], LISTS["common_gate_ratio"],
                                  LISTS["feed_forward_units"]))
+    print(f"<!-- written by python studies/stability_search/scan.py {workers} -->")
     print("| M10 (IB) | M13/M11 | M14 (IB) | M21 units | Cc (pF) | Cm (pF) | Ct (pF) | PM A (deg) | PM B (deg) "
           "| undershoot (mV) | overshoot (mV) | IQ (uA) | MIM (um2) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")

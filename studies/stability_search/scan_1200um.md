@@ -1,3 +1,4 @@
+<!-- written by python studies/stability_search/scan.py 4, before the two changes its README names -->
 | M10 (IB) | M13/M11 | M14 (IB) | M21 units | Cc (pF) | Cm (pF) | Ct (pF) | PM A (deg) | PM B (deg) | undershoot (mV) | overshoot (mV) | IQ (uA) | MIM (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | 1 | 0.5 | 10 | 3 | 13.50 | 2.51 | 71.8 | 43.2 | 76 | 278 | 51.7 | 12635 |
