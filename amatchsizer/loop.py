@@ -3,8 +3,8 @@
 The model is the network of Capacitor-less LDO Design Techniques for Portable
 Applications in Nanometer CMOS, section 4.1.2 (figure 4.4), built device by device:
 every transistor of the regulator at its operating point from the tables (gm, gds,
-gmb, Cgs, Cgd, Cgb and the drain's transcapacitance Cdg), the divider, Cm, Ct, Cc and
-the load capacitance. Its nodes n1, nt, N2 and VOUT are the figure's; the mirror
+gmb, Cgs, Cgd, Cgb and the drain's transcapacitance Cdg), the divider with the body
+capacitance that the kit's rppd puts at each end, Cm, Ct, Cc and the load capacitance. Its nodes n1, nt, N2 and VOUT are the figure's; the mirror
 nodes nm and nf, the folding nodes and the pass-gate line's two ends N2 and PG are
 the project's additions. C2 is therefore not one lumped capacitor: the pass
 device's Cgs and Cgb sit from PG to VIN, its Cgd from PG to VOUT, and the second
@@ -100,8 +100,8 @@ def network(devices, elements, opened=()):
     """G and C of one operating point.
 
     devices: each MOS device's small-signal row (gm_s, gds_s, gmb_s, cgs_f, cgd_f, cgb_f,
-    cdg_f) by name. elements: the passive values by name, R1 and R2 in ohms and CM, CT, CC
-    and CL in farads. opened: devices whose gate no longer controls their current (a probe's
+    cdg_f) by name. elements: the passive values by name, R1 and R2 in ohms, R1_END and
+    R2_END (each resistor's body capacitance at each end) and CM, CT, CC and CL in farads. opened: devices whose gate no longer controls their current (a probe's
     open system).
     """
     n = len(NODES) + len(PROBES)
@@ -128,6 +128,10 @@ def network(devices, elements, opened=()):
             _controlled(c, d, s, gate, s, -(row["cdg_f"] - row["cgd_f"]))
         elif kind == topology.RPPD:
             _stamp(g, nets[0], nets[1], 1.0 / _positive(elements, name))
+            # the kit's rppd carries its body capacitance at both ends, to its bulk terminal
+            end = _positive(elements, f"{name}_END")
+            _stamp(c, nets[0], nets[2], end)
+            _stamp(c, nets[1], nets[2], end)
         elif kind == topology.CMIM:
             _stamp(c, nets[0], nets[1], _positive(elements, name))
     _stamp(c, "VOUT", "VSS", _positive(elements, "CL"))
@@ -169,11 +173,12 @@ def loop_gain(v_return, v_forward, i_branch):
     With the voltage source, Tv = -v(return) / v(forward). With 1 A into the return
     side, -i_branch flows on into the forward side (the branch current runs from the
     forward to the return side inside the source), and Ti = (1 - i_fwd) / i_fwd.
+    The combination is written with both sides multiplied by i_fwd, so that a forward
+    side that takes no current (Ti infinite) gives T = Tv rather than nan.
     """
     tv = -v_return / v_forward
     i_fwd = -i_branch
-    ti = (1.0 - i_fwd) / i_fwd
-    return (tv * ti - 1.0) / (tv + ti + 2.0)
+    return (tv * (1.0 - i_fwd) - i_fwd) / (tv * i_fwd + 1.0 + i_fwd)
 
 
 def probes(net, freq, chunk=64):

@@ -258,12 +258,21 @@ class Passives:
     side_f_um: float
     cap_tc1: float
     cap_tc2: float
+    body_area_f_um2: float
+    body_side_f_um: float
+    head_um: float
 
     def rppd_ohm(self, w_um, l_um, section, temp):
         dt = temp - 27.0
         body = self.sheet_ohm[section] * l_um / (w_um + self.width_offset_um)
         return body * (1 + self.tc1 * dt + self.tc2 * dt * dt) \
             + self.end_ohm_um / w_um * (1 + self.end_tc1 * dt)
+
+    def rppd_end_f(self, w_um, l_um):
+        """The body capacitance that the kit's rppd puts at each end: half the area and the
+        whole perimeter, head included, for an unbent resistor."""
+        length = l_um + self.head_um
+        return self.body_area_f_um2 * 0.5 * length * w_um + self.body_side_f_um * (length + w_um)
 
     def rppd_length_um(self, r_ohm, w_um):
         return (r_ohm - self.end_ohm_um / w_um) * (w_um + self.width_offset_um) / self.sheet_ohm["typ"]
@@ -314,6 +323,9 @@ def passives(models=None):
         side_f_um=_number(r"CJSW=" + NUMBER, cmim, "capacitors_mod.lib cmim"),
         cap_tc1=_number(r"TC1=" + NUMBER, cmim, "capacitors_mod.lib cmim"),
         cap_tc2=_number(r"TC2=" + NUMBER, cmim, "capacitors_mod.lib cmim"),
+        body_area_f_um2=_number(r"\+cax=" + NUMBER, subckt, where),
+        body_side_f_um=_number(r"\+cpx=" + NUMBER, subckt, where),
+        head_um=_number(r"\+lhead=" + NUMBER, subckt, where) * 1e6,
     )
 
 

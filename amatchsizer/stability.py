@@ -109,6 +109,20 @@ def load_targets(path, plan):
     )
 
 
+def chosen(summary, design, tables):
+    """The regulator at the choice that make sizing wrote, around its sized first stage."""
+    try:
+        found = summary["stability"]
+        c = found["choice"]
+        choice = regulator.Choice(c["input_ratio"], c["mirror_ratio"], c["common_gate_ratio"],
+                                  c["feed_forward_units"], c["cm_f"], c["ct_f"], c["cc_f"])
+        pass_w_um = found["pass_w_um"]
+    except (KeyError, TypeError):
+        raise StabilityError("the sizing summary holds no stability choice") from None
+    first = {k: v for k, v in summary.items() if k not in ("regulator", "stability")}
+    return regulator.Regulator(regulator.load(design), first, tables, regulator.passives(), choice, pass_w_um)
+
+
 # ---------------------------------------------------------------- corners and elements
 
 def table_corners(reg):
@@ -141,9 +155,10 @@ def cap_scale(reg, section, temp):
 def elements(reg, section, temp, cl):
     divider = reg.first["divider"]
     arm = reg.passives.rppd_ohm(divider["w_um"], divider["l_um"], section, temp)
+    end = reg.passives.rppd_end_f(divider["w_um"], divider["l_um"])
     scale = cap_scale(reg, section, temp)
     values = {name: value * scale for name, value in reg.choice.capacitors().items()}
-    return {"R1": arm, "R2": arm, "CL": cl, **values}
+    return {"R1": arm, "R2": arm, "R1_END": end, "R2_END": end, "CL": cl, **values}
 
 
 # ---------------------------------------------------------------- placement

@@ -36,15 +36,12 @@ def run_in(copy, lines):
 
 
 def chosen_regulator(sizing_summary, tables, pass_w_um=None):
-    """The regulator at the stability sizing's choice, around the sized first stage."""
-    from amatchsizer import regulator
+    """The regulator at the stability sizing's choice, around the sized first stage; with no
+    pass width it chooses its own."""
+    from amatchsizer import regulator, stability
 
-    first = {k: v for k, v in sizing_summary.items() if k not in ("regulator", "stability")}
-    c = sizing_summary["stability"]["choice"]
-    choice = regulator.Choice(c["input_ratio"], c["mirror_ratio"], c["common_gate_ratio"],
-                              c["feed_forward_units"], c["cm_f"], c["ct_f"], c["cc_f"])
-    return regulator.Regulator(regulator.load(ROOT / "designs" / "ldo.toml"), first, tables,
-                               regulator.passives(), choice, pass_w_um)
+    reg = stability.chosen(sizing_summary, ROOT / "designs" / "ldo.toml", tables)
+    return regulator.Regulator(reg.plan, reg.first, tables, reg.passives, reg.choice, pass_w_um)
 
 
 def edited_copy(source, folder, old, new):

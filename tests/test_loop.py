@@ -123,6 +123,21 @@ def test_closed_forms_against_a_hand_calculation(typical):
     assert forms.p2 == pytest.approx((gm2 + gmt1) * gmp * ct / (gmt1 * c2 * cl), rel=0.1)
 
 
+def test_case_two_p2_against_a_hand_calculation(placed):
+    """At 10 mA and 10 pF the load pole is far out, and p2 tends to (gm2 + gmt1) gmp RL / C2,
+    equation 4.22."""
+    devices, values = operating(placed[0], 1e-2)
+    values = {**values, "CL": 10e-12}
+    d = devices
+    gm2 = d["M10"]["gm_s"] * d["M13"]["gm_s"] / d["M11"]["gm_s"]
+    gmt1 = d["M14"]["gm_s"] + d["M14"]["gmb_s"]
+    c2 = d["MP"]["cgg_f"] + d["M12"]["cgd_f"] + d["M13"]["cgd_f"] + d["M14"]["cgd_f"]
+    rl = 1.0 / (d["MP"]["gds_s"] + d["M21"]["gds_s"] + 1.0 / (values["R1"] + values["R2"]))
+    forms = loop.closed_forms(loop.lumped(devices, values), values["CM"], values["CT"], BETA)
+    assert gmt1 * values["CL"] * rl < 0.2 * values["CT"]
+    assert forms.p2 == pytest.approx((gm2 + gmt1) * d["MP"]["gm_s"] * rl / c2, rel=0.2)
+
+
 def test_placement_meets_its_ratios_at_the_binding_point(placed):
     reg, targets = placed
     cl = max(targets.cl_f)
@@ -187,6 +202,9 @@ def deck(devices, values, active):
     for name, (kind, nets, _part) in topology.DEVICES.items():
         if kind in (topology.RPPD, topology.CMIM) and not all(n in loop.GROUNDS for n in nets):
             two(name, nets[0], nets[1], values[name])
+        if kind == topology.RPPD and not all(n in loop.GROUNDS for n in nets):
+            two(f"C{name}p", nets[0], nets[2], values[f"{name}_END"])
+            two(f"C{name}m", nets[1], nets[2], values[f"{name}_END"])
     two("CL", "VOUT", "VSS", values["CL"])
 
     # probes
@@ -310,7 +328,7 @@ def test_missing_device_row_fails(typical):
         loop.network(short, values)
 
 
-@pytest.mark.parametrize("name", ["R1", "CM", "CL"])
+@pytest.mark.parametrize("name", ["R1", "R1_END", "CM", "CL"])
 @pytest.mark.parametrize("value", [0.0, -1e-12, None])
 def test_bad_element_value_fails(typical, name, value):
     devices, values, _ = typical

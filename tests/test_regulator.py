@@ -135,6 +135,24 @@ def test_cmim_value_against_an_ac_run_of_the_kit_model(tmp_path, kit):
     assert kit.cmim_f(36.19, 36.19, "wcs") == pytest.approx(abs(current.imag) / (2 * math.pi * 1e6), rel=0.005)
 
 
+@pytest.mark.parametrize("w_um, l_um", [(1.5, 697.57), (4.0, 20.0)])
+def test_rppd_end_capacitance_against_an_ac_run_of_the_kit_model(tmp_path, kit, w_um, l_um):
+    """The far end and the body grounded, so the source sees the near end's capacitance."""
+    models = spice.models_dir()
+    current = kit_value(tmp_path, [f".lib {models / 'cornerRES.lib'} res_typ", "V1 a 0 dc 0.6 ac 1",
+                                   f"XR a 0 0 rppd w={w_um}u l={l_um}u b=0", ".ac lin 1 1k 1k"], "i(v1)")[0]
+    assert kit.rppd_end_f(w_um, l_um) == pytest.approx(abs(current.imag) / (2 * math.pi * 1e3), rel=0.005)
+
+
+def test_a_kit_rppd_without_its_body_capacitance_fails(tmp_path):
+    models = spice.models_dir()
+    for name in ("cornerRES.lib", "capacitors_mod.lib", "cornerCAP.lib"):
+        shutil.copy(models / name, tmp_path / name)
+    (tmp_path / "resistors_mod.lib").write_text((models / "resistors_mod.lib").read_text().replace("+cpx=", "+cpy="))
+    with pytest.raises(RegulatorError, match="rppd"):
+        regulator.passives(tmp_path)
+
+
 def test_a_kit_without_rppd_sheet_values_fails(tmp_path):
     models = spice.models_dir()
     for name in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib"):
