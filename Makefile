@@ -14,13 +14,13 @@ SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py
 	amatchsizer/topology.py amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py \
 	amatchsizer/stability.py amatchsizer/loop.py amatchsizer/loadstep.py amatchsizer/devicecheck.py \
 	signoff/ldo.limits.toml $(TABLES)
-BENCHES := dc
+BENCHES := dc loop loadstep
 
 # a step that fails, such as a sizing that misses a budget, leaves no target behind
 .DELETE_ON_ERROR:
 
 .PHONY: all setup layout netlist schematic benches check dc-start tables tables-check resistor-mismatch \
-	sizing mc-stage1 test signoff pending clean
+	sizing mc-stage1 proof test signoff pending clean
 
 all: tables resistor-mismatch sizing layout netlist schematic benches
 
@@ -80,6 +80,13 @@ sizing: $(SIZING)
 
 $(SIZING): $(SIZING_SOURCES)
 	$(PYTHON) -m amatchsizer sizing $(DESIGN) build/tables build/ldo
+
+# the small-signal model against the loop bench, and the closed forms and the load-step
+# estimate against ngspice; on a pass the tables go into the regulator note
+proof: $(SIZING) schematic benches
+	$(PYTHON) -m amatchsizer proof $(DESIGN) $(SIZING) build/tables build/benches build/netlist/ldo.spice \
+		build/proof $(if $(WORKERS),--workers $(WORKERS))
+	cp build/proof/report.rst doc/ldo_proof.rst
 
 # 300 samples of each case, outside CI; the tests run 40
 mc-stage1: $(SIZING)

@@ -16,10 +16,16 @@ STEPS = {
     "schematic": "sizing.json -> folder for the regulator's ldo.sch, ldo.sym and ldo.spice",
     "bench": "testbench schematic, folder of the regulator's symbol -> folder for its netlist",
     "dc-start": "limits file, regulator netlist -> folder for the DC start-up runs and report",
+    "loop-bench": "loop bench netlist; a signoff command bench, which reads SIGNOFF_HEADER, "
+                  "SIGNOFF_NETLIST and SIGNOFF_DIR and prints both probes' figures",
+    "loadstep-bench": "load-step bench netlist; a signoff command bench, as loop-bench",
+    "proof": "design file, sizing.json, folder of the device tables, folder of the bench netlists, "
+             "regulator netlist -> folder for the proof's runs and report",
 }
 
 # how many paths each step takes; tables-check takes one or more case files before its folder
-PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3}
+PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "loop-bench": 1,
+         "loadstep-bench": 1, "proof": 6}
 AT_LEAST = {"tables-check": 2}
 
 
@@ -161,6 +167,41 @@ def dc_start_step(limits, netlist, outdir, workers):
     return 0 if all(outcome.passed for outcome in outcomes) else 1
 
 
+def signoff_bench(kind, bench):
+    """One run of a command bench in signoff's folder, with signoff's header and cells."""
+    import os
+
+    from . import benchrun
+
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise benchrun.BenchError(f"{kind} runs under signoff, and {', '.join(missing)} is not set")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    result = benchrun.run(bench, header, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / kind)
+    if kind == "loop-bench":
+        figures = benchrun.loop_figures(*benchrun.loop_gains(result))
+    else:
+        figures = benchrun.step_figures(result, benchrun.load_pulse(Path(bench).read_text()))
+    print(benchrun.printed(figures), end="")
+    for note in benchrun.notes(figures):
+        print(note)
+    return 0
+
+
+def proof_step(design, sizing, tables, benches, netlist, outdir, workers):
+    from . import proof
+
+    outcome = proof.run(design, sizing, tables, benches, netlist, outdir, workers)
+    text = proof.report(outcome)
+    outdir.mkdir(parents=True, exist_ok=True)
+    (outdir / "report.rst").write_text(f".. written by python -m amatchsizer proof {design} {sizing} {tables} "
+                                       f"{benches} {netlist} {outdir}\n\n" + text)
+    print(text, end="")
+    if not outcome.passed:
+        print("amatchsizer: the proof fails: " + "; ".join(outcome.misses), file=sys.stderr)
+    return 0 if outcome.passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="amatchsizer",
@@ -169,8 +210,8 @@ def main(argv=None):
     parser.add_argument("step", choices=list(STEPS))
     parser.add_argument("paths", nargs="+", metavar="PATH",
                         help="design, table or case file, then the folder that the step writes or reads")
-    parser.add_argument("--workers", type=int, help="parallel ngspice runs of resistor-mismatch "
-                        "mc-stage1 and dc-start (default: every CPU that this process may use)")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs of resistor-mismatch, "
+                        "mc-stage1, dc-start and proof (default: every CPU that this process may use)")
     parser.add_argument("--samples", type=int, default=300,
                         help="Monte Carlo samples of mc-stage1 (default 300)")
     args = parser.parse_args(argv)
@@ -190,6 +231,10 @@ def main(argv=None):
             return sizing_step(args.paths[0], Path(args.paths[1]), Path(args.paths[2]))
         if args.step == "bench":
             return bench_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]))
+        if args.step in ("loop-bench", "loadstep-bench"):
+            return signoff_bench(args.step, Path(args.paths[0]))
+        if args.step == "proof":
+            return proof_step(*(Path(path) for path in args.paths), args.workers)
         if args.step == "dc-start":
             return dc_start_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]), args.workers)
         source, outdir = args.paths[0], Path(args.paths[1])
