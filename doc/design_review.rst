@@ -28,7 +28,14 @@ First design review
      - The fault rebuilds sizing and schematic, so ngspice measures what the
        patched tool designs. The proof also holds the gain margin and the
        frequency of -180 degrees, which move with C2, and runs at 100 pF.
-     - Not built yet: the drop_cgg fault and the proof (``make proof``).
+     - ``make proof`` (in CI) holds crossover, phase margin, gain margin and
+       the -180 degree frequency of both probes to the loop bench at 0, 0.1 and
+       10 mA, 10 and 100 pF, at typical, slow_cold and fast_hot: every pair
+       agrees. The drop_cgg fault in ``signoff/ldo.toml`` leaves the pass
+       device's Cgg out of the model's network, reruns the sizing and the
+       schematic and runs ``make proof``, which fails on the N2-PG crossover
+       at 10 mA (ratios 1.52 to 1.68 against the 1.5 limit; Capacitor-less
+       LDO for the LNA supply, section Proof of the model).
    * - 2
      - The quiescent-current allowance is too small for a constant-gm bias. At
        fast_hot, 3.3 V and zero load, an rhigh reference gives 78 to 140 uA
@@ -78,7 +85,11 @@ First design review
        calculation and the nodal solution; the closed-form p1 matches no pole
        of the circuit there (a factor 2.47), a listed miss.
        ``tests/test_stability.py`` holds each constraint just inside and just
-       past its limit. Not built yet: the proof.
+       past its limit. ``tests/test_loop.py`` also holds case II's p2 at 10 mA
+       and 10 pF against equation 4.22 by hand, and ``make proof`` holds the
+       DC loop gain, the dominant pole and beta GBW of the closed forms to the
+       loop bench at typical, zero load and 100 pF (ratios 1.002, 1.013 and
+       1.043).
    * - 5
      - The pass-width rule leaves the pass gate on the second stage's floor. At
        ss, -40 C, 1.8 V and 10 mA, M14 and M15 sit at the edge of saturation
@@ -96,7 +107,8 @@ First design review
        parts, and the 10 mA gate at tt, 27 C against the dc bench within 3 %
        (1.438 V predicted, 1.431 V simulated). The dc bench prints the 10 mA
        gate: 0.626 V at slow_cold and 0.685 V at slow_hot, 1.8 V, against
-       0.632 and 0.691 V in the sizing. Not built yet: the gate minimum in the loadstep bench.
+       0.632 and 0.691 V in the sizing. The loadstep bench prints the lowest
+       pass gate of each run as n2_min_v.
    * - 6
      - The load step fails on the plan's own estimate at slow_hot. At 1.8 V,
        0.1 to 10 mA in 1 us and 50 pF, the estimated dip is 0.29 V against
@@ -112,8 +124,13 @@ First design review
        above 150 mV: 67.3 mV undershoot (slow_hot, 100 pF) and 148.9 mV
        overshoot (slow_hot, 10 pF). ``tests/test_stability.py`` holds the
        estimate to a hand calculation with the loop frozen and its currents to
-       the loop model's rows. Not built yet: the loadstep bench and the
-       load_step_undershoot and load_step_overshoot rows.
+       the loop model's rows. The loadstep bench runs both edges at every
+       corner at 10, 50 and 100 pF: the specification's rows hold at 50 pF
+       (worst 77.8 mV undershoot and 149.3 mV overshoot, slow_hot 1.8 V), and
+       the project's overshoot row at 10 pF misses at slow_hot (164.0 mV,
+       listed on the pending list). ``make proof`` prints the estimate beside
+       the bench at slow_hot and fast_hot and holds it within a factor of 1.4:
+       it reads 10 to 28 % low.
    * - 7
      - The rebuilt check compares the sized schematic with itself. When the
        design targets change and the schematic is not regenerated, CI wrote the
@@ -189,9 +206,12 @@ core, the first stage and the start-up bench do not exist.
        ``tests/test_loop.py`` holds both probes against an ngspice run of the
        same linear network, and a first double injection on the schematic
        (``studies/loop_on_transistors``, eight points at 3.3 V) reads within
-       1.9 degrees of the model at VOUT-VSENSE and 1.2 degrees at N2-PG. Not
-       built yet: the loop bench, the load steps at 10 and 100 pF, and the
-       proof on transistors.
+       1.9 degrees of the model at VOUT-VSENSE and 1.2 degrees at N2-PG. The
+       loop bench holds the pass-gate probe as the project row
+       phase_margin_pass_gate at every corner (least 46.3 degrees, fast_cold,
+       1.8 V, 0.1 mA, 100 pF), the loadstep bench settles within 0.01 mV 10 us
+       after each edge at 10, 50 and 100 pF, and ``make proof`` holds the
+       model to the bench at both probes.
    * - 2
      - At power-up VOUT can follow VIN well above 1.2 V before the input pair
        conducts, and the start-up row reads only the settled value.
@@ -241,8 +261,9 @@ One reviewer read the revised plan and checked figures on the review-2 model.
        factor of 2 without Cgg.
      - The schematic draws Cc from N2 to VOUT (``cells/ldo.spice``), and the
        model stamps Cc between N2 and VOUT, apart from the pass device's
-       gate capacitances on PG (``amatchsizer/loop.py``). Not built yet: the
-       proof and the drop_cgg fault.
+       gate capacitances on PG (``amatchsizer/loop.py``). The drop_cgg fault
+       is caught by ``make proof`` with the pass-gate probe's crossover at
+       10 mA, by a factor of 1.52 to 1.68 rather than 2.
    * - 13
      - The load step lost its estimate while every term moved the wrong way.
        At slow_hot, 1.8 V and 50 pF the Cm-branch estimate is about 0.76 V.
@@ -253,7 +274,9 @@ One reviewer read the revised plan and checked figures on the review-2 model.
      - ``make sizing`` holds its estimate of both edges under 150 mV at
        slow_hot 1.8 V and fast_hot 3.3 V as a constraint of the search, with
        Cc's charge on the gate line and M14's large-signal current (67.3 and
-       148.9 mV at worst). Not built yet: the loadstep bench.
+       148.9 mV at worst). The loadstep bench on the schematic reads 77.8 and
+       164.0 mV at worst, so the estimate reads low; the 10 pF overshoot
+       misses at slow_hot and is listed.
    * - 14
      - The pass-gate probe had no place to go: the second stage's output and
        the pass gate are one net inside the block, and the block holds no
@@ -262,7 +285,8 @@ One reviewer read the revised plan and checked figures on the review-2 model.
      - The line is brought out as the ports N2 and PG, tied by the parent.
      - The schematic's subcircuit has N2 and PG as its last two ports
        (``tests/test_schematic.py`` holds the port order), and the dc bench
-       ties them. Not built yet: the loop bench's probe between them.
+       ties them. The loop bench puts its second probe between them
+       (``benches/loop.sch``).
    * - 15
      - Cc departs from the thesis's Cm and Ct network and has costs: PSRR near
        100 kHz of about 30 to 36 dB in the linear model, and a VIN step coupled
@@ -285,7 +309,9 @@ One reviewer read the revised plan and checked figures on the review-2 model.
        its search raises M21 to twenty units and the pull-up M12 to 4 IB
        until both probes hold 45 degrees at every corner and load within the
        quiescent-current row (78.6 uA at fast_hot, 3.3 V; 78.37 uA on the dc
-       bench). Not built yet: both probes on transistors.
+       bench). The loop bench holds both probes on the schematic at every
+       corner at 0, 0.1 and 10 mA: least 61.8 degrees at VOUT-VSENSE and 46.3
+       degrees at N2-PG.
 
 Fourth design review
 --------------------

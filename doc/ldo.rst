@@ -11,14 +11,13 @@ Cm from VOUT to the first stage's output n1 and Ct from VOUT to the source node
 nt of gmt1. Every MOS device is an hv (3.3 V) device of SG13G2, because any
 node can see the full input.
 
-Every device of the regulator is sized (sections Matching sizer and DC
-sizing), and its schematic meets the DC rows at every corner. Of its cells the
-input pair (``ldo_pair``), the folding sinks (``ldo_fold``) and the first
-stage's mirror load (``ldo_mirror``) are drawn. The stability sizing, the loop
-and transient benches and the other layout cells are not built, and the
-compensation capacitors hold the plan's budget values. The loop figures below
-come from a linear model of the plan, run by ``python3
-studies/review2/probe_loops.py``.
+Every device of the regulator is sized (sections Matching sizer, DC sizing and
+Stability sizing), and its schematic meets the DC, loop and load-step rows at
+every corner except one project row of the load step at 10 pF (section Load
+step on transistors). The small-signal model that the sizing steers by agrees
+with the loop bench on transistors (section Proof of the model). Of its cells
+the input pair (``ldo_pair``), the folding sinks (``ldo_fold``) and the first
+stage's mirror load (``ldo_mirror``) are drawn; the other layout cells are not.
 
 Ports
 -----
@@ -160,14 +159,20 @@ Techniques for Portable Applications in Nanometer CMOS, section 4.1.2 (figure
 transistor of the regulator enters with its gm, gds, gmb, Cgs, Cgd and Cgb from
 the tables at its own bias, and with the drain's transcapacitance Cdg, which the
 tables give back through ft. The divider, Cm, Ct, Cc and the load capacitance
-complete it. Its nodes n1, nt, N2 and VOUT are the figure's. The mirror nodes
+complete it. Each rppd resistor of the divider carries the body capacitance that
+the kit's model puts at each of its ends (area and perimeter terms, 64.6 fF at
+each end of one arm); without it the model missed a pole near 20 MHz at the
+feedback node, and its -180 degree frequency at the VOUT-VSENSE probe lay 1.5
+times above the transistors' at 10 mA (section Proof of the model). Its nodes n1, nt, N2 and VOUT are the figure's. The mirror nodes
 nm and nf, the folding nodes and the two ends of the pass-gate line, N2 and PG,
 are ours, so C2 is not one lumped capacitor: the pass device's Cgs and Cgb sit
 from PG to VIN, its Cgd from PG to VOUT, the second stage's drains on N2, and Cc
 from N2 to VOUT, on N2's side of the pass-gate break. The bias lines, VIN, VREF
 and VSS are AC grounds, and the load is an ideal current source. The drain
-junction capacitances are not in the tables and are left out; at N2 they are
-tens of femtofarads against a few picofarads.
+junction capacitances are not in the tables and are left out. PSP reports them
+at the operating point: at tt, 27 C, 2.5 V and 10 mA they come to 0.5 pF at
+VOUT (pass device and M21) and 4 to 28 fF at each other node, and adding them
+moved the -180 degree frequency at the VOUT-VSENSE probe by 7 % at that point.
 
 Each probe is a Middlebrook double injection solved on the same matrices: a
 series voltage source and a shunt current into the return side, in turn,
@@ -290,6 +295,93 @@ With the plan's budget values the model misses the 45 degrees at the pass-gate
 probe at three of the four load and CL points, so the sizing has to meet this
 rule rather than only the placement above.
 
+Loop bench
+~~~~~~~~~~
+
+The loop bench (``benches/loop.sch``) holds both probes: Vpa in series between
+VOUT and VSENSE with Ipa into VOUT, and Vpb in series between N2 and PG with Ipb
+into N2. Its control block runs four AC analyses from 10 uHz to 10 GHz, one
+injection at a time, and ``python -m amatchsizer loop-bench`` combines them by
+Middlebrook's rule and prints, for each probe, the least phase margin over every
+unity crossing, its crossover, the number of crossings and, where the phase
+reaches -180 degrees, the gain margin and that frequency. The grid starts well
+below the dominant pole (about 6 mHz at typical), so the bench also prints the
+DC loop gain.
+
+The operating point at 1.8 V is not found directly at every corner, and the two
+analyses cannot take it from a DC sweep in the same deck, so signoff runs the
+bench as a command. Each run first sweeps VIN down from 3.3 V to the supply,
+writes the last point as node sets and then runs the bench from there, and it
+fails when the bench's own operating point differs from the sweep's by more
+than 1 mV. The load-step bench runs the same way.
+
+The phase_margin row takes the VOUT-VSENSE probe, and the project row
+phase_margin_pass_gate the N2-PG probe, at 0, 0.1 and 10 mA, 10 and 100 pF, 1.8
+and 3.3 V and all five corners. Least figures on the schematic, from ``signoff
+sim signoff/ldo.toml loop --schematic --corner NAME``:
+
+==========  ==============================  ==============================
+Corner      VOUT-VSENSE, at                 N2-PG, at
+==========  ==============================  ==============================
+typical     64.3 deg, 3.3 V 0 mA 100 pF     48.6 deg, 1.8 V 0.1 mA 100 pF
+slow_cold   66.0 deg, 3.3 V 0 mA 100 pF     49.2 deg, 3.3 V 0.1 mA 100 pF
+slow_hot    65.9 deg, 3.3 V 0 mA 100 pF     50.0 deg, 3.3 V 0.1 mA 100 pF
+fast_hot    61.8 deg, 3.3 V 0 mA 100 pF     47.8 deg, 1.8 V 0.1 mA 100 pF
+fast_cold   62.3 deg, 3.3 V 0 mA 100 pF     46.3 deg, 1.8 V 0.1 mA 100 pF
+==========  ==============================  ==============================
+
+Every point holds 45 degrees at both probes. The N2-PG probe has one unity
+crossing at every point and its phase never reaches -180 degrees up to 10 GHz,
+so it has no gain margin.
+
+Proof of the model
+~~~~~~~~~~~~~~~~~~
+
+``make proof`` runs the loop bench and the model at 0, 0.1 and 10 mA and 10 and
+100 pF at the typical (2.5 V), slow_cold (1.8 V) and fast_hot (3.3 V) corners,
+and holds each prediction to the measurement at both probes: crossover within a
+factor of 1.5, phase margin within 10 degrees, gain margin within 6 dB and the
+-180 degree frequency within a factor of 1.5. A probe whose phase reaches -180
+degrees in only one of the two misses; where neither does, both gain margins
+are read as none and the pair agrees. The model also counts the right-half-plane
+poles of each probe's open system at each point, and the table says where a
+margin is therefore not a stability test. At one point (typical, zero load,
+100 pF) the proof holds the closed forms of the DC loop gain, the dominant pole
+and beta GBW to the VOUT-VSENSE probe on transistors, and at slow_hot 1.8 V and
+fast_hot 3.3 V it holds the sizing's load-step estimate to the loadstep bench,
+each within a factor of 1.4. It fails on any miss or any figure it cannot read,
+and on a pass it writes the tables below. CI runs it. The -180 degree frequency
+is the figure that moves with the gate capacitance: a first run without the
+divider's body capacitance in the model missed it at 10 mA and 10 pF (7.36
+against 4.88 MHz at typical, 8.26 against 5.47 MHz at fast_hot), and every pair
+agrees with it. Written by ``make proof``:
+
+.. include:: ldo_proof.rst
+
+The closed forms p1 and p2 are held to a hand calculation, not to ngspice, in
+``tests/test_loop.py`` (case I at zero load and case II at 10 mA), because the
+closed-form p1 is no pole of the circuit at this placement (section Small-signal
+model and pole placement).
+
+**The drop_cgg fault.** The planted patch ``tests/faults/drop_cgg.patch`` leaves
+the pass device's Cgg out of C2 in the model's network. Its build sizes the
+regulator again and rebuilds the schematic, so ngspice measures what the patched
+tool designs, and sign-off requires ``make proof`` to fail on it. The patched
+sizing chooses the same second stage, M21, Cc, Cm and Ct (its own N2-PG margin
+reads 45.04 degrees), so the schematic is unchanged and only the prediction
+moves. The proof catches it with the N2-PG crossover at 10 mA and no other
+figure: model against ngspice 659 against 403 MHz (ratio 1.63) at typical,
+10 pF, 680 against 423 MHz (1.61) at slow_cold, 10 pF, 595 against 354 MHz
+(1.68) at fast_hot, 10 pF, and 58.2 against 38.2 MHz (1.52) at fast_hot, 100 pF.
+The plan expected a factor of 2; the margin over the 1.5 limit is 0.1 to 0.18
+at 10 pF. A variant that also drops Cgg from the closed forms' C2 (run once,
+with the model before the divider's body capacitance) makes the placement pick
+Cm and Ct that its own nodal check rejects (-51 degrees at VOUT-VSENSE), so
+that variant is caught by ``make sizing`` before any design exists. With its
+misses listed so that it wrote a design, that design failed the proof at both
+probes, for example 72.2 degrees predicted against -25.0 measured at the N2-PG
+probe at slow_cold, 0.1 mA and 100 pF.
+
 Stability sizing
 ----------------
 
@@ -316,16 +408,17 @@ load point. These lists are the neighbourhood that a wider scan found
 and M14 at no more than 1 IB, and the falling load edge needs a strong pull-up
 of N2, because M12 alone must lift the pass gate and Cc with it.
 
-The chosen design, from ``make sizing`` at f589dda (26 candidates screened, the
-last one checked in full, 157 s for the stability sizing on one core):
+The chosen design, from ``make sizing`` with the divider's body capacitance in the
+model (26 candidates screened, the last one checked in full, 157 s for the
+stability sizing on one core):
 
 ==============================================  ==========  ==========  ==================================
 Constraint                                      Figure      Limit       Worst at
 ==============================================  ==========  ==========  ==================================
 p1 / GBW                                        2.00        >= 1.98     sf, -40 C, 1.8 V, 10 mA
 p2 / GBW                                        4.00        >= 3.96     ff, 120 C, 1.8 V, 0 mA, 100 pF
-Phase margin, VOUT-VSENSE probe                 63.4 deg    >= 45 deg   ff, 120 C, 1.8 V, 0 mA, 100 pF
-Phase margin, N2-PG probe                       46.6 deg    >= 45 deg   ff, -40 C, 3.3 V, 0.1 mA, 100 pF
+Phase margin, VOUT-VSENSE probe                 61.9 deg    >= 45 deg   ff, 120 C, 1.8 V, 0 mA, 100 pF
+Phase margin, N2-PG probe                       47.2 deg    >= 45 deg   ff, -40 C, 3.3 V, 0.1 mA, 100 pF
 Closed-loop right-half-plane poles              0           0
 Quiescent current at zero load                  78.58 uA    <= 80 uA    fast_hot, 3.3 V
 MIM area of Cm, Ct and Cc                       9817 um2    <= 12000
@@ -342,32 +435,28 @@ at each corner and temperature:
 ==========  =======================================  =========================  ==============================  ===================
 Corner      VOUT-VSENSE: margin, crossover           at                         N2-PG: margin, crossover        at
 ==========  =======================================  =========================  ==============================  ===================
-tt -40 C    66.1 deg, 515 kHz                        1.8 V, 0 mA, 100 pF        47.9 deg, 5.17 MHz              3.3 V, 0.07 mA
-tt 27 C     65.8 deg, 474 kHz                        1.8 V, 0 mA, 100 pF        49.1 deg, 5.19 MHz              3.3 V, 0.1 mA
-tt 120 C    65.5 deg, 442 kHz                        1.8 V, 0 mA, 100 pF        49.5 deg, 4.48 MHz              3.3 V, 0.1 mA
-ss -40 C    67.6 deg, 417 kHz                        1.8 V, 0 mA, 100 pF        49.0 deg, 4.19 MHz              3.3 V, 0.05 mA
-ss 27 C     67.4 deg, 384 kHz                        1.8 V, 0 mA, 100 pF        50.2 deg, 4.17 MHz              3.3 V, 0.07 mA
-ss 120 C    67.0 deg, 357 kHz                        1.8 V, 0 mA, 100 pF        50.7 deg, 3.58 MHz              3.3 V, 0.07 mA
-ff -40 C    64.1 deg, 648 kHz                        1.8 V, 0 mA, 100 pF        46.6 deg, 6.39 MHz              3.3 V, 0.1 mA
-ff 27 C     63.8 deg, 598 kHz                        1.8 V, 0 mA, 100 pF        47.9 deg, 5.62 MHz              3.3 V, 0.1 mA
-ff 120 C    63.4 deg, 558 kHz                        1.8 V, 0 mA, 100 pF        48.3 deg, 5.62 MHz              3.3 V, 0.15 mA
-sf -40 C    66.0 deg, 522 kHz                        1.8 V, 0 mA, 100 pF        47.6 deg, 5.21 MHz              3.3 V, 0.07 mA
-sf 27 C     65.7 deg, 481 kHz                        1.8 V, 0 mA, 100 pF        48.8 deg, 5.24 MHz              3.3 V, 0.1 mA
-sf 120 C    65.4 deg, 448 kHz                        1.8 V, 0 mA, 100 pF        49.3 deg, 4.52 MHz              3.3 V, 0.1 mA
-fs -40 C    66.2 deg, 507 kHz                        1.8 V, 0 mA, 100 pF        48.2 deg, 5.12 MHz              3.3 V, 0.07 mA
-fs 27 C     65.9 deg, 467 kHz                        1.8 V, 0 mA, 100 pF        49.4 deg, 4.46 MHz              3.3 V, 0.07 mA
-fs 120 C    65.5 deg, 435 kHz                        1.8 V, 0 mA, 100 pF        49.8 deg, 4.44 MHz              3.3 V, 0.1 mA
+tt -40 C    64.7 deg, 514 kHz                        1.8 V, 0 mA, 100 pF        48.4 deg, 5.16 MHz              3.3 V, 0.068 mA
+tt 27 C     64.5 deg, 474 kHz                        1.8 V, 0 mA, 100 pF        49.6 deg, 5.19 MHz              3.3 V, 0.1 mA
+tt 120 C    64.2 deg, 442 kHz                        1.8 V, 0 mA, 100 pF        50.0 deg, 4.47 MHz              3.3 V, 0.1 mA
+ss -40 C    66.3 deg, 417 kHz                        1.8 V, 0 mA, 100 pF        49.6 deg, 4.18 MHz              3.3 V, 0.046 mA
+ss 27 C     66.2 deg, 384 kHz                        1.8 V, 0 mA, 100 pF        50.7 deg, 4.16 MHz              3.3 V, 0.068 mA
+ss 120 C    65.9 deg, 357 kHz                        1.8 V, 0 mA, 100 pF        51.1 deg, 3.57 MHz              3.3 V, 0.068 mA
+ff -40 C    62.5 deg, 648 kHz                        1.8 V, 0 mA, 100 pF        47.2 deg, 6.38 MHz              3.3 V, 0.1 mA
+ff 27 C     62.3 deg, 598 kHz                        1.8 V, 0 mA, 100 pF        48.4 deg, 6.46 MHz              3.3 V, 0.15 mA
+ff 120 C    61.9 deg, 557 kHz                        1.8 V, 0 mA, 100 pF        48.8 deg, 5.61 MHz              3.3 V, 0.15 mA
+sf -40 C    64.6 deg, 522 kHz                        1.8 V, 0 mA, 100 pF        48.1 deg, 5.2 MHz               3.3 V, 0.068 mA
+sf 27 C     64.4 deg, 481 kHz                        1.8 V, 0 mA, 100 pF        49.3 deg, 5.23 MHz              3.3 V, 0.1 mA
+sf 120 C    64.1 deg, 448 kHz                        1.8 V, 0 mA, 100 pF        49.7 deg, 4.51 MHz              3.3 V, 0.1 mA
+fs -40 C    64.8 deg, 507 kHz                        1.8 V, 0 mA, 100 pF        48.8 deg, 5.11 MHz              3.3 V, 0.068 mA
+fs 27 C     64.6 deg, 467 kHz                        1.8 V, 0 mA, 100 pF        49.9 deg, 5.14 MHz              3.3 V, 0.1 mA
+fs 120 C    64.3 deg, 435 kHz                        1.8 V, 0 mA, 100 pF        50.3 deg, 4.43 MHz              3.3 V, 0.1 mA
 ==========  =======================================  =========================  ==============================  ===================
 
 Every N2-PG worst point is at 100 pF. The VOUT-VSENSE probe is weakest at zero
 load and 100 pF, the thesis's worst case, and the N2-PG probe between 0.05 and
 0.15 mA, as the transistor runs of the plan found. These are the model's
-figures. A first double-injection run of both probes on the committed schematic
-(``studies/loop_on_transistors``, eight points at 3.3 V at tt 27 C, ff -40 C and
-ss 120 C) reads within 1.9 degrees of the model at VOUT-VSENSE and 1.2 degrees
-at N2-PG, with crossovers within 6 %: 46.3 against 46.6 degrees at ff, -40 C,
-0.1 mA and 100 pF, the model's worst point. The loop bench, the proof and 1.8 V
-on transistors are not built yet, so the phase_margin row stays pending.
+figures; the loop bench measures the same probes on the schematic (section Loop
+measurement).
 
 Load-step estimate
 ~~~~~~~~~~~~~~~~~~
@@ -381,25 +470,66 @@ current, and M10, M11, M13, M14, M17, M20, M21 and the pass device each follow
 their table curve at their own bias, so M14's current grows with both the rise
 of nm and the fall of nt, as the thesis's booster does, and Cc's charge moves
 with the gate. The deviation is read from the settled value before each edge.
+Beside each estimate stands the loadstep bench's figure on the schematic at the
+same corner, supply and CL (from ``make proof``):
 
-===========  ========  =======  ================  ===============
-Corner       VIN (V)   CL (pF)  Undershoot (mV)   Overshoot (mV)
-===========  ========  =======  ================  ===============
-slow_hot     1.8       10       56.9              148.9
-slow_hot     1.8       50       62.3              134.4
-slow_hot     1.8       100      67.3              124.0
-fast_hot     3.3       10       46.3              91.9
-fast_hot     3.3       50       52.5              81.0
-fast_hot     3.3       100      56.6              73.9
-===========  ========  =======  ================  ===============
+===========  ========  =======  ==========================  ==========================
+Corner       VIN (V)   CL (pF)  Undershoot (mV): estimate,  Overshoot (mV): estimate,
+                                bench                       bench
+===========  ========  =======  ==========================  ==========================
+slow_hot     1.8       10       56.9, 68.3                  148.9, 164.0
+slow_hot     1.8       50       62.3, 77.8                  134.4, 149.3
+slow_hot     1.8       100      67.3, 82.4                  124.0, 138.5
+fast_hot     3.3       10       46.3, 59.3                  91.9, 102.8
+fast_hot     3.3       50       52.5, 67.4                  81.0, 91.5
+fast_hot     3.3       100      56.6, 69.5                  73.9, 83.4
+===========  ========  =======  ==========================  ==========================
+
+The estimate reads low on every edge, by 20 to 28 % on the undershoot and 10 to
+13 % on the overshoot, so it catches a factor of 2 but not the last 15 mV. The
+sizing holds it against 150 mV with no allowance for that error, which is why
+the overshoot at 10 pF passes in the sizing and misses on transistors (section
+Load step on transistors).
 
 The falling edge is the hard one, at 10 pF, because M12's fixed current must
 lift the pass gate and Cc by about 0.7 V while the excess pass current charges
 the load. ``tests/test_stability.py`` holds the estimate to a hand calculation with the
 loop frozen (VOUT falls by the ramp's charge over the capacitance it sees, within
 1 %), and its large-signal currents to the small-signal rows of the loop model
-within 15 % for a 1 mV step at n1. The loadstep bench has not been built, so
-neither edge is measured on transistors yet.
+within 15 % for a 1 mV step at n1. ``make proof`` holds it to the loadstep bench
+at the six points above within a factor of 1.4.
+
+Load step on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loadstep bench (``benches/loadstep.sch``) steps the load from 0.1 to 10 mA at
+10 us and back at 50 us, with 1 us edges, and reads VOUT on a 10 ns step
+(a 20 ns step reads the 10 pF overshoot 0.5 mV low, a 5 ns step 0.05 mV high). Each
+deviation is taken from the value just before its edge, and the settling figure
+is the largest distance of VOUT from the end of each hold, from 10 us after the
+edge's end. It also prints the lowest pass-gate voltage. The specification's
+rows run at 50 pF and the project's rows at 10 and 100 pF, each at 1.8 and 3.3 V
+and at all five corners. Worst figures on the schematic, from ``signoff sim
+signoff/ldo.toml loadstep --schematic --corner NAME``:
+
+==========  ================  ================  =====================  =====================  ==========
+Corner      Undershoot, 50 pF Overshoot, 50 pF  Undershoot, 10/100 pF  Overshoot, 10/100 pF   Settling
+==========  ================  ================  =====================  =====================  ==========
+typical     58.8 mV           100.9 mV          61.5 mV (100 pF)       111.3 mV (10 pF)       < 0.01 mV
+slow_cold   51.8 mV           111.6 mV          55.0 mV (100 pF)       120.8 mV (10 pF)       < 0.01 mV
+slow_hot    77.8 mV           149.3 mV          82.4 mV (100 pF)       164.0 mV (10 pF)       < 0.01 mV
+fast_hot    68.8 mV           94.0 mV           71.2 mV (100 pF)       105.7 mV (10 pF)       < 0.01 mV
+fast_cold   45.7 mV           68.0 mV           47.9 mV (100 pF)       75.8 mV (10 pF)        < 0.01 mV
+==========  ================  ================  =====================  =====================  ==========
+
+Every worst point is at 1.8 V. Both specification rows hold at every corner,
+the overshoot at slow_hot by only 0.7 mV. The project row of the overshoot at
+10 pF misses at slow_hot: 164.0 mV at 1.8 V and 158.8 mV at 3.3 V, against
+150 mV. It is listed as a miss on the pending list. The lever is the pull-up of
+the pass gate on the falling load edge (section Stability sizing), and the
+quiescent current leaves 1.6 uA for it, so the fix is a pull-up that is strong
+only while the gate slews, not a larger M12. VOUT settles within 0.01 mV of its
+final value 10 us after every edge, so no point rings for long.
 
 Start-up
 --------
@@ -918,7 +1048,12 @@ from the tables and holds the quiescent-current, floor and MIM budgets. The
 regulator's schematic, symbol and netlist are written from it, held to the
 committed copies by ``[[rebuilt]]`` entries, and the dc bench meets the vout,
 iq and load_regulation rows on the schematic at all five corners. The bias
-core starts from zero current at every corner. The other rules in this note
-belong to parts that are not built yet: the stability sizing, the model and its
-proof, the other benches and the other layout cells. Each stays on the pending
-list until that part exists and meets it.
+core starts from zero current at every corner. The stability sizing chooses the
+second stage, M21 and the compensation from the small-signal model, the loop
+and loadstep benches measure both probes and both load edges on the schematic
+at every corner, and ``make proof`` holds the model to the loop bench and is
+failed by the drop_cgg fault. The overshoot at 10 pF misses its project row at
+slow_hot and is listed. The other rules in this note belong to parts that are
+not built yet: the mc, startup, linestep, psrr and noise benches and the other
+layout cells. Each stays on the pending list until that part exists and meets
+it.
