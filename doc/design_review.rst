@@ -86,7 +86,7 @@ First design review
        of the circuit there (a factor 2.47), a listed miss.
        ``tests/test_stability.py`` holds each constraint just inside and just
        past its limit. ``tests/test_loop.py`` also holds case II's p2 at 10 mA
-       and 10 pF against equation 4.22 by hand, and ``make proof`` holds the
+       and 10 pF against a hand calculation of equation 4.22, and ``make proof`` holds the
        DC loop gain, the dominant pole and beta GBW of the closed forms to the
        loop bench at typical, zero load and 100 pF (ratios 1.002, 1.013 and
        1.043).

@@ -28,3 +28,9 @@ The model reads 1.3 to 1.9 degrees high at VOUT-VSENSE and -1.2 to 0.9 degrees
 apart at N2-PG, with crossovers within 6 % at both. Neither probe has a -180 degree
 crossing at these points, so no gain margin is compared. This is not the proof: it
 covers eight points at one supply, and no fault is planted.
+
+The model figures above come from the model before it carried the divider's rppd
+body capacitance (the output names f208b91). With it, the model reads about 1.5
+degrees lower at VOUT-VSENSE, and `make proof` now holds both probes against the
+loop bench at 18 points over three corners and both supplies (Capacitor-less LDO for
+the LNA supply, section Proof of the model).
