@@ -19,13 +19,18 @@ STEPS = {
     "loop-bench": "loop bench netlist; a signoff command bench, which reads SIGNOFF_HEADER, "
                   "SIGNOFF_NETLIST and SIGNOFF_DIR and prints both probes' figures",
     "loadstep-bench": "load-step bench netlist; a signoff command bench, as loop-bench",
+    "startup-bench": "start-up bench netlist (a ramp, a dip or a held core); a signoff command bench, "
+                     "as loop-bench",
+    "linestep-bench": "line-step bench netlist; a signoff command bench, as loop-bench",
+    "psrr-bench": "supply-rejection bench netlist; a signoff command bench, as loop-bench",
     "proof": "design file, sizing.json, folder of the device tables, folder of the bench netlists, "
              "regulator netlist -> folder for the proof's runs and report",
 }
 
 # how many paths each step takes; tables-check takes one or more case files before its folder
-PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "loop-bench": 1,
-         "loadstep-bench": 1, "proof": 6}
+BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench")
+PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "proof": 6,
+         **{step: 1 for step in BENCH_STEPS}}
 AT_LEAST = {"tables-check": 2}
 
 
@@ -177,11 +182,22 @@ def signoff_bench(kind, bench):
     if missing:
         raise benchrun.BenchError(f"{kind} runs under signoff, and {', '.join(missing)} is not set")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    result = benchrun.run(bench, header, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / kind)
-    if kind == "loop-bench":
-        figures = benchrun.loop_figures(*benchrun.loop_gains(result))
+    text = Path(bench).read_text()
+    cells = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"]) / Path(bench).stem
+    if kind == "startup-bench":
+        events = benchrun.start_events(text, benchrun.parameter(header, "vdd"))
+        figures = benchrun.start_figures(benchrun.run(bench, header, cells, folder, sweep=False), *events)
+    elif kind == "linestep-bench":
+        pulse = benchrun.supply_pulse(text)
+        figures = benchrun.line_figures(benchrun.run(bench, header, cells, folder, start_v=pulse.low), pulse)
+    elif kind == "psrr-bench":
+        figures = benchrun.psrr_figures(benchrun.run(bench, header, cells, folder))
+    elif kind == "loop-bench":
+        figures = benchrun.loop_figures(*benchrun.loop_gains(benchrun.run(bench, header, cells, folder)))
     else:
-        figures = benchrun.step_figures(result, benchrun.load_pulse(Path(bench).read_text()))
+        result = benchrun.run(bench, header, cells, folder)
+        figures = benchrun.step_figures(result, benchrun.load_pulse(text))
     print(benchrun.printed(figures), end="")
     for note in benchrun.notes(figures):
         print(note)
@@ -231,7 +247,7 @@ def main(argv=None):
             return sizing_step(args.paths[0], Path(args.paths[1]), Path(args.paths[2]))
         if args.step == "bench":
             return bench_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]))
-        if args.step in ("loop-bench", "loadstep-bench"):
+        if args.step in BENCH_STEPS:
             return signoff_bench(args.step, Path(args.paths[0]))
         if args.step == "proof":
             return proof_step(*(Path(path) for path in args.paths), args.workers)

@@ -1,9 +1,10 @@
-"""Loop and load-step testbench runs of the regulator, and the figures read from them.
+"""Testbench runs of the regulator, and the figures read from them.
 
 The direct operating point of the regulator does not converge at 1.8 V at every corner,
-so each run first sweeps the supply down from 3.3 V, writes the last point as node sets
-and then runs the bench's own control block from that point. signoff calls these runs
-as command benches; make proof calls them with its own header.
+so a bench that starts from a powered state first sweeps the supply down from 3.3 V,
+writes the last point as node sets and then runs the bench's own control block from that
+point. The start-up benches begin with VIN at zero and need no sweep. signoff calls these
+runs as command benches; make proof calls them with its own header.
 """
 
 import math
@@ -32,6 +33,31 @@ PER_DECADE = 40
 LOOP_FILES = {"A": ("loop_vout_voltage.txt", "loop_vout_current.txt"),
               "B": ("loop_gate_voltage.txt", "loop_gate_current.txt")}
 STEP_FILE = "loadstep.txt"
+START_FILE = "startup.txt"
+LINE_FILE = "linestep.txt"
+PSRR_AC_FILE = "psrr_ac.txt"
+PSRR_DC_FILE = "psrr_dc.txt"
+
+# the psrr bench's AC grid, and the band in which its worst gain is read
+PSRR_LOW_HZ = 1e-3
+PSRR_HIGH_HZ = 1e7
+PSRR_PER_DECADE = 20
+PSRR_AT_HZ = 1e5
+PSRR_BAND_HZ = (10.0, 1e7)
+# the psrr bench writes its DC sweep as VOUT's offset from this value, in microvolts
+PSRR_DC_OFFSET_V = 1.2
+
+# a DC slope below this (-180 dB) is taken as no slope at all
+SLOPE_LEAST = 1e-9
+
+# VOUT is read this long after the last change of VIN or of the bias core's hold
+READ_AFTER_S = 100e-6
+# the first stage counts as off while its tail carries less than this share of its final current,
+# and as never woken where its final current is below TAIL_LEAST_A
+TAIL_ON_SHARE = 0.5
+TAIL_LEAST_A = 1e-9
+# a held bias core must sit this close to VSS before its release
+HOLD_MAX_V = 0.05
 
 # the load step is read this long after each edge's end
 SETTLE_AFTER_S = 10e-6
@@ -184,19 +210,24 @@ class Run:
     swept: dict
 
 
-def run(bench, header_text, cells, folder, executable="ngspice"):
-    """The supply sweep, then the bench from its last point, in folder."""
+def run(bench, header_text, cells, folder, executable="ngspice", sweep=True, start_v=None):
+    """The supply sweep down to start_v (the corner's vdd unless given), then the bench from
+    its last point, in folder. Without the sweep the bench runs from its own operating point."""
     folder = Path(folder)
     bench_text = Path(bench).read_text()
     circuit, control = bench_parts(bench_text)
     vdd = parameter(header_text, "vdd")
-    ngspice(sweep_deck(header_text, cells, circuit, vdd), folder, "sweep", executable)
+    if not sweep:
+        ngspice(bench_deck(header_text, cells, circuit, control, ""), folder, "bench", executable)
+        return Run(folder, vdd, {})
+    start = vdd if start_v is None else start_v
+    ngspice(sweep_deck(header_text, cells, circuit, start), folder, "sweep", executable)
     nodes = folder / "sweep_nodes.txt"
     if not nodes.is_file():
         raise BenchError(f"{folder}: the supply sweep wrote no node file")
     nodesets, swept = node_sets(nodes.read_text())
     ngspice(bench_deck(header_text, cells, circuit, control, nodesets), folder, "bench", executable)
-    return Run(folder, vdd, swept)
+    return Run(folder, start, swept)
 
 
 # ---------------------------------------------------------------- reading
@@ -296,15 +327,49 @@ def spice_number(word):
     return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
+def _wave_words(bench_text, source, kind, vdd=None):
+    """The values of one source's pulse or pwl, with {vdd} replaced by the supply given."""
+    match = re.search(rf"^{source}\s+\S+\s+\S+\s+{kind}\s*\(([^)]*)\)", bench_text,
+                      re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        return None
+    words = match[1].replace(",", " ").split()
+    if vdd is not None:
+        words = [f"{vdd:g}" if word.lower() == "{vdd}" else word for word in words]
+    return words
+
+
+def _pulse(bench_text, source):
+    words = _wave_words(bench_text, source, "pulse")
+    if words is None:
+        raise BenchError(f"the bench has no {source} pulse")
+    if len(words) < 6:
+        raise BenchError(f"the {source} pulse has {len(words)} values, expected at least 6")
+    return Pulse(*(spice_number(word) for word in words[:6]))
+
+
 def load_pulse(bench_text):
     """The load source's pulse, which sets where the load-step bench reads VOUT."""
-    match = re.search(r"^iload\s+\S+\s+\S+\s+pulse\s*\(([^)]*)\)", bench_text, re.IGNORECASE | re.MULTILINE)
-    if match is None:
-        raise BenchError("the bench has no Iload pulse")
-    words = match[1].replace(",", " ").split()
-    if len(words) < 6:
-        raise BenchError(f"the Iload pulse has {len(words)} values, expected at least 6")
-    return Pulse(*(spice_number(word) for word in words[:6]))
+    return _pulse(bench_text, "Iload")
+
+
+def supply_pulse(bench_text):
+    """The supply's pulse, which sets where the line-step bench reads VOUT."""
+    return _pulse(bench_text, "Vin")
+
+
+def pwl_times(bench_text, source, vdd):
+    """The breakpoint times of one source's pwl; None where the bench has no such source."""
+    words = _wave_words(bench_text, source, "pwl", vdd)
+    if words is None:
+        return None
+    if len(words) < 4 or len(words) % 2:
+        raise BenchError(f"the {source} pwl has {len(words)} values, expected pairs of time and value")
+    values = [spice_number(word) for word in words]
+    times = values[0::2]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise BenchError(f"the {source} pwl's times do not rise")
+    return times
 
 
 def _at(time, values, t):
@@ -364,3 +429,164 @@ def notes(figures):
             found.append(f"loop: the {name} probe's phase does not reach -180 degrees between "
                          f"{FREQ_LOW_HZ:g} and {FREQ_HIGH_HZ:g} Hz, so it has no gain margin")
     return found
+
+
+# ---------------------------------------------------------------- start-up
+
+def start_events(bench_text, vdd):
+    """When VIN last changes and, for a bench that holds the bias core, when the hold's
+    release starts and ends (the last two breakpoints of Vhold)."""
+    ramp = pwl_times(bench_text, "Vin", vdd)
+    if ramp is None:
+        raise BenchError("the start-up bench has no Vin pwl")
+    hold = pwl_times(bench_text, "Vhold", vdd)
+    return ramp[-1], (tuple(hold[-2:]) if hold is not None else None)
+
+
+def start_figures(result, ramp_end, release=None):
+    """VOUT 100 us after the last event and its peak up to then, and the pass device's
+    largest source-gate voltage while the first stage's tail is off, against its threshold.
+
+    A bench that holds the bias core (release given as the start and end of the hold's
+    falling edge) writes vbn as a sixth vector, and the core must have been held at VSS from
+    the ramp's end until the release starts.
+    """
+    columns = 12 if release is not None else 10
+    data = _table(result.folder / START_FILE, columns)
+    time = data[:, 0]
+    if not all(np.allclose(time, data[:, k]) for k in range(2, columns, 2)):
+        raise BenchError(f"{result.folder / START_FILE}: the vectors are on different time points")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{result.folder / START_FILE}: time does not rise")
+    vout, vin, gate = data[:, 1], data[:, 3], data[:, 5]
+    tail, threshold = np.abs(data[:, 7]), np.abs(data[:, 9])
+    last = ramp_end if release is None else max(ramp_end, release[1])
+    read = last + READ_AFTER_S
+    if time[-1] < read * (1.0 - 1e-9):
+        raise BenchError(f"{result.folder / START_FILE}: the run ends at {time[-1]:g} s, before VOUT "
+                         f"is read at {read:g} s")
+    upto = time <= read * (1.0 + 1e-9)
+    settled_tail = _at(time, tail, read)
+    woke = settled_tail >= TAIL_LEAST_A
+    off = upto & (tail < TAIL_ON_SHARE * settled_tail) if woke else upto
+    if not np.any(off):
+        raise BenchError(f"{result.folder / START_FILE}: the tail is never off, so the run does not "
+                         f"start from an unpowered state")
+    vsg = float(np.max(vin[off] - gate[off]))
+    vth = _at(time, threshold, read)
+    figures = {"vout_end": _at(time, vout, read),
+               "vout_peak": float(np.max(vout[upto])),
+               "pass_vsg_tail_off_v": vsg,
+               "pass_vth_v": vth,
+               "pass_off_margin_mv": 1e3 * (vth - vsg),
+               "tail_ua": 1e6 * settled_tail}
+    if release is not None:
+        core = data[:, 11]
+        held = (time > ramp_end) & (time < release[0])
+        if not np.any(held):
+            raise BenchError(f"{result.folder / START_FILE}: no point between the ramp's end and the release")
+        if np.max(np.abs(core[held])) > HOLD_MAX_V:
+            raise BenchError(f"{result.folder / START_FILE}: vbn reached {np.max(np.abs(core[held])):.3f} V "
+                             f"before the release, so the core was not held at zero current")
+        awake = np.flatnonzero((time >= release[0]) & upto & (tail >= TAIL_ON_SHARE * settled_tail))
+        if woke and awake.size:
+            figures["start_us"] = 1e6 * (time[awake[0]] - release[0])
+    return figures
+
+
+# ---------------------------------------------------------------- line step
+
+def line_figures(result, pulse):
+    """Each edge's deviation from the value before it, the peak of VOUT over the run, its
+    least value from the falling edge on, and the settling error after each edge."""
+    data = _table(result.folder / LINE_FILE, 6)
+    time, vout = data[:, 0], data[:, 1]
+    if not (np.allclose(time, data[:, 2]) and np.allclose(time, data[:, 4])):
+        raise BenchError(f"{result.folder / LINE_FILE}: the vectors are on different time points")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{result.folder / LINE_FILE}: time does not rise")
+    check_operating_point(result, float(vout[0]))
+    (rise_start, rise_end), (fall_start, fall_end) = pulse.edges
+    stop = time[-1]
+    if fall_end + SETTLE_AFTER_S >= stop or rise_end + SETTLE_AFTER_S >= fall_start:
+        raise BenchError(f"{result.folder / LINE_FILE}: the run ends at {stop:g} s, too soon after the "
+                         f"edges at {rise_start:g} and {fall_start:g} s")
+
+    def window(start, end):
+        keep = (time >= start) & (time <= end)
+        if np.count_nonzero(keep) < 2:
+            raise BenchError(f"{result.folder / LINE_FILE}: fewer than two points between {start:g} and {end:g} s")
+        return keep
+
+    before_rise = _at(time, vout, rise_start)
+    before_fall = _at(time, vout, fall_start)
+    high = window(rise_start, fall_start)
+    low = window(fall_start, stop)
+    rise = np.max(np.abs(vout[high] - before_rise))
+    fall = np.max(np.abs(vout[low] - before_fall))
+    settle_rise = np.max(np.abs(vout[window(rise_end + SETTLE_AFTER_S, fall_start)] - before_fall))
+    settle_fall = np.max(np.abs(vout[window(fall_end + SETTLE_AFTER_S, stop)] - vout[-1]))
+    return {"deviation_mv": 1e3 * max(rise, fall),
+            "deviation_rise_mv": 1e3 * rise,
+            "deviation_fall_mv": 1e3 * fall,
+            "vout_peak": float(np.max(vout)),
+            "vout_min": float(np.min(vout[low])),
+            "settle_rise_mv": 1e3 * settle_rise,
+            "settle_fall_mv": 1e3 * settle_fall}
+
+
+# ---------------------------------------------------------------- supply rejection
+
+def psrr_frequencies():
+    return loop.frequencies(PSRR_LOW_HZ, PSRR_HIGH_HZ, PSRR_PER_DECADE)
+
+
+def psrr_response(result):
+    """Frequency and VOUT/VIN of the psrr bench's AC run (VIN carries 1 V of AC)."""
+    data = _table(result.folder / PSRR_AC_FILE, 3)
+    freq = psrr_frequencies()
+    if data.shape[0] != freq.size or not np.allclose(data[:, 0], freq, rtol=1e-6):
+        raise BenchError(f"{result.folder / PSRR_AC_FILE}: not on the grid of {freq.size} points from "
+                         f"{PSRR_LOW_HZ:g} to {PSRR_HIGH_HZ:g} Hz")
+    return freq, data[:, 1] + 1j * data[:, 2]
+
+
+def supply_slope(result):
+    """dVOUT/dVIN from a straight line through the DC sweep of 10 mV either side of the bias point."""
+    data = _table(result.folder / PSRR_DC_FILE, 2)
+    vin, vout = data[:, 0], PSRR_DC_OFFSET_V + 1e-6 * data[:, 1]
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    if np.any(np.diff(vin) <= 0) or vin[0] > result.vdd - 9e-3 or vin[-1] < result.vdd + 9e-3:
+        raise BenchError(f"{result.folder / PSRR_DC_FILE}: the sweep does not span {result.vdd:g} V "
+                         f"+-10 mV in distinct steps")
+    check_operating_point(result, _at(vin, vout, result.vdd))
+    slope = float(np.polyfit(vin - result.vdd, vout, 1)[0])
+    if abs(slope) < SLOPE_LEAST:
+        raise BenchError(f"{result.folder / PSRR_DC_FILE}: VOUT does not move with VIN at all")
+    return slope
+
+
+def psrr_figures(result):
+    """Rejection at 100 kHz, the worst gain from VIN to VOUT in the band and where it lies,
+    and the 1 mHz point against the DC slope at the same VIN."""
+    freq, response = psrr_response(result)
+    with np.errstate(divide="ignore"):
+        gain_db = 20.0 * np.log10(np.abs(response))
+    if not np.all(np.isfinite(gain_db)):
+        raise BenchError(f"{result.folder / PSRR_AC_FILE}: VOUT is zero at some frequency")
+    log_freq = np.log10(freq)
+    at = float(np.interp(math.log10(PSRR_AT_HZ), log_freq, gain_db))
+    band = (freq >= PSRR_BAND_HZ[0] * (1 - 1e-9)) & (freq <= PSRR_BAND_HZ[1] * (1 + 1e-9))
+    worst = np.flatnonzero(band)[np.argmax(gain_db[band])]
+    slope = supply_slope(result)
+    ratio = response[0] / slope
+    if ratio.real <= 0:
+        raise BenchError(f"{result.folder}: VOUT/VIN at {freq[0]:g} Hz ({response[0]:.3g}) and the DC slope "
+                         f"({slope:.3g}) have opposite signs")
+    return {"psrr_100k_db": -at,
+            "gain_worst_db": float(gain_db[worst]),
+            "gain_worst_hz": float(freq[worst]),
+            "gain_lowest_hz_db": float(gain_db[0]),
+            "dc_slope_db": 20.0 * math.log10(abs(slope)),
+            "lowfreq_error_db": abs(20.0 * math.log10(abs(ratio)))}

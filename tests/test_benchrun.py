@@ -316,3 +316,286 @@ def test_loop_bench_on_the_schematic(tmp_path):
     assert 30.0 < figures["pm_deg"] < 90.0 and 1e5 < figures["crossover_hz"] < 2e6
     assert 30.0 < figures["pm_n2_deg"] < 90.0 and 1e6 < figures["crossover_n2_hz"] < 3e7
     assert math.isfinite(figures["dc_loop_gain_db"])
+
+
+# ---------------------------------------------------------------- start-up figures
+
+RAMP_END = 10e-6
+
+
+def start_wave(peak=1.3, peak_at=15e-6, bump=0.0, bump_at=3e-6, tail_on=6e-6, stop=110e-6, vth=0.6,
+               hold=None, core=0.0):
+    """VIN ramping to 3.3 V in 10 us, VOUT settling at 1.2 V with one peak, the pass gate
+    0.3 V below VIN plus an optional bump of its source-gate voltage, and the tail stepping
+    from zero to 4 uA at tail_on."""
+    time = np.linspace(0.0, stop, 11001)
+    vin = np.minimum(time / RAMP_END, 1.0) * 3.3
+    vout = np.minimum(time / RAMP_END, 1.0) * 1.2 + (peak - 1.2) * np.exp(-(time - peak_at) ** 2 / 1e-12)
+    gate = vin - 0.3 - bump * np.exp(-(time - bump_at) ** 2 / 1e-15)
+    tail = np.where(time >= tail_on, 4e-6, 0.0)
+    threshold = np.full_like(time, vth)
+    vectors = [vout, vin, gate, tail, threshold]
+    if hold is not None:
+        vectors.append(np.where(time < hold, core, 0.7))
+    return time, vectors
+
+
+def write_start(folder, wave):
+    time, vectors = wave
+    np.savetxt(folder / benchrun.START_FILE, np.column_stack([c for v in vectors for c in (time, v)]))
+
+
+def test_start_figures_of_a_known_wave(tmp_path):
+    write_start(tmp_path, start_wave(bump=0.2))
+    figures = benchrun.start_figures(run_at(tmp_path), RAMP_END)
+    assert figures["vout_end"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vout_peak"] == pytest.approx(1.3, abs=1e-4)
+    assert figures["pass_vsg_tail_off_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["pass_off_margin_mv"] == pytest.approx(100.0, abs=1.0)
+    assert figures["tail_ua"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("bump_at, counted", [(5.9e-6, True), (6.1e-6, False)])
+def test_source_gate_voltage_counts_only_while_the_tail_is_off(tmp_path, bump_at, counted):
+    write_start(tmp_path, start_wave(bump=0.4, bump_at=bump_at))
+    figures = benchrun.start_figures(run_at(tmp_path), RAMP_END)
+    assert (figures["pass_vsg_tail_off_v"] > 0.6) == counted
+
+
+@pytest.mark.parametrize("share, off", [(0.49, True), (0.51, False)])
+def test_tail_counts_as_off_below_half_its_final_current(tmp_path, share, off):
+    time, vectors = start_wave(bump=0.4, bump_at=4e-6, tail_on=20e-6)
+    vectors[3] = np.where((time >= 3e-6) & (time < 20e-6), share * 4e-6, vectors[3])
+    write_start(tmp_path, (time, vectors))
+    figures = benchrun.start_figures(run_at(tmp_path), RAMP_END)
+    assert (figures["pass_vsg_tail_off_v"] > 0.6) == off
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.3), (0.3, 0.45)])
+def test_largest_source_gate_voltage_is_taken_in_either_order(tmp_path, first, second):
+    time, vectors = start_wave()
+    vectors[2] = vectors[1] - 0.2 - first * np.exp(-(time - 2e-6) ** 2 / 1e-13) \
+        - second * np.exp(-(time - 4e-6) ** 2 / 1e-13)
+    write_start(tmp_path, (time, vectors))
+    figures = benchrun.start_figures(run_at(tmp_path), RAMP_END)
+    assert figures["pass_vsg_tail_off_v"] == pytest.approx(0.2 + max(first, second), abs=2e-3)
+
+
+def test_peak_after_the_reading_is_not_counted(tmp_path):
+    write_start(tmp_path, start_wave(peak=1.5, peak_at=115e-6, stop=120e-6))
+    figures = benchrun.start_figures(run_at(tmp_path), RAMP_END)
+    assert figures["vout_peak"] < 1.21
+
+
+def test_held_core_is_released_and_started(tmp_path):
+    write_start(tmp_path, start_wave(stop=160.1e-6, hold=60e-6, core=0.049, tail_on=60.5e-6))
+    figures = benchrun.start_figures(run_at(tmp_path), RAMP_END, (60e-6, 60.1e-6))
+    assert figures["start_us"] == pytest.approx(0.5, abs=0.02)
+    assert figures["vout_end"] == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("core", "not held"), ("short", "before VOUT is read"), ("missing", "no startup"),
+    ("order", "does not rise"), ("columns", "columns"), ("awake", "never off"),
+])
+def test_damaged_start_data_fails(tmp_path, damage, message):
+    release = (60e-6, 60.1e-6)
+    wave = start_wave(stop=150e-6 if damage == "short" else 160.1e-6, hold=60e-6,
+                      core=0.051 if damage == "core" else 0.0,
+                      tail_on=0.0 if damage == "awake" else 60.5e-6)
+    time, vectors = wave
+    if damage == "order":
+        time[100], time[101] = time[101], time[100]
+    if damage == "columns":
+        vectors.pop()
+    write_start(tmp_path, (time, vectors))
+    if damage == "missing":
+        (tmp_path / benchrun.START_FILE).unlink()
+    with pytest.raises(benchrun.BenchError, match=message):
+        benchrun.start_figures(run_at(tmp_path), RAMP_END, release)
+
+
+def test_core_that_never_wakes_reads_the_whole_run_as_off(tmp_path):
+    time, vectors = start_wave(stop=160.1e-6, hold=60e-6, bump=0.5, bump_at=100e-6)
+    vectors[3] = np.zeros_like(time)
+    write_start(tmp_path, (time, vectors))
+    figures = benchrun.start_figures(run_at(tmp_path), RAMP_END, (60e-6, 60.1e-6))
+    assert "start_us" not in figures and figures["pass_vsg_tail_off_v"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_start_events_of_the_benches():
+    ramp = (ROOT / "benches" / "startup.sch").read_text().replace("\\", "")
+    line = "* t\nVin vin 0 " + ramp[ramp.index("pwl("):ramp.index(")", ramp.index("pwl(")) + 1] + "\n"
+    assert benchrun.start_events(line, 3.3) == (pytest.approx(10e-6), None)
+    dip = "* t\nVin vin 0 pwl(0 0 10u {vdd} 110u {vdd} 120u 0.5 220u 0.5 230u {vdd})\n"
+    assert benchrun.start_events(dip, 1.8)[0] == pytest.approx(230e-6)
+    held = line + "Vhold hold 0 pwl(0 1 60u 1 60.1u 0)\n"
+    assert benchrun.start_events(held, 1.8)[1] == (pytest.approx(60e-6), pytest.approx(60.1e-6))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* t\nVin vin 0 {vdd}\n", "no Vin pwl"),
+    ("* t\nVin vin 0 pwl(0 0 10u)\n", "pairs"),
+    ("* t\nVin vin 0 pwl(0 0 10u 1 5u 2)\n", "do not rise"),
+    ("* t\nVin vin 0 pwl(0 0 10u {vdd} 20u {vbat})\n", "not a SPICE number"),
+])
+def test_garbled_start_events_fail(text, message):
+    with pytest.raises(benchrun.BenchError, match=message):
+        benchrun.start_events(text, 1.8)
+
+
+# ---------------------------------------------------------------- line-step figures
+
+LINE = benchrun.Pulse(1.8, 3.3, 10e-6, 1e-6, 1e-6, 49e-6)
+
+
+def line_wave(rise=0.9, fall=1.0, high=1.2002, settle=0.0, early_dip=0.0, stop=110e-6):
+    """VOUT at 1.2 V, high once the rising edge ends, a peak after the rising edge and a dip
+    after the falling one, an optional late error, and an optional dip before the falling edge."""
+    time = np.linspace(0.0, stop, 11001)
+    vin = np.interp(time, [0, 10e-6, 11e-6, 60e-6, 61e-6, stop], [1.8, 1.8, 3.3, 3.3, 1.8, 1.8])
+    vout = np.where((time >= 11e-6) & (time < 61e-6), high, 1.2)
+    vout = vout + rise * np.exp(-(time - 11.5e-6) ** 2 / 1e-14) - fall * np.exp(-(time - 61.5e-6) ** 2 / 1e-14)
+    vout = vout + settle * ((time >= 35e-6) & (time < 45e-6)) - early_dip * np.exp(-(time - 40e-6) ** 2 / 1e-14)
+    return time, vout, vin, vin - 0.4
+
+
+def write_line(folder, wave):
+    time, *vectors = wave
+    np.savetxt(folder / benchrun.LINE_FILE, np.column_stack([c for v in vectors for c in (time, v)]))
+
+
+def test_line_figures_of_a_known_wave(tmp_path):
+    write_line(tmp_path, line_wave())
+    figures = benchrun.line_figures(run_at(tmp_path), LINE)
+    assert figures["deviation_rise_mv"] == pytest.approx(900.0, abs=0.5)
+    assert figures["deviation_fall_mv"] == pytest.approx(1000.2, abs=0.5)
+    assert figures["deviation_mv"] == pytest.approx(figures["deviation_fall_mv"])
+    assert figures["vout_peak"] == pytest.approx(2.1, abs=1e-3)
+    assert figures["vout_min"] == pytest.approx(0.2002, abs=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3, 0.5), (0.5, 0.3)])
+def test_line_edges_are_not_swapped(tmp_path, rise, fall):
+    write_line(tmp_path, line_wave(rise=rise, fall=fall))
+    figures = benchrun.line_figures(run_at(tmp_path), LINE)
+    assert figures["deviation_rise_mv"] == pytest.approx(1e3 * rise, abs=0.5)
+    assert figures["deviation_fall_mv"] == pytest.approx(1e3 * fall, abs=0.5)
+    assert figures["deviation_mv"] == pytest.approx(1e3 * max(rise, fall), abs=0.5)
+
+
+def test_least_output_is_read_from_the_falling_edge_on(tmp_path):
+    write_line(tmp_path, line_wave(fall=0.1, early_dip=0.5))
+    figures = benchrun.line_figures(run_at(tmp_path), LINE)
+    assert figures["vout_min"] == pytest.approx(1.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("settle_mv", [4.9, 5.1])
+def test_late_line_error_is_read_as_settling(tmp_path, settle_mv):
+    write_line(tmp_path, line_wave(settle=settle_mv * 1e-3))
+    figures = benchrun.line_figures(run_at(tmp_path), LINE)
+    assert figures["settle_rise_mv"] == pytest.approx(settle_mv, abs=0.01)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("short", "too soon"), ("order", "does not rise"), ("missing", "no linestep"), ("start", "operating point"),
+    ("garbled", "not a table"),
+])
+def test_damaged_line_data_fails(tmp_path, damage, message):
+    time, vout, vin, gate = line_wave(stop=65e-6 if damage == "short" else 110e-6)
+    if damage == "order":
+        time[100], time[101] = time[101], time[100]
+    if damage == "start":
+        vout = vout + 0.0011
+    write_line(tmp_path, (time, vout, vin, gate))
+    path = tmp_path / benchrun.LINE_FILE
+    if damage == "missing":
+        path.unlink()
+    if damage == "garbled":
+        path.write_text(path.read_text().replace("e", "x", 3))
+    with pytest.raises(benchrun.BenchError, match=message):
+        benchrun.line_figures(run_at(tmp_path), LINE)
+
+
+def test_supply_pulse_of_the_bench():
+    bench = (ROOT / "benches" / "linestep.sch").read_text()
+    start = bench.index("pulse(")
+    pulse = benchrun.supply_pulse("* t\nVin vin 0 " + bench[start:bench.index(")", start) + 1] + "\n")
+    assert (pulse.low, pulse.high) == (pytest.approx(1.8), pytest.approx(3.3))
+    (rise, rise_end), (fall, fall_end) = pulse.edges
+    assert rise_end - rise == pytest.approx(1e-6) and fall_end - fall == pytest.approx(1e-6)
+
+
+# ---------------------------------------------------------------- supply-rejection figures
+
+def psrr_wave(freq, low=1e-4, peaks=((2e5, 0.4),), floor=0.3):
+    """VOUT/VIN rising from low through a loop-like zero at 1 Hz to floor, plus narrow peaks."""
+    h = low * (1 + 1j * freq / 1.0) / (1 + 1j * freq * low / floor)
+    for where, height in peaks:
+        h = h + height * np.exp(-np.log10(freq / where) ** 2 / 0.001)
+    return h
+
+
+def write_psrr(folder, h, slope=None, vdd=1.8, vout=1.2, span=10e-3):
+    freq = benchrun.psrr_frequencies()
+    np.savetxt(folder / benchrun.PSRR_AC_FILE, np.column_stack([freq, h.real, h.imag]))
+    slope = h[0].real if slope is None else slope
+    vin = np.linspace(vdd + span, vdd - span, 21)
+    offset_uv = 1e6 * (vout + slope * (vin - vdd) - benchrun.PSRR_DC_OFFSET_V)
+    np.savetxt(folder / benchrun.PSRR_DC_FILE, np.column_stack([vin, offset_uv]))
+
+
+def test_psrr_figures_of_a_known_response(tmp_path):
+    freq = benchrun.psrr_frequencies()
+    h = psrr_wave(freq, peaks=())
+    write_psrr(tmp_path, h)
+    figures = benchrun.psrr_figures(run_at(tmp_path))
+    k = int(np.argmin(np.abs(freq - 1e5)))
+    assert figures["psrr_100k_db"] == pytest.approx(-20 * math.log10(abs(h[k])), abs=1e-6)
+    assert figures["gain_lowest_hz_db"] == pytest.approx(-80.0, abs=0.01)
+    assert figures["lowfreq_error_db"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.8), (0.8, 0.5)])
+def test_worst_gain_is_the_larger_peak_in_either_order(tmp_path, first, second):
+    freq = benchrun.psrr_frequencies()
+    write_psrr(tmp_path, psrr_wave(freq, peaks=((1e3, first), (1e6, second))))
+    figures = benchrun.psrr_figures(run_at(tmp_path))
+    assert figures["gain_worst_hz"] == pytest.approx(1e3 if first > second else 1e6, rel=0.02)
+
+
+def test_worst_gain_ignores_a_peak_below_10_hz(tmp_path):
+    freq = benchrun.psrr_frequencies()
+    write_psrr(tmp_path, psrr_wave(freq, peaks=((1.0, 5.0), (1e5, 0.5))))
+    figures = benchrun.psrr_figures(run_at(tmp_path))
+    assert figures["gain_worst_hz"] == pytest.approx(1e5, rel=0.02)
+
+
+@pytest.mark.parametrize("ratio, error_db", [(1.12, 0.984), (1.125, 1.023), (1 / 1.125, 1.023)])
+def test_low_frequency_point_against_the_dc_slope(tmp_path, ratio, error_db):
+    freq = benchrun.psrr_frequencies()
+    h = psrr_wave(freq, peaks=())
+    write_psrr(tmp_path, h, slope=h[0].real * ratio)
+    figures = benchrun.psrr_figures(run_at(tmp_path))
+    assert figures["lowfreq_error_db"] == pytest.approx(error_db, abs=0.002)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("sign", "opposite signs"), ("flat", "does not move"), ("narrow", "does not span"), ("grid", "grid"),
+    ("missing", "no psrr_dc"), ("zero", "zero at some"), ("offset", "operating point"),
+])
+def test_damaged_psrr_data_fails(tmp_path, damage, message):
+    freq = benchrun.psrr_frequencies()
+    h = psrr_wave(freq, peaks=())
+    slope = {"sign": -h[0].real, "flat": 0.0}.get(damage)
+    write_psrr(tmp_path, h, slope=slope, span=5e-3 if damage == "narrow" else 10e-3,
+               vout=1.2011 if damage == "offset" else 1.2)
+    if damage == "grid":
+        np.savetxt(tmp_path / benchrun.PSRR_AC_FILE, np.column_stack([freq * 1.01, h.real, h.imag]))
+    if damage == "zero":
+        h[50] = 0.0
+        np.savetxt(tmp_path / benchrun.PSRR_AC_FILE, np.column_stack([freq, h.real, h.imag]))
+    if damage == "missing":
+        (tmp_path / benchrun.PSRR_DC_FILE).unlink()
+    with pytest.raises(benchrun.BenchError, match=message):
+        benchrun.psrr_figures(run_at(tmp_path))

@@ -54,6 +54,19 @@ The testbench `benches/dc.sch` feeds VIN from `{vdd}` and VREF from an ideal 0.6
 
 The testbench `benches/loop.sch` breaks the loop twice, between VOUT and VSENSE and between N2 and PG, each with a series voltage source and a shunt current source, and `benches/loadstep.sch` steps the load from 0.1 to 10 mA and back with 1 us edges into `cload`. Their AC and transient runs need the operating point at 1.8 V, which a deck cannot take from its own DC sweep, so signoff runs them as command benches: `python -m amatchsizer loop-bench` and `loadstep-bench` sweep the supply down from 3.3 V, hand the last point on as node sets, run the bench and print its figures (both probes' phase margins, crossovers and gain margins; both edges' deviations, the settling error and the lowest pass gate). The command finds the virtual environment through `VENV`, or `$HOME/.cache/amatchsizer/venv` where that is unset.
 
+The supply side has its own benches, which also run as command benches (`startup-bench`, `linestep-bench` and `psrr-bench`):
+
+| Bench | Stimulus | Prints |
+|---|---|---|
+| `startup.sch` | VIN from 0 to `vdd` in 10 us | `vout_end` 100 us after the ramp, `vout_peak`, the pass device's largest source-gate voltage while the first stage's tail carries under half its final current (`pass_vsg_tail_off_v`), its threshold and the margin between them |
+| `startslow.sch` | VIN from 0 to `vdd` in 10 ms | as `startup.sch` |
+| `startdip.sch` | VIN up to `vdd`, down to 0.5 V for 100 us and back, 10 us edges | as `startup.sch`, read 100 us after the return |
+| `startzero.sch` | VIN up to `vdd` with the bias core held at zero current by testbench switches on vbn and vcn, released at 60 us | as `startup.sch`, read 100 us after the release, and the time the core takes to start |
+| `linestep.sch` | VIN 1.8 to 3.3 V and back with 1 us edges | each edge's deviation from the value before it, the peak of VOUT and its least value from the falling edge on, and the settling error |
+| `psrr.sch` | 1 V of AC on VIN, 1 mHz to 10 MHz, and a DC sweep of VIN over 10 mV either side of `vdd` | PSRR at 100 kHz, the worst gain from VIN to VOUT between 10 Hz and 10 MHz with its frequency, and the 1 mHz figure against the DC slope |
+
+The start-up benches begin at VIN = 0, where the operating point is trivial, so they run without the supply sweep. They read M1's current and the pass device's threshold by instance name, and the held-core bench reaches the core's nets by name, which holds on the schematic netlist. The line step always starts from the sweep's point at 1.8 V, whatever the corner's supply.
+
 ## DC sizing
 
 `make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a copy of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor (V(nt) from the operating point plus M14's saturation voltage at its boosted current), or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. A lookup outside the tables' axes fails, except where the sizing evaluates each device's row; there it is taken at the edge of the axis, and `build/ldo/sizing.md` lists every such lookup of the chosen design. After sizing, every MOS device with an operating point is run once directly in ngspice at one unit's W, L and fingers and its own bias at tt, 27 C, and the pass device again at 10 mA. `make sizing` prints the table's ID/W, gm/ID and Cgg/W beside the direct figures (also in `build/ldo/devices.md`) and fails when ID/W or gm/ID differs by more than 10 %, unless a `[[listed_device_miss]]` entry in the design file names the device, the figure and its error. The stability sizing comes last. The small-signal model (`amatchsizer/loop.py`) builds the regulator's network device by device from the operating points, with the pass device's gate capacitances at each load, and reads the loop gain at two probes by Middlebrook double injection: between VOUT and VSENSE, and between N2 and PG. It also counts right-half-plane poles of the closed loop and of each probe's open system, and gives the closed forms of the thesis's section 4.1.2. A reduced large-signal model (`amatchsizer/loadstep.py`) estimates both edges of the 0.1 to 10 mA load step. The search (`amatchsizer/stability.py`) takes the second stage's currents, M21's units and Cc from the lists in `designs/ldo.toml`, cheapest quiescent current first, places Cm and Ct (p1 = 2 GBW, p2 = 4 GBW at zero load and 100 pF), and keeps the first candidate that holds, at zero and 25 log-spaced loads from 1 uA to 10 mA, CL of 10, 50 and 100 pF, 1.8 and 3.3 V and every table corner, both placement ratios, at least 45 degrees at both probes, no closed-loop right-half-plane pole, both load-step edges under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V, the quiescent current and the MIM area. It prints its time, and `make sizing` fails on a missed constraint unless a `[[listed_stability_miss]]` entry names it with its best figure. The regulator's design note, sections Small-signal model and pole placement and Stability sizing, gives the result, and its section Loop measurement gives the benches and the proof. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
