@@ -10,8 +10,10 @@ the project's additions. C2 is therefore not one lumped capacitor: the pass
 device's Cgs and Cgb sit from PG to VIN, its Cgd from PG to VOUT, and the second
 stage's drains on N2, with Cc from N2 to VOUT on N2's side of the pass-gate break.
 
-The bias lines (vbn, vbp, vcn and the core's nodes), VIN, VREF and VSS are AC
-grounds. The load is an ideal current source, so it adds nothing.
+In the loop network the bias lines (vbn, vbp, vcn and the core's nodes), VIN, VREF
+and VSS are AC grounds. The supply network drives VIN instead and carries the bias
+core as live nodes, so that a line referenced to VIN moves with it. The load is an
+ideal current source, so it adds nothing.
 
 Each probe is a Middlebrook double injection at one break: a series voltage source
 and a shunt current source, solved in turn, with 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti).
@@ -72,9 +74,9 @@ def _index():
 INDEX = _index()
 
 
-def _stamp(m, a, b, value):
+def _stamp(m, a, b, value, index=INDEX):
     """A two-terminal admittance between nets a and b (a ground net drops out)."""
-    ia, ib = INDEX.get(a), INDEX.get(b)
+    ia, ib = index.get(a), index.get(b)
     if ia is not None:
         m[ia, ia] += value
     if ib is not None:
@@ -84,14 +86,14 @@ def _stamp(m, a, b, value):
         m[ib, ia] -= value
 
 
-def _controlled(m, out_plus, out_minus, ctl_plus, ctl_minus, value):
+def _controlled(m, out_plus, out_minus, ctl_plus, ctl_minus, value, index=INDEX):
     """A current value * (v(ctl_plus) - v(ctl_minus)) leaving out_plus and entering out_minus."""
     for out, so in ((out_plus, 1.0), (out_minus, -1.0)):
-        row = INDEX.get(out)
+        row = index.get(out)
         if row is None:
             continue
         for ctl, sc in ((ctl_plus, 1.0), (ctl_minus, -1.0)):
-            col = INDEX.get(ctl)
+            col = index.get(ctl)
             if col is not None:
                 m[row, col] += so * sc * value
 
@@ -107,8 +109,17 @@ def network(devices, elements, opened=()):
     n = len(NODES) + len(PROBES)
     g = np.zeros((n, n))
     c = np.zeros((n, n))
-    for name, (kind, nets, _part) in topology.DEVICES.items():
-        if all(net in GROUNDS for net in nets):
+    _circuit(g, c, devices, elements, INDEX, topology.DEVICES, lambda name, net: net, opened)
+    return g, c
+
+
+def _circuit(g, c, devices, elements, index, names, net_of, opened=()):
+    """Every element of names, each terminal on the net that net_of gives, and the probes'
+    series sources; nets missing from index are grounds."""
+    for name in names:
+        kind, nets, _part = topology.DEVICES[name]
+        nets = tuple(net_of(name, net) for net in nets)
+        if all(net not in index for net in nets):
             continue
         if kind in MOS:
             row = devices.get(name)
@@ -116,31 +127,30 @@ def network(devices, elements, opened=()):
                 raise LoopError(f"no operating point of {name}, which the model needs")
             d, gate, s, b = nets
             if name in opened:
-                _controlled(g, d, s, "VSS", s, row["gm_s"])
+                _controlled(g, d, s, "VSS", s, row["gm_s"], index)
             else:
-                _controlled(g, d, s, gate, s, row["gm_s"])
-            _controlled(g, d, s, b, s, row["gmb_s"])
-            _stamp(g, d, s, row["gds_s"])
-            _stamp(c, gate, s, row["cgs_f"])
-            _stamp(c, gate, d, row["cgd_f"])
-            _stamp(c, gate, b, row["cgb_f"])
+                _controlled(g, d, s, gate, s, row["gm_s"], index)
+            _controlled(g, d, s, b, s, row["gmb_s"], index)
+            _stamp(g, d, s, row["gds_s"], index)
+            _stamp(c, gate, s, row["cgs_f"], index)
+            _stamp(c, gate, d, row["cgd_f"], index)
+            _stamp(c, gate, b, row["cgb_f"], index)
             # the drain takes -j w Cdg v(gate) where a reciprocal Cgd gives only -j w Cgd
-            _controlled(c, d, s, gate, s, -(row["cdg_f"] - row["cgd_f"]))
+            _controlled(c, d, s, gate, s, -(row["cdg_f"] - row["cgd_f"]), index)
         elif kind == topology.RPPD:
-            _stamp(g, nets[0], nets[1], 1.0 / _positive(elements, name))
+            _stamp(g, nets[0], nets[1], 1.0 / _positive(elements, name), index)
             # the kit's rppd carries its body capacitance at both ends, to its bulk terminal
             end = _positive(elements, f"{name}_END")
-            _stamp(c, nets[0], nets[2], end)
-            _stamp(c, nets[1], nets[2], end)
+            _stamp(c, nets[0], nets[2], end, index)
+            _stamp(c, nets[1], nets[2], end, index)
         elif kind == topology.CMIM:
-            _stamp(c, nets[0], nets[1], _positive(elements, name))
-    _stamp(c, "VOUT", "VSS", _positive(elements, "CL"))
-    for k, (probe, (back, forward)) in enumerate(PROBES.items()):
-        branch = len(NODES) + k
+            _stamp(c, nets[0], nets[1], _positive(elements, name), index)
+    _stamp(c, "VOUT", "VSS", _positive(elements, "CL"), index)
+    for probe, (back, forward) in PROBES.items():
+        branch = index[f"probe {probe}"]
         for net, sign in ((forward, 1.0), (back, -1.0)):
-            g[INDEX[net], branch] += sign
-            g[branch, INDEX[net]] += sign
-    return g, c
+            g[index[net], branch] += sign
+            g[branch, index[net]] += sign
 
 
 def _positive(elements, name):
@@ -254,6 +264,142 @@ def margins(freq, t):
         f180 = float(10 ** (lf[k] + x * (lf[k + 1] - lf[k])))
     least = min(crossings, key=lambda item: item[1])
     return Margins(tuple(crossings), least[1], least[0], gm, f180)
+
+
+# ---------------------------------------------------------------- supply network
+
+SUPPLY = "VIN"
+SUPPLY_GROUNDS = frozenset({"VSS", "VREF"})
+# the start-up switches are off at the operating point, so they carry no small signal, and
+# their own nodes ns, ns2 and ns3 drop out with them
+SUPPLY_ELEMENTS = tuple(name for name, (_, _, part) in topology.DEVICES.items() if part != "start-up")
+SUPPLY_NODES = tuple(sorted({net for name in SUPPLY_ELEMENTS for net in topology.DEVICES[name][1]}
+                            - SUPPLY_GROUNDS - {SUPPLY}))
+
+
+def supply_paths(elements=SUPPLY_ELEMENTS, circuit=None):
+    """The paths by which VIN reaches the circuit: {name: element names}, in circuit order.
+
+    Every element with a terminal on VIN injects. A diode-connected MOS device whose source
+    sits on VIN makes its gate a line referenced to VIN, and a device biased from that line
+    moves against its own source only as much as the line lets it, so the line's device and
+    every device whose gate is on the line form one path. A path with such a line is named
+    after it, any other after its element.
+    """
+    circuit = topology.DEVICES if circuit is None else circuit
+    injecting = [name for name in elements if SUPPLY in circuit[name][1]]
+    lines = {}
+    for name in injecting:
+        kind, nets, _part = circuit[name]
+        if kind in MOS and nets[0] == nets[1] and nets[2] == SUPPLY:
+            lines[nets[1]] = name
+    owner = {name: name for name in injecting}
+
+    def root(name):
+        while owner[name] != name:
+            name = owner[name]
+        return name
+
+    for name in injecting:
+        kind, nets, _part = circuit[name]
+        if kind in MOS and nets[1] in lines:
+            owner[root(name)] = root(lines[nets[1]])
+    found = {}
+    for name in injecting:
+        found.setdefault(root(name), []).append(name)
+    named = {}
+    for members in found.values():
+        line = [net for net, device in lines.items() if device in members]
+        named[f"{sorted(line)[0]} line" if line else "+".join(members)] = tuple(members)
+    return named
+
+
+PATHS = supply_paths()
+
+
+def _supply_index(paths):
+    index = {name: k for k, name in enumerate(SUPPLY_NODES)}
+    for probe in PROBES:
+        index[f"probe {probe}"] = len(index)
+    for path in paths:
+        index[f"{SUPPLY} {path}"] = len(index)
+    return index
+
+
+SUPPLY_INDEX = _supply_index(PATHS)
+UNKNOWNS = len(SUPPLY_NODES) + len(PROBES)
+
+
+@dataclass
+class SupplyNetwork:
+    """The closed loop with VIN as an input, at one or many operating points.
+
+    g and c hold the unknowns (SUPPLY_NODES, then both probes' series sources at zero,
+    which tie VSENSE to VOUT and PG to N2); g_in and c_in hold one column for each path
+    of PATHS, the admittance from its own copy of VIN into each unknown.
+    """
+
+    g: np.ndarray
+    c: np.ndarray
+    g_in: np.ndarray
+    c_in: np.ndarray
+
+
+def supply_network(devices, elements):
+    """The supply network of one operating point; elements as for network, with RB and
+    RB_END for the bias core's resistor."""
+    path_of = {name: path for path, members in PATHS.items() for name in members}
+
+    def net_of(name, net):
+        return f"{SUPPLY} {path_of[name]}" if net == SUPPLY else net
+
+    n = len(SUPPLY_INDEX)
+    g = np.zeros((n, n))
+    c = np.zeros((n, n))
+    _circuit(g, c, devices, elements, SUPPLY_INDEX, SUPPLY_ELEMENTS, net_of)
+    k = UNKNOWNS
+    return SupplyNetwork(g[:k, :k], c[:k, :k], g[:k, k:], c[:k, k:])
+
+
+def supply_stack(networks):
+    if not networks:
+        raise LoopError("no operating points to model")
+    return SupplyNetwork(*(np.array([getattr(net, field) for net in networks])
+                           for field in ("g", "c", "g_in", "c_in")))
+
+
+def supply_response(net, freq, chunk=64):
+    """VOUT for 1 V on VIN through each path alone: array (points, frequencies, paths).
+
+    The network is linear in its inputs, so the paths add up to the whole response, and
+    the response with one path switched off is the whole less that path.
+    """
+    freq = np.asarray(freq, dtype=float)
+    s = 2j * math.pi * freq
+    points = net.g.shape[0]
+    found = np.empty((points, freq.size, len(PATHS)), dtype=complex)
+    out = SUPPLY_INDEX["VOUT"]
+    for start in range(0, points, chunk):
+        part = slice(start, start + chunk)
+        a = net.g[part, None] + s[None, :, None, None] * net.c[part, None]
+        b = -(net.g_in[part, None] + s[None, :, None, None] * net.c_in[part, None])
+        found[part] = np.linalg.solve(a, b)[..., out, :]
+    if not np.all(np.isfinite(found)):
+        raise LoopError("the supply network has no finite solution at every point and frequency")
+    return found
+
+
+def supply_gain(devices, elements, freq):
+    """VOUT/VIN of the regulator as used, at one operating point and the frequencies given."""
+    return supply_response(supply_stack([supply_network(devices, elements)]), freq)[0].sum(axis=-1)
+
+
+def psrr_db(h):
+    """Supply rejection -20 log10 |VOUT/VIN|; a gain that is not finite or is zero fails."""
+    h = np.asarray(h, dtype=complex)
+    if h.size == 0 or not np.all(np.isfinite(h)) or np.any(h == 0):
+        raise LoopError("a supply gain must be finite and non-zero at every frequency")
+    return -20.0 * np.log10(np.abs(h))
 
 
 # ---------------------------------------------------------------- closed forms

@@ -156,9 +156,13 @@ def elements(reg, section, temp, cl):
     divider = reg.first["divider"]
     arm = reg.passives.rppd_ohm(divider["w_um"], divider["l_um"], section, temp)
     end = reg.passives.rppd_end_f(divider["w_um"], divider["l_um"])
+    width = reg.plan.core_resistor_w_um
+    core = reg.passives.rppd_ohm(width, reg.core_l_um, section, temp)
+    core_end = reg.passives.rppd_end_f(width, reg.core_l_um)
     scale = cap_scale(reg, section, temp)
     values = {name: value * scale for name, value in reg.choice.capacitors().items()}
-    return {"R1": arm, "R2": arm, "R1_END": end, "R2_END": end, "CL": cl, **values}
+    return {"R1": arm, "R2": arm, "R1_END": end, "R2_END": end, "RB": core, "RB_END": core_end, "CL": cl,
+            **values}
 
 
 # ---------------------------------------------------------------- placement
