@@ -287,6 +287,11 @@ def supply_paths(elements=SUPPLY_ELEMENTS, circuit=None):
     after it, any other after its element.
     """
     circuit = topology.DEVICES if circuit is None else circuit
+    for name in elements:
+        entry = circuit.get(name)
+        if not isinstance(entry, tuple) or len(entry) != 3 or entry[0] not in topology.TERMINALS \
+                or len(entry[1]) != len(topology.TERMINALS[entry[0]]):
+            raise LoopError(f"{name} is no element of the circuit with its nets, got {entry!r}")
     injecting = [name for name in elements if SUPPLY in circuit[name][1]]
     lines = {}
     for name in injecting:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, regulator, resmismatch, stability
+from . import mismatch, regulator, resmismatch, stability, supply
 from .files import read_toml
 from .kit import check_kit, device_info
 
@@ -650,6 +650,7 @@ def size(source, tables, models_dir):
     result.regulator = found[0].summary()
     result.stability = stability.summary(*found, goals)
     result.stability["faults"] = stability.faults(found[2], goals, plan)
+    result.supply = supply.run(found[0], goals)
     return result
 
 
@@ -659,11 +660,12 @@ def write(result, outdir, source):
     summary = result.summary(source)
     summary["regulator"] = result.regulator
     summary["stability"] = result.stability
+    summary["supply"] = result.supply
     json_path = outdir / "sizing.json"
     json_path.write_text(json.dumps(summary, indent=1) + "\n")
     md_path = outdir / "sizing.md"
     md_path.write_text(report(summary) + "\n" + regulator.report(result.regulator) + "\n"
-                       + stability.report(result.stability))
+                       + stability.report(result.stability) + "\n" + supply.report(result.supply))
     return json_path, md_path
 
 

@@ -159,25 +159,31 @@ def test_placement_meets_its_ratios_at_the_binding_point(placed):
 PROBE_VECTORS = {"A": ("vout", "vsense", "vpa"), "B": ("n2", "pg", "vpb")}
 
 
-def spice_net(name):
-    return "0" if name in loop.GROUNDS else name
+def spice_net(name, grounds=loop.GROUNDS):
+    return "0" if name in grounds else name
 
 
-def deck(devices, values, active):
-    """The linear network as a SPICE deck, with one probe source carrying the AC stimulus."""
+def deck(devices, values, active, grounds=loop.GROUNDS, names=tuple(topology.DEVICES), quiet=()):
+    """The linear network as a SPICE deck, with one source carrying the AC stimulus: a probe's,
+    or Vin where VIN is no ground. The devices in quiet take their VIN terminals from ground."""
     lines = [f"regulator small-signal network, {active} injected"]
 
+    def node(name, net):
+        return "0" if name in quiet and net == "VIN" else spice_net(net, grounds)
+
     def two(element, a, b, value):
-        if spice_net(a) != "0" or spice_net(b) != "0":
-            lines.append(f"{element} {spice_net(a)} {spice_net(b)} {value:.17g}")
+        if a != "0" or b != "0":
+            lines.append(f"{element} {a} {b} {value:.17g}")
 
     def vccs(element, out_plus, out_minus, ctl_plus, ctl_minus, value):
-        nets = [spice_net(n) for n in (out_plus, out_minus, ctl_plus, ctl_minus)]
+        nets = [out_plus, out_minus, ctl_plus, ctl_minus]
         if value != 0 and nets[0] != nets[1] and nets[2] != nets[3]:
             lines.append(f"{element} {' '.join(nets)} {value:.17g}")
 
-    for name, (kind, nets, _part) in topology.DEVICES.items():
-        if kind not in (topology.NMOS, topology.PMOS) or all(n in loop.GROUNDS for n in nets):
+    for name in names:
+        kind, nets, _part = topology.DEVICES[name]
+        nets = tuple(node(name, n) for n in nets)
+        if kind not in (topology.NMOS, topology.PMOS) or all(n == "0" for n in nets):
             continue
         row = devices[name]
         d, g, s, b = nets
@@ -192,20 +198,23 @@ def deck(devices, values, active):
         # capacitor's current out of its first node, so its gain is -1, and a negative
         # transcapacitance keeps the capacitor positive and flips F instead.
         trans = row["cdg_f"] - row["cgd_f"]
-        drain, gate, source = spice_net(d), spice_net(g), spice_net(s)
-        if trans != 0 and gate != source and drain != source:
-            lines += [f"E{name}t t{name} 0 {gate} {source} 1",
+        if trans != 0 and g != s and d != s:
+            lines += [f"E{name}t t{name} 0 {g} {s} 1",
                       f"C{name}t t{name} u{name} {abs(trans):.17g}",
                       f"V{name}t u{name} 0 0",
-                      f"F{name}t {drain} {source} V{name}t {-math.copysign(1.0, trans):g}"]
+                      f"F{name}t {d} {s} V{name}t {-math.copysign(1.0, trans):g}"]
 
-    for name, (kind, nets, _part) in topology.DEVICES.items():
-        if kind in (topology.RPPD, topology.CMIM) and not all(n in loop.GROUNDS for n in nets):
+    for name in names:
+        kind, nets, _part = topology.DEVICES[name]
+        nets = tuple(node(name, n) for n in nets)
+        if kind in (topology.RPPD, topology.CMIM) and not all(n == "0" for n in nets):
             two(name, nets[0], nets[1], values[name])
-        if kind == topology.RPPD and not all(n in loop.GROUNDS for n in nets):
+        if kind == topology.RPPD and not all(n == "0" for n in nets):
             two(f"C{name}p", nets[0], nets[2], values[f"{name}_END"])
             two(f"C{name}m", nets[1], nets[2], values[f"{name}_END"])
-    two("CL", "VOUT", "VSS", values["CL"])
+    two("CL", "VOUT", "0", values["CL"])
+    if "VIN" not in grounds:
+        lines.append(f"Vin VIN 0 0{' ac 1' if active == 'Vin' else ''}")
 
     # probes
     stimulus = {key: " ac 1" if key == active else "" for key in ("Vpa", "Vpb", "Ia", "Ib")}
