@@ -1,5 +1,5 @@
-"""The small-signal model held against the loop bench on transistors, and the sizing's
-closed forms and load-step estimate against ngspice at one point each (make proof)."""
+"""The small-signal model held against the loop and psrr benches on transistors, and the
+sizing's closed forms and load-step estimate against ngspice at one point each (make proof)."""
 
 import json
 import math
@@ -31,6 +31,13 @@ FLAT_DEG = 6.0
 # the load-step estimate against the bench, where the sizing holds it
 STEP_CL_F = (10e-12, 50e-12, 100e-12)
 STEP_RATIO = 1.4
+
+# the model's supply rejection against the psrr bench, at the psrr row's lighter load
+PSRR_CORNER = "typical"
+PSRR_LOAD_A = 1e-4
+PSRR_CL_F = 50e-12
+PSRR_HZ = 1e5
+PSRR_DB = 3.0
 
 PROBE_LABELS = {"A": "VOUT-VSENSE", "B": "N2-PG"}
 
@@ -128,7 +135,8 @@ class Reading:
 
 @dataclass(frozen=True)
 class Check:
-    """A closed form or an estimate against ngspice at one point."""
+    """A closed form or an estimate against ngspice at one point, held as a ratio, or as a
+    difference where the figure is in dB."""
 
     name: str
     where: str
@@ -136,6 +144,7 @@ class Check:
     measured: float
     unit: str
     limit: float
+    difference: bool = False
 
     @property
     def ratio(self):
@@ -143,7 +152,15 @@ class Check:
 
     @property
     def passed(self):
+        if self.difference:
+            return abs(self.model - self.measured) <= self.limit
         return self.ratio <= self.limit
+
+    @property
+    def error(self):
+        if self.difference:
+            return f"{self.model - self.measured:+.2f} {self.unit}"
+        return f"{self.ratio:.3f}"
 
 
 @dataclass(frozen=True)
@@ -205,6 +222,39 @@ def closed_form_checks(devices, elements, freq, measured):
     )
 
 
+def measured_psrr_db(freq, h, at_hz=PSRR_HZ):
+    """-20 log10 |h| at at_hz, interpolated in log frequency; the grid must span at_hz and
+    every value on it must be finite and non-zero."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.ndim != 1 or freq.shape != h.shape or freq.size < 2:
+        raise ProofError(f"the psrr bench's response must be two arrays of one length, got shapes "
+                         f"{freq.shape} and {h.shape}")
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ProofError("the psrr bench's frequencies must be positive and rising")
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise ProofError(f"the psrr bench's grid, {freq[0]:g} to {freq[-1]:g} Hz, does not hold {at_hz:g} Hz")
+    if not np.all(np.isfinite(h)) or np.any(h == 0):
+        raise ProofError("the psrr bench's VOUT/VIN must be finite and non-zero at every frequency")
+    return float(np.interp(math.log10(at_hz), np.log10(freq), loop.psrr_db(h)))
+
+
+def psrr_check(point, model_h, freq, h):
+    """The model's PSRR at PSRR_HZ against the bench's, within PSRR_DB."""
+    try:
+        model = float(loop.psrr_db(model_h))
+    except loop.LoopError as error:
+        raise ProofError(f"{point.label}: the model's supply gain: {error}") from None
+    return Check(f"PSRR at {PSRR_HZ / 1e3:g} kHz", point.label, model, measured_psrr_db(freq, h), "dB",
+                 PSRR_DB, difference=True)
+
+
+def model_psrr_gain(reg, corner, point):
+    devices = reg.point(corner.process, corner.temp, corner.res, point.vdd, point.load_a)["devices"]
+    elements = stability.elements(reg, corner.res, corner.temp, point.cl_f)
+    return complex(loop.supply_gain(devices, elements, [PSRR_HZ])[0])
+
+
 # ---------------------------------------------------------------- runs
 
 def _workers(workers):
@@ -222,6 +272,16 @@ def measure_step(bench, netlist, corner, vdd, cl_f, outdir):
     folder = Path(outdir) / "loadstep" / f"{corner.name}_{vdd:g}V_{cl_f * 1e12:g}pF"
     result = benchrun.run(bench, header, netlist, folder)
     return benchrun.step_figures(result, benchrun.load_pulse(Path(bench).read_text()))
+
+
+def measure_psrr(bench, netlist, corner, point, outdir):
+    """The psrr bench's frequencies and VOUT/VIN at one point."""
+    response = getattr(benchrun, "psrr_response", None)
+    if response is None:
+        raise ProofError("benchrun has no psrr_response, so the psrr bench cannot be read")
+    header = benchrun.header(corner._replace(vdd=point.vdd), {"iload": point.load_a, "cload": point.cl_f})
+    result = benchrun.run(bench, header, netlist, Path(outdir) / "psrr" / point.folder)
+    return response(result)
 
 
 def run(design, sizing, tables, benches, netlist, outdir, workers=None):
@@ -243,6 +303,9 @@ def run(design, sizing, tables, benches, netlist, outdir, workers=None):
             raise ProofError(f"{sizing}: a load-step estimate at {name}, which is no limits corner")
 
     points = [Point(name, corners[name].vdd, load, cl) for name in CORNERS for load in LOADS_A for cl in CL_F]
+    if PSRR_CORNER not in corners:
+        raise ProofError(f"the limits file has no corner {PSRR_CORNER}")
+    supply_point = Point(PSRR_CORNER, corners[PSRR_CORNER].vdd, PSRR_LOAD_A, PSRR_CL_F)
     benches = Path(benches)
     freq = benchrun.frequencies()
     with ThreadPoolExecutor(_workers(workers)) as pool:
@@ -250,8 +313,11 @@ def run(design, sizing, tables, benches, netlist, outdir, workers=None):
                  for p in points]
         runs = [pool.submit(measure_step, benches / "loadstep.spice", netlist, corners[name], vin, cl, outdir)
                 for name, vin, cl, _ in step_jobs]
+        supply_run = pool.submit(measure_psrr, benches / "psrr.spice", netlist, corners[PSRR_CORNER],
+                                 supply_point, outdir)
         measured_loops = [job.result() for job in loops]
         measured_steps = [job.result() for job in runs]
+        measured_supply = supply_run.result()
 
     readings, pairs, checks = [], [], []
     for point, (measured_freq, measured) in zip(points, measured_loops):
@@ -275,9 +341,13 @@ def run(design, sizing, tables, benches, netlist, outdir, workers=None):
         checks.append(Check("load-step overshoot estimate", where, row["overshoot_v"] * 1e3,
                             figures["overshoot_mv"], "mV", STEP_RATIO))
 
+    checks.append(psrr_check(supply_point, model_psrr_gain(reg, corners[PSRR_CORNER], supply_point),
+                             *measured_supply))
+
     misses = [pair.text for pair in pairs if not pair.passed]
-    misses += [f"{c.where}, {c.name}: model {c.model:.4g}, ngspice {c.measured:.4g} (ratio {c.ratio:.3f}, "
-               f"limit {c.limit:g})" for c in checks if not c.passed]
+    misses += [f"{c.where}, {c.name}: model {c.model:.4g}, ngspice {c.measured:.4g} "
+               f"({'difference' if c.difference else 'ratio'} {c.error}, limit {c.limit:g})"
+               for c in checks if not c.passed]
     return Outcome(tuple(readings), tuple(pairs), tuple(checks), tuple(misses))
 
 
@@ -315,8 +385,10 @@ def report(outcome):
         text.append("\nWith either probe's loop opened the model has no right-half-plane pole at any of "
                     "these points, so every margin above is a stability test.\n")
     checks = [[c.name, c.where, f"{c.model:.4g} {c.unit}".strip(), f"{c.measured:.4g} {c.unit}".strip(),
-               f"{c.ratio:.3f}", f"{c.limit:g}", "agrees" if c.passed else "MISSES"] for c in outcome.checks]
-    text.append("\n" + _table(["Figure", "At", "Model", "ngspice", "Ratio", "Limit", "Result"], checks))
+               c.error, f"{c.limit:g} {c.unit}" if c.difference else f"{c.limit:g}",
+               "agrees" if c.passed else "MISSES"] for c in outcome.checks]
+    text.append("\n" + _table(["Figure", "At", "Model", "ngspice", "Ratio or difference", "Limit", "Result"],
+                               checks))
     text.append("\n" + ("Every pair agrees.\n" if outcome.passed else
                         "Misses:\n\n" + "".join(f"- {m}\n" for m in outcome.misses)))
     return "".join(text)

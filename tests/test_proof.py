@@ -83,3 +83,99 @@ def test_report_names_a_miss():
     text = proof.report(proof.Outcome((reading,), tuple(pairs), (), misses))
     assert "MISSES" in text and "agrees" in text and "not a stability test" in text
     assert "N2-PG crossover" in text and "ratio 2.000" in text
+
+
+# ---------------------------------------------------------------- supply rejection
+
+SUPPLY_POINT = proof.Point("typical", 2.5, 1e-4, 50e-12)
+BENCH_GRID = np.logspace(-3, 7, 201)
+
+
+def bench_response(psrr_db, freq=BENCH_GRID):
+    """A made-up bench response, flat at psrr_db with some phase."""
+    return np.full(np.shape(freq), 10 ** (-psrr_db / 20) * np.exp(-0.7j))
+
+
+@pytest.mark.parametrize("delta, passes", [(2.9, True), (3.1, False), (-2.9, True), (-3.1, False)])
+def test_psrr_difference_in_both_senses(delta, passes):
+    model = 10 ** (-14.0 / 20) * np.exp(1.2j)
+    check = proof.psrr_check(SUPPLY_POINT, model, BENCH_GRID, bench_response(14.0 + delta))
+    assert check.model == pytest.approx(14.0) and check.measured == pytest.approx(14.0 + delta)
+    assert check.passed is passes
+    assert check.error == f"{-delta:+.2f} dB"
+
+
+def test_psrr_is_read_between_grid_points():
+    freq = np.logspace(-2.95, 6.95, 100)
+    assert not np.any(np.isclose(freq, 1e5, rtol=0.01))
+    h = 1j * freq / 1e6
+    assert proof.measured_psrr_db(freq, h) == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("freq, h", [
+    (np.logspace(-3, 4, 141), bench_response(14.0, np.logspace(-3, 4, 141))),
+    (np.logspace(5.5, 7, 31), bench_response(14.0, np.logspace(5.5, 7, 31))),
+    (BENCH_GRID, np.where(BENCH_GRID > 1e4, np.nan, 0.2)),
+    (BENCH_GRID, np.where(BENCH_GRID > 1e4, 0.0, 0.2)),
+    (BENCH_GRID, bench_response(14.0)[:-1]),
+    (BENCH_GRID[::-1], bench_response(14.0)),
+    (np.array([1e5]), np.array([0.2])),
+    (BENCH_GRID, np.full((2, BENCH_GRID.size), 0.2)),
+])
+def test_unreadable_psrr_response_fails(freq, h):
+    with pytest.raises(proof.ProofError):
+        proof.psrr_check(SUPPLY_POINT, 0.2, freq, h)
+
+
+@pytest.mark.parametrize("model", [0.0, np.nan, complex(np.inf, 0)])
+def test_model_without_a_supply_gain_fails(model):
+    with pytest.raises(proof.ProofError, match="model"):
+        proof.psrr_check(SUPPLY_POINT, model, BENCH_GRID, bench_response(14.0))
+
+
+@pytest.fixture
+def typical_corner():
+    from amatchsizer import regulator
+
+    return regulator.Corner("typical", "tt", 27.0, 2.5, "typ", "typ")
+
+
+def test_psrr_bench_is_run_at_its_point(monkeypatch, tmp_path, typical_corner):
+    from amatchsizer import benchrun
+
+    calls = []
+
+    def run(bench, header, netlist, folder):
+        calls.append((bench, header, netlist, folder))
+        return "result"
+
+    def psrr_response(result):
+        assert result == "result"
+        return BENCH_GRID, bench_response(15.0)
+
+    monkeypatch.setattr(benchrun, "run", run)
+    monkeypatch.setattr(benchrun, "psrr_response", psrr_response, raising=False)
+    freq, h = proof.measure_psrr("psrr.spice", "ldo.spice", typical_corner._replace(vdd=1.8), SUPPLY_POINT,
+                                 tmp_path)
+    (bench, header, netlist, folder), = calls
+    assert (bench, netlist) == ("psrr.spice", "ldo.spice")
+    assert folder == tmp_path / "psrr" / "typical_0.0001A_50pF"
+    for line in (".param vdd=2.5", ".param iload=0.0001", ".param cload=5e-11", ".temp 27"):
+        assert line in header.splitlines()
+    assert proof.psrr_check(SUPPLY_POINT, 10 ** (-15.5 / 20), freq, h).passed
+
+
+def test_psrr_bench_without_its_reader_fails(monkeypatch, tmp_path, typical_corner):
+    from amatchsizer import benchrun
+
+    monkeypatch.delattr(benchrun, "psrr_response", raising=False)
+    monkeypatch.setattr(benchrun, "run", lambda *args: pytest.fail("the bench ran with no reader"))
+    with pytest.raises(proof.ProofError, match="psrr_response"):
+        proof.measure_psrr("psrr.spice", "ldo.spice", typical_corner, SUPPLY_POINT, tmp_path)
+
+
+def test_report_holds_the_psrr_line():
+    check = proof.psrr_check(SUPPLY_POINT, 10 ** (-14.0 / 20), BENCH_GRID, bench_response(17.5))
+    text = proof.report(proof.Outcome((), (), (check,), ("psrr",)))
+    line = next(line for line in text.splitlines() if line.startswith("PSRR at 100 kHz"))
+    assert "typical 2.5 V 0.1 mA 50 pF" in line and "-3.50 dB" in line and "3 dB" in line and "MISSES" in line
