@@ -142,8 +142,9 @@ def report(found):
              "| Path | Elements |", "|---|---|"]
     lines += [f"| {name} | {', '.join(members)} |" for name, members in found["paths"].items()]
     lines += ["", f"The dominant path at {_hz(found['path_hz'])} is the one whose removal lowers |VOUT/VIN| "
-              "most. It was dominant at " + ", ".join(f"{count} points ({name})" for name, count in
-                                                      sorted(found["dominant_counts"].items())) + ".", "",
+              "most, read with every other path on: " + ", ".join(
+                  f"{name} at {count} of {found['points']} points"
+                  for name, count in sorted(found["dominant_counts"].items())) + ".", "",
               f"## Least PSRR at {_hz(found['path_hz'])} at each corner", "",
               "| Corner | At | " + " | ".join(f"{_hz(f)} (dB)" for f in freq) + " | Dominant path | "
               + " | ".join(f"{name} off (dB)" for name in paths) + " | "

@@ -89,6 +89,14 @@ def test_bad_core_resistor_fails(typical, name, value):
         loop.supply_network(devices, values)
 
 
+@pytest.mark.parametrize("name, figure", [("MB4", "gm_s"), ("M10", "gds_s"), ("MP", "cgs_f")])
+def test_device_row_that_is_no_number_fails(typical, name, figure):
+    devices, values = typical
+    devices = {**devices, name: {**devices[name], figure: math.nan}}
+    with pytest.raises(loop.LoopError, match="finite"):
+        loop.supply_gain(devices, values, [1e5])
+
+
 def test_regulator_as_used_ties_both_breaks(typical):
     net = loop.supply_network(*typical)
     s = 2j * math.pi * 1e5
