@@ -12,7 +12,7 @@ MISMATCH_SOURCES := amatchsizer/resmismatch.py amatchsizer/spice.py amatchsizer/
 SIZING := build/ldo/sizing.json
 SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py amatchsizer/regulator.py \
 	amatchsizer/topology.py amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py \
-	amatchsizer/stability.py amatchsizer/loop.py amatchsizer/loadstep.py amatchsizer/devicecheck.py \
+	amatchsizer/stability.py amatchsizer/loop.py amatchsizer/loadstep.py amatchsizer/devicecheck.py amatchsizer/supply.py \
 	signoff/ldo.limits.toml $(TABLES)
 BENCHES := dc loop loadstep startup startslow startdip startzero linestep psrr
 

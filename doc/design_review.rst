@@ -219,22 +219,35 @@ core, the first stage and the start-up bench do not exist.
        the pair conducts, near 1.6 V of VIN at ss and -40 C, and the start-up
        bench reads VOUT 100 us after the ramp, when any peak has decayed. The
        size of the peak was not simulated.
-     - Not built yet. The rules (pass gate held at VIN until the pair carries
-       current, peak VOUT printed and held under 1.4 V at zero load with 10 to
-       100 pF) are in Capacitor-less LDO for the LNA supply, section Start-up.
+     - Built, and the case holds on transistors. The startup bench
+       (``benches/startup.sch``) ramps VIN from 0 in 10 us and prints the peak
+       of VOUT and the pass device's largest source-gate voltage while the
+       first stage's tail carries under half its final current. The project
+       row startup_peak misses at slow_hot and slow_cold at 3.3 V (worst
+       1.427 V at slow_hot, 100 pF) and is listed. The row startup_pass_off
+       holds on the 10 us ramp (least 47.4 mV below the threshold), but the
+       same rule fails on the 10 ms ramp at every point (up to 550 mV over the
+       threshold) and through the VIN dip at four of ten points, both listed.
+       Nothing holds the pass gate at VIN yet (Capacitor-less LDO for the LNA
+       supply, sections Start-up and Supply rejection and supply transients).
    * - 3
      - The only start-up test is a 10 us ramp, whose coupling current can start
        the bias core without a working start-up branch.
      - Held by reading. A constant-gm core has a zero-current state, the ramp
        pushes 0.09 to 0.17 uA through 0.5 pF of bias-line capacitance, and no
        run tests a slow ramp, a dip or a start from zero current.
-     - The DC part is built. ``make dc-start``, in CI, holds the core at zero
-       current by initial conditions at every limits corner at 1.8 and 3.3 V,
-       and the core reaches its operating point at all ten. The planted fault
+     - Built. ``make dc-start``, in CI, holds the core at zero current by
+       initial conditions at every limits corner at 1.8 and 3.3 V, and the
+       core reaches its operating point at all ten. The planted fault
        no_startup_injector fails it at all ten. Node sets could not serve,
-       because ngspice's gmin stepping discards them. Not built yet: the 10 ms
-       ramp, the VIN dip and the transient start in the startup bench (Capacitor-less
-       LDO for the LNA supply, section Start-up).
+       because ngspice's gmin stepping discards them. The benches
+       ``startslow``, ``startdip`` and ``startzero`` run the 10 ms ramp, the
+       dip to 0.5 V and a start with the core held at zero current by
+       testbench switches until 60 us, as project rows at every corner, both
+       supplies, 0 and 10 mA. VOUT ends within 1.2001 to 1.2003 V in every
+       case, and the held core starts within 0.06 us of its release. The
+       peaks of the dip (up to 1.635 V) and of the held start (up to 2.18 V)
+       miss 1.4 V at 3.3 V and are listed.
 
 Third design review
 -------------------
@@ -296,8 +309,13 @@ One reviewer read the revised plan and checked figures on the review-2 model.
        in any variant swept, and the regulator note records it.
      - Recorded with its reason and costs in Capacitor-less LDO for the LNA
        supply, section Circuit; its MIM area (3988 um2 at 6 pF) is in the
-       sizing's budget. Not built yet: the psrr and linestep benches that show the
-       costs.
+       sizing's budget. The psrr bench reads 11.2 to 16.6 dB at 100 kHz over
+       the five corners, and the model, which now takes VIN as an input, puts
+       Cc's cost at 0.1 dB there (13.8 dB against 13.9 dB without it at
+       typical, ``tests/test_supply.py``); the path through M10 sets the
+       figure, not Cc. The line step
+       misses its rows at every corner (Capacitor-less LDO for the LNA supply,
+       section Supply rejection and supply transients).
    * - 16
      - The quiescent budget was not shown to buy the zero-load margin. At zero
        load, 100 pF and 120 C, about 15 uA in the pass device gives 0.25 to
@@ -358,18 +376,32 @@ committed schematic. That review gives no severities.
      - not graded
      - AC at 1 mHz against the local slope over 10 mV either side of the same
        VIN.
-     - Not built yet: the psrr bench.
+     - The psrr bench runs both, and the project row psrr_low_frequency holds
+       them within 1 dB at every corner, 0.1 and 10 mA: worst 0.41 dB at
+       slow_hot. VOUT moves by as little as 70 nV over the sweep at typical,
+       so the sweep runs at tight tolerances and writes VOUT as an offset in
+       microvolts; at ngspice's default tolerances the first run read 6.3 dB
+       there. ``tests/test_supply_benches.py`` reads the bench's figures again
+       with ngspice's own measures.
    * - 20
      - The start-up peak already misses at 100 pF (1.404 V at slow_hot against
        1.4 V).
      - not graded
      - The start-up peak is unmet and listed, and the two peaks are one sizing
        constraint checked at 100 pF.
-     - Not built yet: the startup bench.
+     - The startup bench runs the peak as the project row startup_peak at 10,
+       50 and 100 pF at every corner: on the sized schematic it misses at
+       slow_hot and slow_cold at 3.3 V at all three capacitances (1.412 to
+       1.427 V), listed. The sizing does not hold the peaks as a constraint
+       yet.
    * - 21
      - The falling line edge was unmeasured. From 3.3 to 1.8 V in 1 us, VOUT
        falls to 0.29 to 0.44 V.
      - not graded
      - A project row of at least 1.0 V on the falling edge, and the supply
        referencing of n1 against M10.
-     - Not built yet: the linestep bench.
+     - The linestep bench holds the project row line_step_min at 10, 50 and
+       100 pF, 0.1 and 10 mA: VOUT falls to -0.012 to 0.401 V at every point,
+       listed. The model names M10's source injection as the dominant supply
+       path at 100 kHz at all 2340 load points, which points at the same
+       referencing. No design value was changed.

@@ -14,7 +14,10 @@ node can see the full input.
 Every device of the regulator is sized (sections Matching sizer, DC sizing and
 Stability sizing), and its schematic meets the DC, loop and load-step rows at
 every corner except one project row of the load step at 10 pF (section Load
-step on transistors). The small-signal model that the sizing steers by agrees
+step on transistors). It starts at every corner, but it rejects its supply
+poorly, and the line step, the start-up peaks and the pass-gate rule at
+start-up miss at several or all corners (section Supply rejection and supply
+transients). The small-signal model that the sizing steers by agrees
 with the loop bench on transistors (section Proof of the model). Of its cells
 the input pair (``ldo_pair``), the folding sinks (``ldo_fold``) and the first
 stage's mirror load (``ldo_mirror``) are drawn; the other layout cells are not.
@@ -512,15 +515,15 @@ rows run at 50 pF and the project's rows at 10 and 100 pF, each at 1.8 and 3.3 V
 and at all five corners. Worst figures on the schematic, from ``signoff sim
 signoff/ldo.toml loadstep --schematic --corner NAME``:
 
-==========  ================  ================  =====================  =====================  ==========
-Corner      Undershoot, 50 pF Overshoot, 50 pF  Undershoot, 10/100 pF  Overshoot, 10/100 pF   Settling
-==========  ================  ================  =====================  =====================  ==========
-typical     58.8 mV           100.9 mV          61.5 mV (100 pF)       111.3 mV (10 pF)       < 0.01 mV
-slow_cold   51.8 mV           111.6 mV          55.0 mV (100 pF)       120.8 mV (10 pF)       < 0.01 mV
-slow_hot    77.8 mV           149.3 mV          82.4 mV (100 pF)       164.0 mV (10 pF)       < 0.01 mV
-fast_hot    68.8 mV           94.0 mV           71.2 mV (100 pF)       105.7 mV (10 pF)       < 0.01 mV
-fast_cold   45.7 mV           68.0 mV           47.9 mV (100 pF)       75.8 mV (10 pF)        < 0.01 mV
-==========  ================  ================  =====================  =====================  ==========
+==========  ==================  ================  =====================  =====================  ==========
+Corner      Undershoot, 50 pF   Overshoot, 50 pF  Undershoot, 10/100 pF  Overshoot, 10/100 pF   Settling
+==========  ==================  ================  =====================  =====================  ==========
+typical     58.8 mV             100.9 mV          61.5 mV (100 pF)       111.3 mV (10 pF)       < 0.01 mV
+slow_cold   51.8 mV             111.6 mV          55.0 mV (100 pF)       120.8 mV (10 pF)       < 0.01 mV
+slow_hot    77.8 mV             149.3 mV          82.4 mV (100 pF)       164.0 mV (10 pF)       < 0.01 mV
+fast_hot    68.8 mV             94.0 mV           71.2 mV (100 pF)       105.7 mV (10 pF)       < 0.01 mV
+fast_cold   45.7 mV             68.0 mV           47.9 mV (100 pF)       75.8 mV (10 pF)        < 0.01 mV
+==========  ==================  ================  =====================  =====================  ==========
 
 Every worst point is at 1.8 V. Both specification rows hold at every corner,
 the overshoot at slow_hot by only 0.7 mV. The project row of the overshoot at
@@ -540,11 +543,10 @@ plan's headroom figures (the pair source at 1.46 V). Nothing in the plan holds
 the pass device off before then. If the folding sinks conduct before the pair,
 they pull n1 low, the non-inverting second stage pulls n2 low and the pass
 device turns fully on, so VOUT follows VIN above 1.2 V, and the first stage
-must then slew Cm before the loop takes over. The start-up bench of
-the plan reads VOUT only 100 us after a 10 us ramp, by which time the divider
-has discharged any peak, so the start-up row cannot see it. This was decided by
-reading the plan; no circuit exists to simulate, and the size of the peak is
-not known.
+must then slew Cm before the loop takes over. The specification's start-up
+row reads VOUT only 100 us after a 10 us ramp, by which time the divider has
+discharged any peak, so that row cannot see it. The startup bench therefore
+prints the peak as well (section Supply rejection and supply transients).
 
 A constant-gm core also has a stable state with no current. A 10 us ramp pushes
 current through the gate capacitance of the bias lines (0.5 pF at 0.18 to
@@ -568,16 +570,25 @@ Start-up follows these rules:
 - The start-up branch works at DC: an operating point started from the core's
   zero-current state (by node sets) ends at the working current, at every
   corner.
-- At every corner, besides the 10 us ramp, the bench runs a 10 ms ramp, a dip of
-  VIN to 0.5 V for 100 us and its return, and a run with VIN already at its
-  final value that starts with the core held at zero current by initial
-  conditions. Each must end with VOUT inside the start-up row's 1.176 to
-  1.224 V and keep the peak under 1.4 V.
+- At every corner, besides the 10 us ramp, the benches run a 10 ms ramp, a dip
+  of VIN to 0.5 V for 100 us and its return, and a start from the core's
+  zero-current state with VIN at its final value. Each must end with VOUT
+  inside the start-up row's 1.176 to 1.224 V and keep the peak under 1.4 V.
 
-A 10 ms ramp is about 90 times the 110 us start-up transient that is to be
-timed on the extracted netlist before the bench list grows, so it runs on the
-schematic netlist first and joins CI once its time on the extracted netlist is
-known.
+The zero-current start holds the core off with two switches in the testbench,
+from vbn and vcn to VSS, while VIN ramps up and settles, and releases them at
+60 us. Initial conditions, as the plan first had it, did not serve. With
+``uic`` every other node starts at 0 V while VIN is already up, and VOUT
+jumped to 2.99 V in the first 63 ns at slow_hot, 3.3 V, whatever the core
+did. Without ``uic`` the operating point with the core held put VOUT at VIN
+at 3.3 V, and at 1.8 V three of the five corners converged only through
+optran, whose state had VOUT regulated at 1.2 V, so the hold had not held.
+
+A 10 ms ramp is about 90 times as long as the 110 us start-up transient, but
+ngspice's time step grows with the slow ramp, and on the schematic netlist it
+takes about as long (7 s against 4 s for the 10 us ramp), so it runs in CI with
+the other start-up benches. Its time on the extracted netlist is still to be
+measured once the layout exists.
 
 The start-up branch is MS1 to MS5 (section Circuit). While the core carries no
 current, vbn is low, MS5 is off and the long PMOS stack MS2 to MS4 pulls ns up,
@@ -615,8 +626,186 @@ fast_cold   3.3      1.2001    41.68    0.7047   0.7047
 The planted fault ``tests/faults/no_startup_injector.patch`` ties MS1's gate to
 VSS. ``signoff run signoff/ldo.toml`` applies it as the fault
 no_startup_injector, rebuilds the schematic, and ``make dc-start`` then fails
-at all ten points, with vbn left at 0.010 to 0.041 V. The pass gate hold of the
-first rule, the peak of VOUT and the transient runs are not built yet.
+at all ten points, with vbn left at 0.010 to 0.041 V. The other rules are held
+by the start-up benches (section Supply rejection and supply transients). The
+core starts in every case and VOUT ends in its window, but the peaks and the
+pass-gate rule miss at several corners, because nothing in the circuit holds
+the pass gate at VIN yet.
+
+Supply rejection and supply transients
+--------------------------------------
+
+The regulator holds its output well against its load and poorly against its
+input. Six benches measure the supply side on the schematic at all five
+corners, each run by ``signoff run signoff/ldo.toml`` as a command bench
+(``python -m amatchsizer startup-bench``, ``linestep-bench`` and
+``psrr-bench``), which reads its waveforms and prints the figures. Every
+figure below comes from the spec check of that run on the committed schematic
+(``cells/ldo.spice``, unchanged since the stability sizing), unless it names
+another run.
+
+==========  ========================================================================
+Bench       Stimulus
+==========  ========================================================================
+startup     VIN from 0 to vdd in 10 us, VOUT read 100 us after the ramp
+startslow   VIN from 0 to vdd in 10 ms, VOUT read 100 us after the ramp
+startdip    VIN up to vdd, down to 0.5 V for 100 us and back, 10 us edges
+startzero   VIN up to vdd with the bias core held at zero current until 60 us
+linestep    VIN 1.8 to 3.3 V at 10 us and back at 60 us, 1 us edges
+psrr        1 V of AC on VIN from 1 mHz to 10 MHz, and VIN swept 10 mV either side
+==========  ========================================================================
+
+The start-up benches begin at VIN = 0, where the operating point is trivial, and
+need no supply sweep. The line step starts from a sweep down to 1.8 V at every
+corner, whatever the corner's own supply, and the psrr bench from a sweep to
+the corner's supply. The start-up benches read M1's current and the pass
+device's threshold by instance name, and startzero holds vbn and vcn at VSS
+through two switches in the testbench, so these three readings hold on the
+schematic netlist and must be revisited on the extracted one.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+At 100 kHz the regulator rejects only 11 to 17 dB, and the load does not
+matter. Between 1 and 8 MHz the gain from VIN to VOUT rises above one, by up to
+1.9 dB at 0.1 mA.
+
+==========  ======================  ==========================  ===================
+Corner      PSRR at 100 kHz,        Worst gain VIN to VOUT,     1 mHz against the
+            0.1 / 10 mA (dB)        10 Hz to 10 MHz, 0.1 mA     DC slope (dB)
+==========  ======================  ==========================  ===================
+typical     13.8 / 13.8             +1.60 dB at 5.6 MHz         0.05
+slow_cold   12.6 / 12.6             +1.54 dB at 5.6 MHz         0.03
+slow_hot    11.2 / 11.2             +1.42 dB at 4.5 MHz         0.41
+fast_hot    15.2 / 15.2             +1.73 dB at 5.6 MHz         0.01
+fast_cold   16.6 / 16.6             +1.94 dB at 7.9 MHz         0.00
+==========  ======================  ==========================  ===================
+
+The stretch row asks for 30 dB and misses at every corner. At 10 mA the worst
+gain is lower (+0.76 to +1.08 dB, at 0.6 to 1.1 MHz). The last column is the second
+simulation of finding 19 in the design review: AC at 1 mHz, below the loop's
+dominant pole, against the slope of a DC sweep over 10 mV either side of the
+same VIN. It is held within 1 dB by the project row psrr_low_frequency. VOUT
+moves by as little as 70 nV over that sweep at typical (-115 dB), so the sweep
+runs at tight tolerances (reltol 1e-7) and writes VOUT as an offset in
+microvolts. At ngspice's default tolerances the same comparison read 6.3 dB.
+
+The small-signal model takes VIN as a second input (``amatchsizer/loop.py``,
+``supply_network``). Every source, bulk and gate capacitance on VIN injects,
+and the bias core is carried as live nodes, so that vbp moves with VIN as on
+transistors. The injections are grouped into paths by a rule of the topology:
+a diode-connected device with its source on VIN defines a line, and its path
+holds that device and every device gated from the line. This gives four paths:
+
+============  ======================================
+Path          Devices
+============  ======================================
+vbp line      MB3, MB4, MB5, M1, M12, M16
+nd line       M8, M9
+M10           M10
+MP            MP
+============  ======================================
+
+A path is switched off with every device whose gate voltage it references,
+because a quiet bias line alone moves against the sources of the devices it
+biases. In an ngspice run of the same linear network at typical, 0.1 mA and
+50 pF (``tests/test_supply.py``), quieting MB3 to MB5 alone reads 27.7 dB
+against 13.8 dB for the whole circuit, while quieting the whole vbp line moves
+it by under 0.1 dB. The
+network is linear, so each path's share adds up to the whole, and the path
+whose removal lowers the magnitude of VOUT/VIN most, with every other path on, dominates.
+
+``make sizing`` prints PSRR at 1 kHz, 10 kHz, 100 kHz and 1 MHz at all 2340
+load points and the dominant path at each (``build/ldo/sizing.md``, section
+Supply rejection). M10 dominates at all 2340. At 100 kHz Cm holds n1 to VOUT,
+so M10's source sees the whole of VIN against a quiet gate, and its current
+reaches the pass gate through nm and M13. With M10's injection off, the model
+reads 35.0 to 45.1 dB over the table corners (the pass device's own path);
+the other two paths move the figure by 0.1 dB or less. The worst point at
+every corner is 1.8 V, 10 mA, 100 pF, and load and CL move the 100 kHz figure
+by under 0.1 dB. Cc costs 0.1 dB there at typical (13.8 against 13.9 dB
+without it, in the same test file), far less than the plan's linear model
+said. The lever for the next design step is therefore the
+referencing of n1 against M10's source, which the plan already prefers for the
+falling line edge.
+
+Three checks hold the model. ``make proof`` runs the psrr bench at typical,
+2.5 V, 0.1 mA and 50 pF, and the model reads 13.81 dB against 13.77 dB on
+transistors (limit 3 dB). ``tests/test_supply.py`` holds the pass device's own
+path at 100 MHz against a hand calculation (ratio 0.92, limit 1.5), and the
+whole network, with no path off, with MP off and with the vbp line off, against
+ngspice runs of the same linear network. Below the loop's dominant pole the
+model is not to be trusted: at 1 mHz it reads 106 to 118 dB at the fast
+corners against 76 to 79 dB on transistors, because the nd-line and M10 paths
+cancel almost exactly there, and the result hangs on small errors in each
+device's output conductance. It is not used below 1 kHz.
+
+Line step
+~~~~~~~~~
+
+A 1.5 V step of VIN in 1 us is faster than the loop, and VOUT follows it by
+0.7 to 1.1 V on the rising edge and falls as far on the falling one:
+
+==========  ===================  ===================  ==================  ==================
+Corner      Deviation, 50 pF,    Rise / fall at that  Peak of VOUT,       Least VOUT on the
+            worst load (mV)      point (mV)           worst (V)           falling edge (V)
+==========  ===================  ===================  ==================  ==================
+typical     1035                 932 / 1035           2.137               0.138
+slow_cold   1163                 1086 / 1163          2.293               -0.012
+slow_hot    1068                 980 / 1068           2.188               0.097
+fast_hot    808                  715 / 808            1.918               0.373
+fast_cold   963                  843 / 963            2.046               0.216
+==========  ===================  ===================  ==================  ==================
+
+The worst peak and the least VOUT lie at 0.1 mA and 100 pF at every corner,
+and the deviation at 10 and 100 pF spans 800 to 1212 mV. Every point misses the
+stretch rows (100 mV), the project row of the peak (1.4 V) and the project row
+of the least VOUT on the falling edge (1.0 V), and each is listed. VOUT settles
+within 0.01 mV 10 us after each edge. The plan (amatchsizer architecture,
+section Fast paths) traces the edge to the charge that Cm and Cc move at VOUT
+while n1 and N2 follow VIN, and the dominant path above points the same way.
+
+Start-up and its second-review cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every start-up case ends inside the start-up row's window, 1.2001 to 1.2003 V
+at every corner, both supplies, 0 and 10 mA, and the held core starts within
+0.06 us of its release everywhere. The peaks and the pass-gate rule are
+another matter:
+
+==========  ==================  ================  ==================  ================  ===============
+Corner      10 us ramp: peak,   10 us ramp:       10 ms ramp: peak,   Dip: peak (V),    Held core:
+            worst CL (V)        pass margin (mV)  pass margin (mV)    pass margin (mV)  peak (V)
+==========  ==================  ================  ==================  ================  ===============
+typical     1.384               86                1.238, -515         1.635, -157       2.047
+slow_cold   1.419               53                1.295, -497         1.539, 29         2.007
+slow_hot    1.427               146               1.240, -371         1.481, 64         2.185
+fast_hot    1.365               131               1.217, -260         1.573, -186       2.094
+fast_cold   1.355               47                1.227, -550         1.566, -267       1.885
+==========  ==================  ================  ==================  ================  ===============
+
+Each figure is the worst over both supplies (and, for the 10 us ramp's peak,
+over 10, 50 and 100 pF at zero load); the pass margin is the pass device's
+threshold less its largest source-gate voltage while the first stage's tail
+carries under half its final current, at zero load, and it must stay above
+zero. The peak of the 10 us ramp misses 1.4 V at slow_cold and slow_hot at
+3.3 V, at every load capacitance (1.412 to 1.427 V), as finding 20 of the
+design review foresaw. The pass margin holds on the 10 us ramp, but on the
+10 ms ramp the pass device is driven up to 550 mV past its threshold before the
+first stage wakes, and through the dip at four of ten points. On the slow ramp
+this does not lift VOUT's peak above 1.295 V. The dip's return and the release of the held
+core both send VOUT well above 1.4 V at 3.3 V (up to 1.635 and 2.18 V), and
+the held core's peak moves with the time step (2.18 V at 20 and 10 ns, 2.23 V
+at 2 ns at slow_hot), so only its sign is certain. All of these are listed.
+Nothing in the circuit holds the pass gate at VIN while the first stage is
+off, which is the fix the section Start-up asks for, and no design value was
+changed here.
+
+``tests/test_supply_benches.py`` runs the startup, linestep and psrr benches
+once each and reads every figure a second time with ngspice's own ``meas``
+statements on the same run, which catches a swapped edge or window, and holds
+the startup bench's final VOUT against the dc bench at the same corner, supply
+and load within 1 mV.
 
 Matching sizer
 --------------
@@ -1053,7 +1242,9 @@ second stage, M21 and the compensation from the small-signal model, the loop
 and loadstep benches measure both probes and both load edges on the schematic
 at every corner, and ``make proof`` holds the model to the loop bench and is
 failed by the drop_cgg fault. The overshoot at 10 pF misses its project row at
-slow_hot and is listed. The other rules in this note belong to parts that are
-not built yet: the mc, startup, linestep, psrr and noise benches and the other
-layout cells. Each stays on the pending list until that part exists and meets
+slow_hot and is listed. The startup, linestep and psrr benches and the
+second-review start-up cases run at every corner, and the model takes VIN as
+an input and names the dominant supply path; their misses are listed. The
+other rules in this note belong to parts that are not built yet: the mc and
+noise benches and the other layout cells. Each stays on the pending list until that part exists and meets
 it.

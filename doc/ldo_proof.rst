@@ -43,24 +43,25 @@ fast_hot 3.3 V 10 mA 100 pF    N2-PG        89.8 deg at 38.5 MHz   90.3 deg at 3
 
 With either probe's loop opened the model has no right-half-plane pole at any of these points, so every margin above is a stability test.
 
-======================================  =======================  ============  ============  =====  =====  ======
-Figure                                  At                       Model         ngspice       Ratio  Limit  Result
-======================================  =======================  ============  ============  =====  =====  ======
-DC loop gain beta gm1 gm2 gmp R1 R2 RL  typical, 0 mA, 100 pF    8.923e+07     8.936e+07     1.002  1.4    agrees
-dominant pole 1/(gm2 gmp R1 R2 RL Cm)   typical, 0 mA, 100 pF    0.005551 Hz   0.005478 Hz   1.013  1.4    agrees
-crossover beta GBW = beta gm1/Cm        typical, 0 mA, 100 pF    4.953e+05 Hz  4.747e+05 Hz  1.043  1.4    agrees
-load-step undershoot estimate           slow_hot, 1.8 V, 10 pF   56.9 mV       68.26 mV      1.200  1.4    agrees
-load-step overshoot estimate            slow_hot, 1.8 V, 10 pF   148.9 mV      164 mV        1.101  1.4    agrees
-load-step undershoot estimate           slow_hot, 1.8 V, 50 pF   62.32 mV      77.77 mV      1.248  1.4    agrees
-load-step overshoot estimate            slow_hot, 1.8 V, 50 pF   134.4 mV      149.3 mV      1.111  1.4    agrees
-load-step undershoot estimate           slow_hot, 1.8 V, 100 pF  67.27 mV      82.37 mV      1.224  1.4    agrees
-load-step overshoot estimate            slow_hot, 1.8 V, 100 pF  124 mV        138.5 mV      1.117  1.4    agrees
-load-step undershoot estimate           fast_hot, 3.3 V, 10 pF   46.31 mV      59.33 mV      1.281  1.4    agrees
-load-step overshoot estimate            fast_hot, 3.3 V, 10 pF   91.93 mV      102.8 mV      1.119  1.4    agrees
-load-step undershoot estimate           fast_hot, 3.3 V, 50 pF   52.5 mV       67.39 mV      1.284  1.4    agrees
-load-step overshoot estimate            fast_hot, 3.3 V, 50 pF   80.99 mV      91.53 mV      1.130  1.4    agrees
-load-step undershoot estimate           fast_hot, 3.3 V, 100 pF  56.65 mV      69.45 mV      1.226  1.4    agrees
-load-step overshoot estimate            fast_hot, 3.3 V, 100 pF  73.86 mV      83.35 mV      1.128  1.4    agrees
-======================================  =======================  ============  ============  =====  =====  ======
+======================================  ==========================  ============  ============  ===================  =====  ======
+Figure                                  At                          Model         ngspice       Ratio or difference  Limit  Result
+======================================  ==========================  ============  ============  ===================  =====  ======
+DC loop gain beta gm1 gm2 gmp R1 R2 RL  typical, 0 mA, 100 pF       8.923e+07     8.936e+07     1.002                1.4    agrees
+dominant pole 1/(gm2 gmp R1 R2 RL Cm)   typical, 0 mA, 100 pF       0.005551 Hz   0.005478 Hz   1.013                1.4    agrees
+crossover beta GBW = beta gm1/Cm        typical, 0 mA, 100 pF       4.953e+05 Hz  4.747e+05 Hz  1.043                1.4    agrees
+load-step undershoot estimate           slow_hot, 1.8 V, 10 pF      56.9 mV       68.26 mV      1.200                1.4    agrees
+load-step overshoot estimate            slow_hot, 1.8 V, 10 pF      148.9 mV      164 mV        1.101                1.4    agrees
+load-step undershoot estimate           slow_hot, 1.8 V, 50 pF      62.32 mV      77.77 mV      1.248                1.4    agrees
+load-step overshoot estimate            slow_hot, 1.8 V, 50 pF      134.4 mV      149.3 mV      1.111                1.4    agrees
+load-step undershoot estimate           slow_hot, 1.8 V, 100 pF     67.27 mV      82.37 mV      1.224                1.4    agrees
+load-step overshoot estimate            slow_hot, 1.8 V, 100 pF     124 mV        138.5 mV      1.117                1.4    agrees
+load-step undershoot estimate           fast_hot, 3.3 V, 10 pF      46.31 mV      59.33 mV      1.281                1.4    agrees
+load-step overshoot estimate            fast_hot, 3.3 V, 10 pF      91.93 mV      102.8 mV      1.119                1.4    agrees
+load-step undershoot estimate           fast_hot, 3.3 V, 50 pF      52.5 mV       67.39 mV      1.284                1.4    agrees
+load-step overshoot estimate            fast_hot, 3.3 V, 50 pF      80.99 mV      91.53 mV      1.130                1.4    agrees
+load-step undershoot estimate           fast_hot, 3.3 V, 100 pF     56.65 mV      69.45 mV      1.226                1.4    agrees
+load-step overshoot estimate            fast_hot, 3.3 V, 100 pF     73.86 mV      83.35 mV      1.128                1.4    agrees
+PSRR at 100 kHz                         typical 2.5 V 0.1 mA 50 pF  13.81 dB      13.77 dB      +0.04 dB             3 dB   agrees
+======================================  ==========================  ============  ============  ===================  =====  ======
 
 Every pair agrees.

@@ -253,3 +253,29 @@ def test_check_at_one_corner(reg):
         assert r["paths"][r["dominant"]]["off_db"] == max(p["off_db"] for p in r["paths"].values())
     text = supply.report(supply.summary(rows, 0.5))
     assert "| tt 27 C | 1.8 |" in text and "| tt 27 C | 3.3 |" in text and "Dominant path" in text
+
+
+# ---------------------------------------------------------------- the plan's warning, and Cc's cost
+
+def test_quiet_bias_core_alone_misleads(typical, tmp_path):
+    """Quieting the bias core alone moves vbp against the sources of M1, M12 and M16, so it
+    reads far from the whole circuit, while the whole vbp line barely moves it."""
+    devices, values = typical
+    readings = {}
+    for label, quiet in (("core", ("MB3", "MB4", "MB5")), ("line", loop.PATHS["vbp line"]), ("none", ())):
+        folder = tmp_path / label
+        folder.mkdir()
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        text = deck(devices, values, "Vin", grounds=loop.SUPPLY_GROUNDS, names=loop.SUPPLY_ELEMENTS, quiet=quiet)
+        freq, vectors = run_ngspice(folder, "Vin", text)
+        k = int(np.argmin(np.abs(np.log10(freq / 1e5))))
+        readings[label] = loop.psrr_db(vectors["vout"][k])
+    assert abs(readings["line"] - readings["none"]) < 0.5
+    assert readings["core"] - readings["none"] > 6.0, readings
+
+
+def test_cc_costs_little_supply_rejection_at_100_khz(typical):
+    devices, values = typical
+    with_cc = loop.psrr_db(loop.supply_gain(devices, values, [1e5])[0])
+    without = loop.psrr_db(loop.supply_gain(devices, {**values, "CC": 1e-18}, [1e5])[0])
+    assert 0.0 < without - with_cc < 0.5, (with_cc, without)
