@@ -352,8 +352,10 @@ margin is therefore not a stability test. At one point (typical, zero load,
 100 pF) the proof holds the closed forms of the DC loop gain, the dominant pole
 and beta GBW to the VOUT-VSENSE probe on transistors, and at slow_hot 1.8 V and
 fast_hot 3.3 V it holds the sizing's load-step estimate to the loadstep bench,
-each within a factor of 1.4. It fails on any miss or any figure it cannot read,
-and on a pass it writes the tables below. CI runs it. The -180 degree frequency
+each within a factor of 1.4. It also runs the psrr bench at typical, 0.1 mA and
+50 pF and holds the model's PSRR at 100 kHz to it within 3 dB (section Supply
+rejection and supply transients). It fails on any miss or any figure it cannot
+read, and on a pass it writes the tables below. CI runs it. The -180 degree frequency
 is the figure that moves with the gate capacitance: a first run without the
 divider's body capacitance in the model missed it at 10 mA and 10 pF (7.36
 against 4.88 MHz at typical, 8.26 against 5.47 MHz at fast_hot), and every pair

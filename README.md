@@ -69,7 +69,7 @@ The start-up benches begin at VIN = 0, where the operating point is trivial, so 
 
 ## DC sizing
 
-`make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a copy of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor (V(nt) from the operating point plus M14's saturation voltage at its boosted current), or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. A lookup outside the tables' axes fails, except where the sizing evaluates each device's row; there it is taken at the edge of the axis, and `build/ldo/sizing.md` lists every such lookup of the chosen design. After sizing, every MOS device with an operating point is run once directly in ngspice at one unit's W, L and fingers and its own bias at tt, 27 C, and the pass device again at 10 mA. `make sizing` prints the table's ID/W, gm/ID and Cgg/W beside the direct figures (also in `build/ldo/devices.md`) and fails when ID/W or gm/ID differs by more than 10 %, unless a `[[listed_device_miss]]` entry in the design file names the device, the figure and its error. The stability sizing comes last. The small-signal model (`amatchsizer/loop.py`) builds the regulator's network device by device from the operating points, with the pass device's gate capacitances at each load, and reads the loop gain at two probes by Middlebrook double injection: between VOUT and VSENSE, and between N2 and PG. It also counts right-half-plane poles of the closed loop and of each probe's open system, and gives the closed forms of the thesis's section 4.1.2. A reduced large-signal model (`amatchsizer/loadstep.py`) estimates both edges of the 0.1 to 10 mA load step. The search (`amatchsizer/stability.py`) takes the second stage's currents, M21's units and Cc from the lists in `designs/ldo.toml`, cheapest quiescent current first, places Cm and Ct (p1 = 2 GBW, p2 = 4 GBW at zero load and 100 pF), and keeps the first candidate that holds, at zero and 25 log-spaced loads from 1 uA to 10 mA, CL of 10, 50 and 100 pF, 1.8 and 3.3 V and every table corner, both placement ratios, at least 45 degrees at both probes, no closed-loop right-half-plane pole, both load-step edges under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V, the quiescent current and the MIM area. It prints its time, and `make sizing` fails on a missed constraint unless a `[[listed_stability_miss]]` entry names it with its best figure. The regulator's design note, sections Small-signal model and pole placement and Stability sizing, gives the result, and its section Loop measurement gives the benches and the proof. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
+`make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a copy of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor (V(nt) from the operating point plus M14's saturation voltage at its boosted current), or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. A lookup outside the tables' axes fails, except where the sizing evaluates each device's row; there it is taken at the edge of the axis, and `build/ldo/sizing.md` lists every such lookup of the chosen design. After sizing, every MOS device with an operating point is run once directly in ngspice at one unit's W, L and fingers and its own bias at tt, 27 C, and the pass device again at 10 mA. `make sizing` prints the table's ID/W, gm/ID and Cgg/W beside the direct figures (also in `build/ldo/devices.md`) and fails when ID/W or gm/ID differs by more than 10 %, unless a `[[listed_device_miss]]` entry in the design file names the device, the figure and its error. The stability sizing comes last. The small-signal model (`amatchsizer/loop.py`) builds the regulator's network device by device from the operating points, with the pass device's gate capacitances at each load, and reads the loop gain at two probes by Middlebrook double injection: between VOUT and VSENSE, and between N2 and PG. It also counts right-half-plane poles of the closed loop and of each probe's open system, and gives the closed forms of the thesis's section 4.1.2. A reduced large-signal model (`amatchsizer/loadstep.py`) estimates both edges of the 0.1 to 10 mA load step. The search (`amatchsizer/stability.py`) takes the second stage's currents, M21's units and Cc from the lists in `designs/ldo.toml`, cheapest quiescent current first, places Cm and Ct (p1 = 2 GBW, p2 = 4 GBW at zero load and 100 pF), and keeps the first candidate that holds, at zero and 25 log-spaced loads from 1 uA to 10 mA, CL of 10, 50 and 100 pF, 1.8 and 3.3 V and every table corner, both placement ratios, at least 45 degrees at both probes, no closed-loop right-half-plane pole, both load-step edges under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V, the quiescent current and the MIM area. It prints its time, and `make sizing` fails on a missed constraint unless a `[[listed_stability_miss]]` entry names it with its best figure. The same model also takes VIN as an input (`supply_network` in `amatchsizer/loop.py`, with the bias core's nodes live), and `amatchsizer/supply.py` prints its PSRR at 1 kHz to 1 MHz at every one of those load points and names the supply path whose removal lowers VOUT/VIN most at 100 kHz. The regulator's design note, sections Small-signal model and pole placement and Stability sizing, gives the result, and its section Loop measurement gives the benches and the proof. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
 
 ## Matching sizer
 
@@ -94,7 +94,7 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 | `benches` | netlists the testbenches under `benches` with xschem into `build/benches`, against the symbol in `build/schematic` |
 | `check` | runs the structure check on every drawn cell (end dummies on every row, one centroid for both devices) |
 | `dc-start` | holds the regulator's bias core at zero current at every limits corner, at 1.8 and 3.3 V, and fails unless it starts |
-| `proof` | runs the loop bench and the small-signal model at 0, 0.1 and 10 mA, 10 and 100 pF, at the typical, slow_cold and fast_hot corners, holds crossover, phase margin, gain margin and the -180 degree frequency of both probes to each other, holds the closed forms and the load-step estimate to ngspice, and on a pass writes the tables to `doc/ldo_proof.rst` (`WORKERS=N` caps the parallel ngspice runs) |
+| `proof` | runs the loop bench and the small-signal model at 0, 0.1 and 10 mA, 10 and 100 pF, at the typical, slow_cold and fast_hot corners, holds crossover, phase margin, gain margin and the -180 degree frequency of both probes to each other, holds the closed forms and the load-step estimate to ngspice and the model's PSRR at 100 kHz to the psrr bench, and on a pass writes the tables to `doc/ldo_proof.rst` (`WORKERS=N` caps the parallel ngspice runs) |
 | `test` | builds the tables, the sizing, the schematic and the benches, then runs the tests with pytest |
 | `signoff` | builds the cells, netlists, regulator schematic, benches and resistor table, then runs `signoff run signoff/ldo.toml` |
 
