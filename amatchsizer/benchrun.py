@@ -376,43 +376,64 @@ def _at(time, values, t):
     return float(np.interp(t, time, values))
 
 
-def step_figures(result, pulse):
-    """Both edges' deviation from the value before the edge, the settling error from the
-    value at the end of each hold, and the lowest pass-gate voltage."""
-    data = _table(result.folder / STEP_FILE, 4)
-    time, vout, gate = data[:, 0], data[:, 1], data[:, 3]
-    if not np.allclose(data[:, 0], data[:, 2]):
-        raise BenchError(f"{result.folder / STEP_FILE}: the two vectors are on different time points")
+def _waves(path, count):
+    """Time and count vectors of a wrdata file, which must share one rising time axis."""
+    data = _table(path, 2 * count)
+    time = data[:, 0]
+    if not all(np.allclose(time, data[:, k]) for k in range(2, 2 * count, 2)):
+        raise BenchError(f"{path}: the vectors are on different time points")
     if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{result.folder / STEP_FILE}: time does not rise")
-    check_operating_point(result, float(vout[0]))
+        raise BenchError(f"{path}: time does not rise")
+    return time, [data[:, 2 * k + 1] for k in range(count)]
+
+
+@dataclass(frozen=True)
+class Edges:
+    """VOUT around a pulse's two edges: the value before each, the windows from each edge on,
+    and the settling error of each hold from SETTLE_AFTER_S after its edge."""
+
+    before_rise: float
+    before_fall: float
+    high: np.ndarray
+    low: np.ndarray
+    settle_rise: float
+    settle_fall: float
+
+
+def edges(path, time, vout, pulse):
     (rise_start, rise_end), (fall_start, fall_end) = pulse.edges
     stop = time[-1]
     if fall_end + SETTLE_AFTER_S >= stop or rise_end + SETTLE_AFTER_S >= fall_start:
-        raise BenchError(f"{result.folder / STEP_FILE}: the run ends at {stop:g} s, too soon after the "
+        raise BenchError(f"{path}: the run ends at {stop:g} s, too soon after the "
                          f"edges at {rise_start:g} and {fall_start:g} s")
 
     def window(start, end):
         keep = (time >= start) & (time <= end)
         if np.count_nonzero(keep) < 2:
-            raise BenchError(f"{result.folder / STEP_FILE}: fewer than two points between {start:g} and {end:g} s")
+            raise BenchError(f"{path}: fewer than two points between {start:g} and {end:g} s")
         return keep
 
-    before_rise = _at(time, vout, rise_start)
     before_fall = _at(time, vout, fall_start)
-    low = window(rise_start, fall_start)
-    high = window(fall_start, stop)
-    settled_high = window(rise_end + SETTLE_AFTER_S, fall_start)
-    settled_low = window(fall_end + SETTLE_AFTER_S, stop)
-    settle_rise = np.max(np.abs(vout[settled_high] - before_fall))
-    settle_fall = np.max(np.abs(vout[settled_low] - vout[-1]))
-    return {"undershoot_mv": 1e3 * (before_rise - np.min(vout[low])),
-            "overshoot_mv": 1e3 * (np.max(vout[high]) - before_fall),
-            "settle_mv": 1e3 * max(settle_rise, settle_fall),
-            "settle_rise_mv": 1e3 * settle_rise,
-            "settle_fall_mv": 1e3 * settle_fall,
-            "vout_light_v": before_rise,
-            "vout_heavy_v": before_fall,
+    return Edges(_at(time, vout, rise_start), before_fall, window(rise_start, fall_start),
+                 window(fall_start, stop),
+                 float(np.max(np.abs(vout[window(rise_end + SETTLE_AFTER_S, fall_start)] - before_fall))),
+                 float(np.max(np.abs(vout[window(fall_end + SETTLE_AFTER_S, stop)] - vout[-1]))))
+
+
+def step_figures(result, pulse):
+    """Both edges' deviation from the value before the edge, the settling error from the
+    value at the end of each hold, and the lowest pass-gate voltage."""
+    path = result.folder / STEP_FILE
+    time, (vout, gate) = _waves(path, 2)
+    check_operating_point(result, float(vout[0]))
+    e = edges(path, time, vout, pulse)
+    return {"undershoot_mv": 1e3 * (e.before_rise - np.min(vout[e.high])),
+            "overshoot_mv": 1e3 * (np.max(vout[e.low]) - e.before_fall),
+            "settle_mv": 1e3 * max(e.settle_rise, e.settle_fall),
+            "settle_rise_mv": 1e3 * e.settle_rise,
+            "settle_fall_mv": 1e3 * e.settle_fall,
+            "vout_light_v": e.before_rise,
+            "vout_heavy_v": e.before_fall,
             "n2_min_v": float(np.min(gate))}
 
 
@@ -451,15 +472,9 @@ def start_figures(result, ramp_end, release=None):
     falling edge) writes vbn as a sixth vector, and the core must have been held at VSS from
     the ramp's end until the release starts.
     """
-    columns = 12 if release is not None else 10
-    data = _table(result.folder / START_FILE, columns)
-    time = data[:, 0]
-    if not all(np.allclose(time, data[:, k]) for k in range(2, columns, 2)):
-        raise BenchError(f"{result.folder / START_FILE}: the vectors are on different time points")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{result.folder / START_FILE}: time does not rise")
-    vout, vin, gate = data[:, 1], data[:, 3], data[:, 5]
-    tail, threshold = np.abs(data[:, 7]), np.abs(data[:, 9])
+    time, vectors = _waves(result.folder / START_FILE, 6 if release is not None else 5)
+    vout, vin, gate = vectors[:3]
+    tail, threshold = np.abs(vectors[3]), np.abs(vectors[4])
     last = ramp_end if release is None else max(ramp_end, release[1])
     read = last + READ_AFTER_S
     if time[-1] < read * (1.0 - 1e-9):
@@ -481,7 +496,7 @@ def start_figures(result, ramp_end, release=None):
                "pass_off_margin_mv": 1e3 * (vth - vsg),
                "tail_ua": 1e6 * settled_tail}
     if release is not None:
-        core = data[:, 11]
+        core = vectors[5]
         held = (time > ramp_end) & (time < release[0])
         if not np.any(held):
             raise BenchError(f"{result.folder / START_FILE}: no point between the ramp's end and the release")
@@ -499,40 +514,19 @@ def start_figures(result, ramp_end, release=None):
 def line_figures(result, pulse):
     """Each edge's deviation from the value before it, the peak of VOUT over the run, its
     least value from the falling edge on, and the settling error after each edge."""
-    data = _table(result.folder / LINE_FILE, 6)
-    time, vout = data[:, 0], data[:, 1]
-    if not (np.allclose(time, data[:, 2]) and np.allclose(time, data[:, 4])):
-        raise BenchError(f"{result.folder / LINE_FILE}: the vectors are on different time points")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{result.folder / LINE_FILE}: time does not rise")
+    path = result.folder / LINE_FILE
+    time, (vout, _vin, _gate) = _waves(path, 3)
     check_operating_point(result, float(vout[0]))
-    (rise_start, rise_end), (fall_start, fall_end) = pulse.edges
-    stop = time[-1]
-    if fall_end + SETTLE_AFTER_S >= stop or rise_end + SETTLE_AFTER_S >= fall_start:
-        raise BenchError(f"{result.folder / LINE_FILE}: the run ends at {stop:g} s, too soon after the "
-                         f"edges at {rise_start:g} and {fall_start:g} s")
-
-    def window(start, end):
-        keep = (time >= start) & (time <= end)
-        if np.count_nonzero(keep) < 2:
-            raise BenchError(f"{result.folder / LINE_FILE}: fewer than two points between {start:g} and {end:g} s")
-        return keep
-
-    before_rise = _at(time, vout, rise_start)
-    before_fall = _at(time, vout, fall_start)
-    high = window(rise_start, fall_start)
-    low = window(fall_start, stop)
-    rise = np.max(np.abs(vout[high] - before_rise))
-    fall = np.max(np.abs(vout[low] - before_fall))
-    settle_rise = np.max(np.abs(vout[window(rise_end + SETTLE_AFTER_S, fall_start)] - before_fall))
-    settle_fall = np.max(np.abs(vout[window(fall_end + SETTLE_AFTER_S, stop)] - vout[-1]))
+    e = edges(path, time, vout, pulse)
+    rise = np.max(np.abs(vout[e.high] - e.before_rise))
+    fall = np.max(np.abs(vout[e.low] - e.before_fall))
     return {"deviation_mv": 1e3 * max(rise, fall),
             "deviation_rise_mv": 1e3 * rise,
             "deviation_fall_mv": 1e3 * fall,
             "vout_peak": float(np.max(vout)),
-            "vout_min": float(np.min(vout[low])),
-            "settle_rise_mv": 1e3 * settle_rise,
-            "settle_fall_mv": 1e3 * settle_fall}
+            "vout_min": float(np.min(vout[e.low])),
+            "settle_rise_mv": 1e3 * e.settle_rise,
+            "settle_fall_mv": 1e3 * e.settle_fall}
 
 
 # ---------------------------------------------------------------- supply rejection
