@@ -14,13 +14,13 @@ SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py
 	amatchsizer/topology.py amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py \
 	amatchsizer/stability.py amatchsizer/loop.py amatchsizer/loadstep.py amatchsizer/devicecheck.py amatchsizer/supply.py \
 	signoff/ldo.limits.toml $(TABLES)
-BENCHES := dc loop loadstep startup startslow startdip startzero linestep psrr
+BENCHES := dc mc loop loadstep startup startslow startdip startzero linestep psrr
 
 # a step that fails, such as a sizing that misses a budget, leaves no target behind
 .DELETE_ON_ERROR:
 
 .PHONY: all setup layout netlist schematic benches check dc-start tables tables-check resistor-mismatch \
-	sizing mc-stage1 proof test signoff pending clean
+	sizing mc-stage1 mc-long proof test signoff pending clean
 
 all: tables resistor-mismatch sizing layout netlist schematic benches
 
@@ -91,6 +91,11 @@ proof: $(SIZING) schematic benches
 # 300 samples of each case, outside CI; the tests run 40
 mc-stage1: $(SIZING)
 	$(PYTHON) -m amatchsizer mc-stage1 $(SIZING) build/ldo/mc_stage1 $(if $(WORKERS),--workers $(WORKERS))
+
+# the whole regulator, 300 samples clean and with the pair quartered, outside CI; the tests run 40
+mc-long: schematic benches
+	$(PYTHON) -m amatchsizer mc-long $(SIZING) signoff/ldo.limits.toml build/benches/mc.spice build/netlist/ldo.spice \
+		build/ldo/mc_long $(if $(WORKERS),--workers $(WORKERS))
 
 test: tables sizing benches
 	$(PYTHON) -m pytest -q tests

@@ -13,6 +13,8 @@ STEPS = {
     "resistor-mismatch": "-> table file of rppd and rhigh mismatch from kit Monte Carlo",
     "sizing": "design file, folder of the device tables -> folder for sizing.json and sizing.md",
     "mc-stage1": "sizing.json -> folder for the first stage's Monte Carlo runs and report",
+    "mc-long": "sizing.json, limits file, mc bench netlist, regulator netlist -> folder for the "
+               "regulator's Monte Carlo runs, clean and with the pair quartered, and their report",
     "schematic": "sizing.json -> folder for the regulator's ldo.sch, ldo.sym and ldo.spice",
     "bench": "testbench schematic, folder of the regulator's symbol -> folder for its netlist",
     "dc-start": "limits file, regulator netlist -> folder for the DC start-up runs and report",
@@ -29,7 +31,7 @@ STEPS = {
 
 # how many paths each step takes; tables-check takes one or more case files before its folder
 BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench")
-PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "proof": 6,
+PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "proof": 6, "mc-long": 5,
          **{step: 1 for step in BENCH_STEPS}}
 AT_LEAST = {"tables-check": 2}
 
@@ -146,6 +148,14 @@ def mc_stage1_step(source, outdir, samples, workers):
     return 0 if all(outcome.agrees for outcome in outcomes.values()) else 1
 
 
+def mc_long_step(sizing, limits, bench, netlist, outdir, samples, workers):
+    from . import mclong
+
+    outcomes = mclong.study(sizing, limits, bench, netlist, outdir, samples, workers)
+    print((outdir / "report.md").read_text().split("\n", 1)[1], end="")
+    return 0 if all(outcome.agrees for outcome in outcomes) else 1
+
+
 def schematic_step(source, outdir):
     from . import schematic
 
@@ -227,9 +237,9 @@ def main(argv=None):
     parser.add_argument("paths", nargs="+", metavar="PATH",
                         help="design, table or case file, then the folder that the step writes or reads")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs of resistor-mismatch, "
-                        "mc-stage1, dc-start and proof (default: every CPU that this process may use)")
+                        "mc-stage1, mc-long, dc-start and proof (default: every CPU that this process may use)")
     parser.add_argument("--samples", type=int, default=300,
-                        help="Monte Carlo samples of mc-stage1 (default 300)")
+                        help="Monte Carlo samples of mc-stage1 and mc-long (default 300)")
     args = parser.parse_args(argv)
     count = PATHS.get(args.step, 2)
     if args.step in AT_LEAST:
@@ -251,6 +261,8 @@ def main(argv=None):
             return signoff_bench(args.step, Path(args.paths[0]))
         if args.step == "proof":
             return proof_step(*(Path(path) for path in args.paths), args.workers)
+        if args.step == "mc-long":
+            return mc_long_step(*(Path(path) for path in args.paths), args.samples, args.workers)
         if args.step == "dc-start":
             return dc_start_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]), args.workers)
         source, outdir = args.paths[0], Path(args.paths[1])

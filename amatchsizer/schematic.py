@@ -301,8 +301,12 @@ def check_netlist(text, elements):
 
 def build(source, outdir):
     """ldo.sch, ldo.sym and ldo.spice in outdir from the sizing file source."""
-    sizes = load_sizes(source)
-    source_name = Path(source).name
+    return build_sizes(load_sizes(source), Path(source).name, outdir)
+
+
+def build_sizes(sizes, source_name, outdir):
+    """ldo.sch, ldo.sym and ldo.spice in outdir from device rows, named after source_name."""
+    check_sizes(sizes, source_name)
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     schematic = outdir / f"{CELL}.sch"
