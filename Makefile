@@ -14,7 +14,7 @@ SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/sizing.py
 	amatchsizer/topology.py amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py \
 	amatchsizer/stability.py amatchsizer/loop.py amatchsizer/loadstep.py amatchsizer/devicecheck.py amatchsizer/supply.py \
 	signoff/ldo.limits.toml $(TABLES)
-BENCHES := dc loop loadstep startup startslow startdip startzero linestep psrr
+BENCHES := dc loop loadstep startup startslow startdip startzero linestep psrr noise
 
 # a step that fails, such as a sizing that misses a budget, leaves no target behind
 .DELETE_ON_ERROR:
