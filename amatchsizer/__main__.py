@@ -23,12 +23,14 @@ STEPS = {
                      "as loop-bench",
     "linestep-bench": "line-step bench netlist; a signoff command bench, as loop-bench",
     "psrr-bench": "supply-rejection bench netlist; a signoff command bench, as loop-bench",
+    "noise-bench": "output-noise bench netlist; a signoff command bench, as loop-bench, which also "
+                   "names the largest contributors",
     "proof": "design file, sizing.json, folder of the device tables, folder of the bench netlists, "
              "regulator netlist -> folder for the proof's runs and report",
 }
 
 # how many paths each step takes; tables-check takes one or more case files before its folder
-BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench")
+BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench", "noise-bench")
 PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "proof": 6,
          **{step: 1 for step in BENCH_STEPS}}
 AT_LEAST = {"tables-check": 2}
@@ -185,6 +187,7 @@ def signoff_bench(kind, bench):
     text = Path(bench).read_text()
     cells = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]) / Path(bench).stem
+    lines = []
     if kind == "startup-bench":
         events = benchrun.start_events(text, benchrun.parameter(header, "vdd"))
         figures = benchrun.start_figures(benchrun.run(bench, header, cells, folder, sweep=False), *events)
@@ -193,13 +196,15 @@ def signoff_bench(kind, bench):
         figures = benchrun.line_figures(benchrun.run(bench, header, cells, folder, start_v=pulse.low), pulse)
     elif kind == "psrr-bench":
         figures = benchrun.psrr_figures(benchrun.run(bench, header, cells, folder))
+    elif kind == "noise-bench":
+        figures, lines = benchrun.noise_figures(benchrun.run(bench, header, cells, folder))
     elif kind == "loop-bench":
         figures = benchrun.loop_figures(*benchrun.loop_gains(benchrun.run(bench, header, cells, folder)))
     else:
         result = benchrun.run(bench, header, cells, folder)
         figures = benchrun.step_figures(result, benchrun.load_pulse(text))
     print(benchrun.printed(figures), end="")
-    for note in benchrun.notes(figures):
+    for note in lines + benchrun.notes(figures):
         print(note)
     return 0
 

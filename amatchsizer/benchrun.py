@@ -37,6 +37,9 @@ START_FILE = "startup.txt"
 LINE_FILE = "linestep.txt"
 PSRR_AC_FILE = "psrr_ac.txt"
 PSRR_DC_FILE = "psrr_dc.txt"
+NOISE_OP_FILE = "noise_op.txt"
+NOISE_DENSITY_FILE = "noise_density.txt"
+NOISE_INTEGRATED_FILE = "noise_integrated.txt"
 
 # the psrr bench's AC grid, and the band in which its worst gain is read
 PSRR_LOW_HZ = 1e-3
@@ -46,6 +49,13 @@ PSRR_AT_HZ = 1e5
 PSRR_BAND_HZ = (10.0, 1e7)
 # the psrr bench writes its DC sweep as VOUT's offset from this value, in microvolts
 PSRR_DC_OFFSET_V = 1.2
+
+# the noise bench's grid and band; ngspice's own integral, our integral of its density and
+# the sum of its sources must agree this closely, in rms
+NOISE_BAND_HZ = (10.0, 1e6)
+NOISE_PER_DECADE = 20
+NOISE_AGREEMENT = 0.02
+NOISE_CONTRIBUTORS = 5
 
 # a DC slope below this (-180 dB) is taken as no slope at all
 SLOPE_LEAST = 1e-9
@@ -584,3 +594,143 @@ def psrr_figures(result):
             "gain_lowest_hz_db": float(gain_db[0]),
             "dc_slope_db": 20.0 * math.log10(abs(slope)),
             "lowfreq_error_db": abs(20.0 * math.log10(abs(ratio)))}
+
+
+# ---------------------------------------------------------------- noise
+
+def band_power(freq, density):
+    """Integral of a power density over freq, taking each interval as a power law in
+    frequency, which is exact for flat and 1/f spectra. An interval with a zero end is
+    taken as a straight line."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size < 2 or freq.size != density.size:
+        raise BenchError("a noise density needs two or more points, one for each frequency")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise BenchError("the frequencies of a noise density must be positive and rise")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise BenchError("a noise density that is negative or not finite")
+    total = 0.0
+    for f0, f1, s0, s1 in zip(freq[:-1], freq[1:], density[:-1], density[1:]):
+        if s0 == 0 or s1 == 0:
+            total += 0.5 * (s0 + s1) * (f1 - f0)
+            continue
+        ratio = math.log(f1 / f0)
+        slope = math.log(s1 / s0) / ratio + 1.0
+        if abs(slope) * ratio < 1e-9:
+            total += s0 * f0 * ratio
+        else:
+            total += s0 * f0 * math.expm1(slope * ratio) / slope
+    return total
+
+
+def noise_frequencies():
+    return loop.frequencies(NOISE_BAND_HZ[0], NOISE_BAND_HZ[1], NOISE_PER_DECADE)
+
+
+def noise_integrals(path):
+    """Every name = value line of ngspice's integrated noise, in file order; the names of
+    the OSDI devices' sources hold spaces, and PSP names two of its sources flicker."""
+    if not Path(path).is_file():
+        raise BenchError(f"the bench wrote no {Path(path).name}")
+    found = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S.*?)\s+=\s+(\S+)\s*", line)
+        if match is None:
+            raise BenchError(f"{path}: an unread line {line!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"{path}: {match[1]} is not a number ({match[2]!r})") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {match[1]} is not finite")
+        found.append((match[1], value))
+    return found
+
+
+def device_name(instance):
+    """The regulator's own device of a noise instance, with its unit index dropped
+    (n.x1.xm2_3.nsg13_hv_pmos is M2, r.x1.xcc_1.r1 is CC)."""
+    path = instance.split(".")[1:] or [instance]
+    word = path[1] if len(path) > 1 else path[0]
+    if word.startswith("x"):
+        word = word[1:]
+    return re.sub(r"_\d+$", "", word).upper()
+
+
+def noise_sources(integrals):
+    """Each device's integrated output noise in V^2 and its count of instances, from
+    ngspice's integral of every source.
+
+    ngspice also writes a total for each instance, but for the kit's OSDI devices that
+    figure does not add up from the instance's own sources, so the sources are summed
+    here and the instance totals are left out. An instance's total is the name that
+    starts the names of its sources.
+    """
+    names = {name for name, _ in integrals if name.startswith("onoise_total_")}
+
+    def owner(name):
+        cuts = [match.start() for match in re.finditer("_", name)]
+        return next((name[:cut] for cut in reversed(cuts) if name[:cut] in names), None)
+
+    owners = {name: owner(name) for name in names}
+    instances = {found for found in owners.values() if found}
+    power, units = {}, {}
+    for name, value in integrals:
+        if name not in names or name in instances:
+            continue
+        instance = owners[name] or name
+        device = device_name(instance[len("onoise_total_"):])
+        power[device] = power.get(device, 0.0) + value ** 2
+        units.setdefault(device, set()).add(instance)
+    if not power:
+        raise BenchError("ngspice wrote no noise source's integral")
+    return power, {device: len(found) for device, found in units.items()}
+
+
+def largest(power, count=NOISE_CONTRIBUTORS):
+    """The count largest entries of power, largest first, ties in name order."""
+    return sorted(power.items(), key=lambda item: (-item[1], item[0]))[:count]
+
+
+def noise_figures(result):
+    """The output noise integrated over the band, and plain lines for ngspice's own integral
+    and the largest contributors by device.
+
+    ngspice's integral, ours of its density and the sum of its sources must agree within
+    NOISE_AGREEMENT.
+    """
+    check_operating_point(result, _table_op(result.folder / NOISE_OP_FILE))
+    path = result.folder / NOISE_DENSITY_FILE
+    data = _table(path, 2)
+    freq = noise_frequencies()
+    if data.shape[0] != freq.size or not np.allclose(data[:, 0], freq, rtol=1e-6):
+        raise BenchError(f"{path}: not on the grid of {freq.size} points from {NOISE_BAND_HZ[0]:g} "
+                         f"to {NOISE_BAND_HZ[1]:g} Hz")
+    ours = math.sqrt(band_power(data[:, 0], data[:, 1] ** 2))
+
+    integrals = noise_integrals(result.folder / NOISE_INTEGRATED_FILE)
+    totals = [value for name, value in integrals if name == "onoise_total"]
+    if len(totals) != 1:
+        raise BenchError(f"{result.folder / NOISE_INTEGRATED_FILE}: {len(totals)} values of onoise_total")
+    total = totals[0]
+    if total <= 0 or ours <= 0:
+        raise BenchError(f"{result.folder}: the output noise is not positive (ngspice {total:g} V, "
+                         f"the density {ours:g} V)")
+    power, units = noise_sources(integrals)
+    summed = math.sqrt(sum(power.values()))
+    for name, value in (("the integral of the density", ours), ("the sum of the sources", summed)):
+        if abs(value / total - 1.0) > NOISE_AGREEMENT:
+            raise BenchError(f"{result.folder}: {name} reads {1e6 * value:.3f} uVrms against ngspice's "
+                             f"own {1e6 * total:.3f} uVrms")
+
+    band = f"{NOISE_BAND_HZ[0]:g} Hz to {NOISE_BAND_HZ[1] / 1e6:g} MHz"
+    lines = [f"noise: ngspice integrates {1e6 * total:.2f} uVrms from {band}, the written density "
+             f"{1e6 * ours:.2f} uVrms"]
+    for rank, (device, value) in enumerate(largest(power), 1):
+        count = f" ({units[device]} units)" if units[device] > 1 else ""
+        lines.append(f"noise contributor {rank}: {device}{count} {1e6 * math.sqrt(value):.2f} uVrms "
+                     f"({100 * value / summed ** 2:.1f} %)")
+    return {"noise_uvrms": 1e6 * ours}, lines
