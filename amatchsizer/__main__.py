@@ -25,13 +25,15 @@ STEPS = {
     "psrr-bench": "supply-rejection bench netlist; a signoff command bench, as loop-bench",
     "noise-bench": "output-noise bench netlist; a signoff command bench, as loop-bench, which also "
                    "names the largest contributors",
+    "noise-estimate": "limits file, sizing.json -> folder for the one-device noise runs; prints the first "
+                      "stage's output noise by hand at the typical corner",
     "proof": "design file, sizing.json, folder of the device tables, folder of the bench netlists, "
              "regulator netlist -> folder for the proof's runs and report",
 }
 
 # how many paths each step takes; tables-check takes one or more case files before its folder
 BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench", "noise-bench")
-PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "proof": 6,
+PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "noise-estimate": 3, "proof": 6,
          **{step: 1 for step in BENCH_STEPS}}
 AT_LEAST = {"tables-check": 2}
 
@@ -209,6 +211,19 @@ def signoff_bench(kind, bench):
     return 0
 
 
+def noise_estimate_step(limits, sizing, outdir):
+    import json
+
+    from . import benchrun, noise, regulator
+
+    corners = {corner.name: corner for corner in regulator.limits_corners(limits)}
+    if "typical" not in corners:
+        raise noise.NoiseError(f"{limits} has no corner named typical")
+    outcome = noise.estimate(json.loads(Path(sizing).read_text()), benchrun.header(corners["typical"], {}), outdir)
+    print(noise.report(outcome), end="")
+    return 0
+
+
 def proof_step(design, sizing, tables, benches, netlist, outdir, workers):
     from . import proof
 
@@ -256,6 +271,8 @@ def main(argv=None):
             return signoff_bench(args.step, Path(args.paths[0]))
         if args.step == "proof":
             return proof_step(*(Path(path) for path in args.paths), args.workers)
+        if args.step == "noise-estimate":
+            return noise_estimate_step(*(Path(path) for path in args.paths))
         if args.step == "dc-start":
             return dc_start_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]), args.workers)
         source, outdir = args.paths[0], Path(args.paths[1])
