@@ -25,13 +25,17 @@ STEPS = {
                      "as loop-bench",
     "linestep-bench": "line-step bench netlist; a signoff command bench, as loop-bench",
     "psrr-bench": "supply-rejection bench netlist; a signoff command bench, as loop-bench",
+    "noise-bench": "output-noise bench netlist; a signoff command bench, as loop-bench, which also "
+                   "names the largest contributors",
+    "noise-estimate": "limits file, sizing.json -> folder for the one-device noise runs; prints the first "
+                      "stage's output noise by hand at the typical corner",
     "proof": "design file, sizing.json, folder of the device tables, folder of the bench netlists, "
              "regulator netlist -> folder for the proof's runs and report",
 }
 
 # how many paths each step takes; tables-check takes one or more case files before its folder
-BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench")
-PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "proof": 6, "mc-long": 5,
+BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench", "noise-bench")
+PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "noise-estimate": 3, "proof": 6, "mc-long": 5,
          **{step: 1 for step in BENCH_STEPS}}
 AT_LEAST = {"tables-check": 2}
 
@@ -195,6 +199,7 @@ def signoff_bench(kind, bench):
     text = Path(bench).read_text()
     cells = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]) / Path(bench).stem
+    lines = []
     if kind == "startup-bench":
         events = benchrun.start_events(text, benchrun.parameter(header, "vdd"))
         figures = benchrun.start_figures(benchrun.run(bench, header, cells, folder, sweep=False), *events)
@@ -203,14 +208,29 @@ def signoff_bench(kind, bench):
         figures = benchrun.line_figures(benchrun.run(bench, header, cells, folder, start_v=pulse.low), pulse)
     elif kind == "psrr-bench":
         figures = benchrun.psrr_figures(benchrun.run(bench, header, cells, folder))
+    elif kind == "noise-bench":
+        figures, lines = benchrun.noise_figures(benchrun.run(bench, header, cells, folder))
     elif kind == "loop-bench":
         figures = benchrun.loop_figures(*benchrun.loop_gains(benchrun.run(bench, header, cells, folder)))
     else:
         result = benchrun.run(bench, header, cells, folder)
         figures = benchrun.step_figures(result, benchrun.load_pulse(text))
     print(benchrun.printed(figures), end="")
-    for note in benchrun.notes(figures):
+    for note in lines + benchrun.notes(figures):
         print(note)
+    return 0
+
+
+def noise_estimate_step(limits, sizing, outdir):
+    import json
+
+    from . import benchrun, noise, regulator
+
+    corners = {corner.name: corner for corner in regulator.limits_corners(limits)}
+    if "typical" not in corners:
+        raise noise.NoiseError(f"{limits} has no corner named typical")
+    outcome = noise.estimate(json.loads(Path(sizing).read_text()), benchrun.header(corners["typical"], {}), outdir)
+    print(noise.report(outcome), end="")
     return 0
 
 
@@ -263,6 +283,8 @@ def main(argv=None):
             return proof_step(*(Path(path) for path in args.paths), args.workers)
         if args.step == "mc-long":
             return mc_long_step(*(Path(path) for path in args.paths), args.samples, args.workers)
+        if args.step == "noise-estimate":
+            return noise_estimate_step(*(Path(path) for path in args.paths))
         if args.step == "dc-start":
             return dc_start_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]), args.workers)
         source, outdir = args.paths[0], Path(args.paths[1])
