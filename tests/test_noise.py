@@ -238,3 +238,12 @@ def test_hand_estimate_against_the_bench(typical_run, tmp_path):
     assert outcome.gm1_s == pytest.approx(typical["gm_s"], rel=0.03)
     ratio = 1e6 * outcome.total_v / figures["noise_uvrms"]
     assert 1 / 1.5 <= ratio <= 1.5
+
+
+def test_hand_estimate_against_the_same_devices_in_the_bench(typical_run, tmp_path):
+    result, _, _, header = typical_run
+    outcome = noise.estimate(json.loads(SIZING.read_text()), header, tmp_path)
+    power, _ = benchrun.noise_sources(benchrun.noise_integrals(result.folder / benchrun.NOISE_INTEGRATED_FILE))
+    names = [name for group in noise.GROUPS.values() for name in group]
+    bench = math.sqrt(sum(power[name] for name in names))
+    assert 1 / 1.5 <= outcome.total_v / bench <= 1.5
