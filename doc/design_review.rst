@@ -67,8 +67,13 @@ First design review
      - ``make sizing`` holds all three rules and its report gives 8.92 mV
        clean and 16.44 mV quartered. The first stage's Monte Carlo agrees with
        the prediction (300 samples in ``make mc-stage1``, 40 in the tests),
-       clean and quartered. Not built yet: the quarter_pair fault and the
-       vout_mismatch row on the extracted netlist.
+       clean and quartered. On the whole regulator ``make mc-long`` reads a
+       sigma of 2.841 mV clean and 5.314 mV quartered from 300 samples, 0.955
+       and 0.970 of the prediction. The quarter_pair fault, which draws each
+       pair unit at a quarter of its width in the schematic, is caught by
+       vout_mismatch on the schematic at 4.633 mV against 4 mV in
+       ``signoff run signoff/ldo.toml``. Not built yet: the fault's rebuild
+       through the layout and the row on the extracted netlist.
    * - 4
      - The Butterworth placement cannot hold in both load cases. At 10 mA and
        10 pF, case II puts p2 at 80 to 130 times GBW, while p1 does not depend
@@ -355,7 +360,12 @@ committed schematic. That review gives no severities.
      - not graded
      - The configuration names the built netlists, and ``[[rebuilt]]`` holds
        the committed copies equal to them.
-     - Not built yet: the mc bench and the quarter_pair fault.
+     - The quarter_pair fault's build (``make schematic``) rewrites
+       ``build/netlist/ldo.spice``, which the mismatch row's 40 samples then
+       run, and the fault is caught at 4.633 mV against 4 mV in
+       ``signoff run signoff/ldo.toml``. ``tests/test_mclong.py`` builds the
+       patched schematic and holds its netlist equal, line by line, to the
+       quartered netlist of ``make mc-long``.
    * - 18
      - The off-grid table check asked for gm/ID that does not exist. At 120 C
        the peak gm/ID is 20.4 to 21.1 (NMOS) and 17.9 to 18.9 (PMOS), and near

@@ -809,6 +809,106 @@ statements on the same run, which catches a swapped edge or window, and holds
 the startup bench's final VOUT against the dc bench at the same corner, supply
 and load within 1 mV.
 
+Mismatch and noise
+------------------
+
+Mismatch
+~~~~~~~~
+
+The mc bench (``benches/mc.sch``) sweeps the supply down to the corner's VIN,
+as the dc bench does, and prints VOUT in mV once per run. For the
+vout_mismatch row, signoff runs it at the typical corner with the kit's
+mismatch sections and seeds 1 to 40, at 0 and 10 mA, and judges the sigma of
+the samples against 4 mV. The configuration names the built netlists under
+``build/netlist``, so a fault whose build rewrites the schematic is what the
+samples run, and ``[[rebuilt]]`` holds the committed copies under ``cells``
+equal to them (design review finding 17).
+
+``make mc-long`` runs the same bench on 300 seeds at zero load, once on the
+clean regulator and once with each input pair unit at a quarter of its width
+(same L, same four units per side), and holds each sigma to the sizing's
+prediction (its 3 sigma over 3) within 10 %. It loads the kit's libraries in
+the order that signoff's samples do, so a seed draws the same values. The
+first six seeds were compared one by one with signoff's runs and agree to the
+printed digit, and the 40-sample sigma agrees to four digits.
+
+==========  =======  ====  ==========  ================  ==============  =====
+Case        Samples  Load  Sigma (mV)  90 % interval     Predicted (mV)  Ratio
+==========  =======  ====  ==========  ================  ==============  =====
+Clean       40       0     2.363       2.00 to 2.91      2.974           0.794
+Clean       40       10    2.364       2.00 to 2.91      2.974           0.795
+Quartered   40       0     4.633       3.92 to 5.71      5.480           0.845
+Clean       300      0     2.841       2.66 to 3.05      2.974           0.955
+Quartered   300      0     5.314       4.98 to 5.70      5.480           0.970
+==========  =======  ====  ==========  ================  ==============  =====
+
+The load is in mA. The 40-sample rows come from ``tests/test_mclong.py``,
+which holds each within 30 % of the prediction, and the clean ones match the
+vout_mismatch row of ``signoff run signoff/ldo.toml`` at both loads (2.363 and
+2.364 mV). The 300-sample rows come from ``make mc-long`` on the same commit.
+Both 300-sample sigmas lie within 5 % of the prediction, and the prediction
+lies inside each 90 % interval. The 40-sample figure reads 21 % low, which is
+the draw of these 40 seeds. Load hardly matters, because the error is the first
+stage's and the loop gain is large at both loads.
+
+The sizing's quartered figure halves each pair unit's W and L, which keeps the
+pair's operating point (section Matching sizer). The fault and ``make
+mc-long`` quarter the width alone, which has the same area and so the same
+threshold mismatch, but raises the pair's gm/ID, so the other contributors
+referred to the input shrink a little. The measured 5.314 mV against the
+predicted 5.480 mV is within the 10 %, so we kept the one prediction.
+
+The quarter_pair fault plants that quartered pair in the schematic generator
+and rebuilds the schematic and its netlist. The mismatch row then reads
+4.633 mV against 4 mV at zero load, so the fault is caught on the schematic.
+The test above also builds the patched schematic and holds its netlist equal,
+line by line, to ``make mc-long``'s quartered netlist. Once the regulator is
+laid out, the fault must rebuild through the layout, because the row then runs
+on the extracted netlist.
+
+Noise
+~~~~~
+
+The noise bench (``benches/noise.sch``) runs ngspice's noise analysis at VOUT
+with VIN as the input source, 10 Hz to 1 MHz at 20 points a decade, into
+50 pF, from the supply sweep's node sets. We integrate the written density
+ourselves and hold the result to ngspice's own total and to the sum of its
+per-source integrals within 2 %. The bench sums the sources because
+ngspice-45's total for each instance of the kit's OSDI devices does not add
+up from that instance's own sources. PSP reports both flicker and channel
+thermal noise, and rppd its body and contact noise.
+
+==========  =================  ================
+Corner      0.1 mA (uVrms)     10 mA (uVrms)
+==========  =================  ================
+typical     99.20              98.20
+slow_cold   84.50              83.87
+slow_hot    114.96             113.54
+fast_hot    117.46             115.97
+fast_cold   85.01              84.41
+==========  =================  ================
+
+These figures come from ``signoff run signoff/ldo.toml`` on the schematic. The
+stretch row's 100 uVrms is missed at both hot corners, at both loads, and the
+miss is listed. At the typical corner the input pair carries 28 % of the noise
+power, the folding sinks 23 %, the mirror 7 % and the divider 28 %. The five
+largest contributors at 0.1 mA are M2 (37.20 uVrms), M3 (37.15), R2 (36.86),
+R1 (36.84) and M5 (34.24), and at 10 mA the same five within 1 %. The divider
+is as large as the pair, so a lower-noise regulator needs a smaller divider
+resistance as well as a larger pair gm.
+
+``python -m amatchsizer noise-estimate`` gives a hand estimate from the input
+pair, the folding sinks and the mirror. Each device's drain-current noise
+density comes from a one-transistor run of the kit's models at its sized W, L,
+unit count, drain current and VDS at the sizing's typical point. The densities
+are referred to VOUT as (VOUT/VREF)^2 sum(S_id)/gm1^2 and integrated over the
+band. At the typical corner and 0.1 mA it gives 89.4 uVrms, which is 0.90 of
+the bench's total and 1.18 of the bench's own figure for the same six devices
+(76.0 uVrms). It reads high for those devices because it integrates flat up to
+1 MHz, while the loop rolls off near its crossover of 0.4 to 0.5 MHz. It lands
+under the total because it leaves out the divider. ``tests/test_noise.py``
+holds both ratios within a factor of 1.5.
+
 Matching sizer
 --------------
 
@@ -1246,7 +1346,10 @@ at every corner, and ``make proof`` holds the model to the loop bench and is
 failed by the drop_cgg fault. The overshoot at 10 pF misses its project row at
 slow_hot and is listed. The startup, linestep and psrr benches and the
 second-review start-up cases run at every corner, and the model takes VIN as
-an input and names the dominant supply path; their misses are listed. The
-other rules in this note belong to parts that are not built yet: the mc and
-noise benches and the other layout cells. Each stays on the pending list until that part exists and meets
-it.
+an input and names the dominant supply path; their misses are listed. The mc
+bench meets the mismatch row on the schematic at both loads, ``make mc-long``
+agrees with the sizing's prediction within 5 %, clean and quartered, and the
+quarter_pair fault is caught on the schematic. The noise bench runs at every
+corner and misses its stretch row at the hot corners, which is listed. The
+other rules in this note belong to the other layout cells, which are not built
+yet. Each stays on the pending list until that part exists and meets it.

@@ -67,6 +67,10 @@ The supply side has its own benches, which also run as command benches (`startup
 
 The start-up benches begin at VIN = 0, where the operating point is trivial, so they run without the supply sweep. They read M1's current and the pass device's threshold by instance name, and the held-core bench reaches the core's nets by name, which holds on the schematic netlist. The line step always starts from the sweep's point at 1.8 V, whatever the corner's supply.
 
+Mismatch and noise have two more benches. `benches/mc.sch` is a plain deck: it sweeps the supply down like the dc bench and prints VOUT once as `vout_mv`, and signoff runs it for the vout_mismatch row at the typical corner with the kit's mismatch sections and seeds 1 to 40, at 0 and 10 mA. `benches/noise.sch` runs as the command bench `noise-bench`: ngspice's noise analysis at VOUT with VIN as the input, 10 Hz to 1 MHz at 20 points a decade, from the sweep's node sets. It prints `noise_uvrms`, our own integral of the written density, which must agree with ngspice's own total and with the sum of its per-source integrals within 2 %, and it lists the five largest contributors by device as plain lines. `python -m amatchsizer noise-estimate` gives the hand estimate of the output noise from the input pair, the folding sinks and the mirror, each device's drain-current noise taken from a one-transistor run of the kit's models at its sized bias.
+
+signoff simulates the netlists under `build/netlist`, which `make netlist` and `make schematic` write, so that a fault whose build rewrites the schematic is what its samples run. `[[rebuilt]]` entries hold the committed copies under `cells` equal to them.
+
 ## DC sizing
 
 `make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a copy of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor (V(nt) from the operating point plus M14's saturation voltage at its boosted current), or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. A lookup outside the tables' axes fails, except where the sizing evaluates each device's row; there it is taken at the edge of the axis, and `build/ldo/sizing.md` lists every such lookup of the chosen design. After sizing, every MOS device with an operating point is run once directly in ngspice at one unit's W, L and fingers and its own bias at tt, 27 C, and the pass device again at 10 mA. `make sizing` prints the table's ID/W, gm/ID and Cgg/W beside the direct figures (also in `build/ldo/devices.md`) and fails when ID/W or gm/ID differs by more than 10 %, unless a `[[listed_device_miss]]` entry in the design file names the device, the figure and its error. The stability sizing comes last. The small-signal model (`amatchsizer/loop.py`) builds the regulator's network device by device from the operating points, with the pass device's gate capacitances at each load, and reads the loop gain at two probes by Middlebrook double injection: between VOUT and VSENSE, and between N2 and PG. It also counts right-half-plane poles of the closed loop and of each probe's open system, and gives the closed forms of the thesis's section 4.1.2. A reduced large-signal model (`amatchsizer/loadstep.py`) estimates both edges of the 0.1 to 10 mA load step. The search (`amatchsizer/stability.py`) takes the second stage's currents, M21's units and Cc from the lists in `designs/ldo.toml`, cheapest quiescent current first, places Cm and Ct (p1 = 2 GBW, p2 = 4 GBW at zero load and 100 pF), and keeps the first candidate that holds, at zero and 25 log-spaced loads from 1 uA to 10 mA, CL of 10, 50 and 100 pF, 1.8 and 3.3 V and every table corner, both placement ratios, at least 45 degrees at both probes, no closed-loop right-half-plane pole, both load-step edges under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V, the quiescent current and the MIM area. It prints its time, and `make sizing` fails on a missed constraint unless a `[[listed_stability_miss]]` entry names it with its best figure. The same model also takes VIN as an input (`supply_network` in `amatchsizer/loop.py`, with the bias core's nodes live), and `amatchsizer/supply.py` prints its PSRR at 1 kHz to 1 MHz at every one of those load points and names the supply path whose removal lowers VOUT/VIN most at 100 kHz. The regulator's design note, sections Small-signal model and pole placement and Stability sizing, gives the result, and its section Loop measurement gives the benches and the proof. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
@@ -88,6 +92,7 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 | `resistor-mismatch` | runs the resistor Monte Carlo and writes the fitted laws to `build/mismatch/resistor_mismatch.toml` (`WORKERS=N` caps the parallel ngspice runs) |
 | `sizing` | sizes the first stage's matched devices and the divider, then every other device, into `build/ldo/sizing.json` and `build/ldo/sizing.md`, and runs every sized device directly against the tables |
 | `mc-stage1` | runs 300 Monte Carlo samples of the sized first stage, clean and with the pair quartered, against the prediction (outside CI) |
+| `mc-long` | runs 300 samples of the mc bench on the whole regulator at the typical corner and zero load, clean and with each pair unit at a quarter of its width, and holds each sigma to the sizing's prediction within 10 %, with a 90 % interval on each (outside CI; the tests run 40) |
 | `layout` | draws every cell with Magic into `build/layout` |
 | `netlist` | writes every cell's schematic netlist into `build/netlist` |
 | `schematic` | draws the whole regulator as an xschem schematic and symbol into `build/schematic` from `build/ldo/sizing.json`, and writes its xschem netlist to `build/netlist/ldo.spice` |
