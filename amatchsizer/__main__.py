@@ -155,8 +155,8 @@ def mc_stage1_step(source, outdir, samples, workers):
 def mc_long_step(sizing, limits, bench, netlist, outdir, samples, workers):
     from . import mclong
 
-    outcomes = mclong.study(sizing, limits, bench, netlist, outdir, samples, workers)
-    print((outdir / "report.md").read_text().split("\n", 1)[1], end="")
+    outcomes, text = mclong.study(sizing, limits, bench, netlist, outdir, samples, workers)
+    print(text, end="")
     return 0 if all(outcome.agrees for outcome in outcomes) else 1
 
 

@@ -77,9 +77,9 @@ def figure(log):
     return value
 
 
-def sample(bench, netlist, corner, seed, iload, folder, executable="ngspice"):
-    circuit, control = benchrun.bench_parts(Path(bench).read_text())
-    deck = benchrun.bench_deck(header(corner, seed, iload), netlist, circuit, control, "")
+def sample(parts, netlist, corner, seed, iload, folder, executable="ngspice"):
+    """VOUT in mV of one seed, from the bench's circuit and control block (benchrun.bench_parts)."""
+    deck = benchrun.bench_deck(header(corner, seed, iload), netlist, *parts, "")
     return figure(benchrun.ngspice(deck, folder, "mc", executable))
 
 
@@ -89,9 +89,10 @@ def run(bench, netlist, corner, samples, iload, folder, workers=None, executable
         raise MonteCarloError(f"samples must be a whole number of two or more, got {samples!r}")
     folder = Path(folder)
     workers = workers or len(os.sched_getaffinity(0))
+    parts = benchrun.bench_parts(Path(bench).read_text())
 
     def one(seed):
-        return sample(bench, netlist, corner, seed, iload, folder / f"iload_{iload:g}_seed_{seed}", executable)
+        return sample(parts, netlist, corner, seed, iload, folder / f"iload_{iload:g}_seed_{seed}", executable)
 
     with ThreadPoolExecutor(max_workers=min(workers, samples)) as pool:
         return np.array(list(pool.map(one, range(1, samples + 1))))
@@ -208,7 +209,8 @@ def write_values(path, values_mv):
 
 
 def study(sizing, limits, bench, netlist, outdir, samples=SAMPLES, workers=None):
-    """Both cases at zero load at the typical corner; writes each case's values and report.md."""
+    """Both cases at zero load at the typical corner, and the report, which is also written to
+    report.md beside each case's values."""
     outdir = Path(outdir)
     summary = read_json(sizing, MonteCarloError, "the sizing")
     corner = typical_corner(limits)
@@ -221,4 +223,4 @@ def study(sizing, limits, bench, netlist, outdir, samples=SAMPLES, workers=None)
     text = (f"At {corner.name} ({corner.process}, {corner.temp:g} C, {corner.vdd:g} V), zero load, "
             f"seeds 1 to {samples}.\n\n" + report(outcomes))
     (outdir / "report.md").write_text(f"<!-- written by python -m amatchsizer mc-long {sizing} -->\n" + text)
-    return outcomes
+    return outcomes, text
