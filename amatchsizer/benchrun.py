@@ -71,6 +71,8 @@ HOLD_MAX_V = 0.05
 
 # the load step is read this long after each edge's end
 SETTLE_AFTER_S = 10e-6
+# the ringing after each edge is read from here to the end of its hold
+RING_AFTER_S = SETTLE_AFTER_S / 2
 
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|is not available|transient op", re.IGNORECASE | re.MULTILINE)
@@ -400,7 +402,8 @@ def _waves(path, count):
 @dataclass(frozen=True)
 class Edges:
     """VOUT around a pulse's two edges: the value before each, the windows from each edge on,
-    and the settling error of each hold from SETTLE_AFTER_S after its edge."""
+    the settling error of each hold from SETTLE_AFTER_S after its edge, and the peak-to-peak
+    of each hold from RING_AFTER_S after its edge."""
 
     before_rise: float
     before_fall: float
@@ -408,6 +411,8 @@ class Edges:
     low: np.ndarray
     settle_rise: float
     settle_fall: float
+    ring_rise: float
+    ring_fall: float
 
 
 def edges(path, time, vout, pulse):
@@ -423,16 +428,21 @@ def edges(path, time, vout, pulse):
             raise BenchError(f"{path}: fewer than two points between {start:g} and {end:g} s")
         return keep
 
+    def ring(start, end):
+        held = vout[window(start + RING_AFTER_S, end)]
+        return float(np.max(held) - np.min(held))
+
     before_fall = _at(time, vout, fall_start)
     return Edges(_at(time, vout, rise_start), before_fall, window(rise_start, fall_start),
                  window(fall_start, stop),
                  float(np.max(np.abs(vout[window(rise_end + SETTLE_AFTER_S, fall_start)] - before_fall))),
-                 float(np.max(np.abs(vout[window(fall_end + SETTLE_AFTER_S, stop)] - vout[-1]))))
+                 float(np.max(np.abs(vout[window(fall_end + SETTLE_AFTER_S, stop)] - vout[-1]))),
+                 ring(rise_end, fall_start), ring(fall_end, stop))
 
 
 def step_figures(result, pulse):
     """Both edges' deviation from the value before the edge, the settling error from the
-    value at the end of each hold, and the lowest pass-gate voltage."""
+    value at the end of each hold, the ringing after each edge and the lowest pass-gate voltage."""
     path = result.folder / STEP_FILE
     time, (vout, gate) = _waves(path, 2)
     check_operating_point(result, float(vout[0]))
@@ -442,6 +452,8 @@ def step_figures(result, pulse):
             "settle_mv": 1e3 * max(e.settle_rise, e.settle_fall),
             "settle_rise_mv": 1e3 * e.settle_rise,
             "settle_fall_mv": 1e3 * e.settle_fall,
+            "ring_rise_mv": 1e3 * e.ring_rise,
+            "ring_fall_mv": 1e3 * e.ring_fall,
             "vout_light_v": e.before_rise,
             "vout_heavy_v": e.before_fall,
             "n2_min_v": float(np.min(gate))}
@@ -523,7 +535,7 @@ def start_figures(result, ramp_end, release=None):
 
 def line_figures(result, pulse):
     """Each edge's deviation from the value before it, the peak of VOUT over the run, its
-    least value from the falling edge on, and the settling error after each edge."""
+    least value from the falling edge on, and the settling error and ringing after each edge."""
     path = result.folder / LINE_FILE
     time, (vout, _vin, _gate) = _waves(path, 3)
     check_operating_point(result, float(vout[0]))
@@ -536,7 +548,9 @@ def line_figures(result, pulse):
             "vout_peak": float(np.max(vout)),
             "vout_min": float(np.min(vout[e.low])),
             "settle_rise_mv": 1e3 * e.settle_rise,
-            "settle_fall_mv": 1e3 * e.settle_fall}
+            "settle_fall_mv": 1e3 * e.settle_fall,
+            "ring_rise_mv": 1e3 * e.ring_rise,
+            "ring_fall_mv": 1e3 * e.ring_fall}
 
 
 # ---------------------------------------------------------------- supply rejection

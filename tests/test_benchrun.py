@@ -526,6 +526,64 @@ def test_supply_pulse_of_the_bench():
     assert rise_end - rise == pytest.approx(1e-6) and fall_end - fall == pytest.approx(1e-6)
 
 
+# ---------------------------------------------------------------- ringing after each edge
+
+RING_PERIOD_S = 1e-6
+RING_DECAY_S = 10e-6
+
+
+def damped_ring(time, start, end, peak_to_peak):
+    """A damped sine from an edge's end to the end of its hold. The window opens 5 us (five
+    whole periods) after the edge, so its first crest and trough lie inside it, and the
+    amplitude is scaled for the peak-to-peak there."""
+    crest = math.exp(-(5e-6 + RING_PERIOD_S / 4) / RING_DECAY_S)
+    trough = math.exp(-(5e-6 + 3 * RING_PERIOD_S / 4) / RING_DECAY_S)
+    since = time - start
+    ring = np.exp(-since / RING_DECAY_S) * np.sin(2 * math.pi * since / RING_PERIOD_S)
+    return np.where((time >= start) & (time < end), peak_to_peak / (crest + trough) * ring, 0.0)
+
+
+# each bench's pulse, wave and figures, and where its edges end and its holds end
+RING_BENCHES = {
+    "loadstep": (PULSE, step_wave, write_step, benchrun.step_figures, (11e-6, 50e-6), (51e-6, 90e-6)),
+    "linestep": (LINE, line_wave, write_line, benchrun.line_figures, (11e-6, 60e-6), (61e-6, 110e-6)),
+}
+
+
+def ringing(folder, kind, rise_mv, fall_mv, stop=None):
+    pulse, wave, write, figures, rise, fall = RING_BENCHES[kind]
+    time, vout, *rest = wave() if stop is None else wave(stop=stop)
+    vout = vout + damped_ring(time, *rise, 1e-3 * rise_mv) + damped_ring(time, *fall, 1e-3 * fall_mv)
+    write(folder, (time, vout, *rest))
+    return figures(run_at(folder), pulse)
+
+
+@pytest.mark.parametrize("kind", RING_BENCHES)
+@pytest.mark.parametrize("rise_mv, fall_mv", [(20.0, 0.0), (0.0, 20.0)])
+def test_ringing_is_read_after_its_own_edge(tmp_path, kind, rise_mv, fall_mv):
+    figures = ringing(tmp_path, kind, rise_mv, fall_mv)
+    # the edges' own dip and peak lie before the window and are not counted
+    assert figures["ring_rise_mv"] == pytest.approx(rise_mv, abs=0.01)
+    assert figures["ring_fall_mv"] == pytest.approx(fall_mv, abs=0.01)
+
+
+@pytest.mark.parametrize("kind", RING_BENCHES)
+@pytest.mark.parametrize("rise_mv, fall_mv", [(5.05, 4.95), (4.95, 5.05)])
+def test_ringing_either_side_of_5_mv(tmp_path, kind, rise_mv, fall_mv):
+    figures = ringing(tmp_path, kind, rise_mv, fall_mv)
+    assert figures["ring_rise_mv"] == pytest.approx(rise_mv, abs=0.01)
+    assert figures["ring_fall_mv"] == pytest.approx(fall_mv, abs=0.01)
+    assert (figures["ring_rise_mv"] > 5.0) == (rise_mv > 5.0)
+    assert (figures["ring_fall_mv"] > 5.0) == (fall_mv > 5.0)
+
+
+@pytest.mark.parametrize("kind", RING_BENCHES)
+def test_run_that_ends_before_the_ringing_window_fails(tmp_path, kind):
+    _, _, _, _, _, (fall_end, _) = RING_BENCHES[kind]
+    with pytest.raises(benchrun.BenchError, match="too soon"):
+        ringing(tmp_path, kind, 20.0, 20.0, stop=fall_end + 4e-6)
+
+
 # ---------------------------------------------------------------- supply-rejection figures
 
 def psrr_wave(freq, low=1e-4, peaks=((2e5, 0.4),), floor=0.3):
