@@ -1,0 +1,33 @@
+# Fast paths: every bench at every corner and crossing
+
+`run.py` puts one regulator netlist through the loop, load-step, line-step, start-up, VIN-dip and
+dc benches at the five corners of the limits file and at four crossings of process against the
+passive sections (ss_bcs_hot, ff_wcs_hot, ss_bcs_cold, ff_wcs_cold), and writes one table per
+group for a design attempt. Run it from the project's root, after `make benches` (which builds the
+regulator's netlist as well):
+
+    PYTHONPATH=$PWD python studies/fast_paths/run.py build/netlist/ldo.spice build/benches build/study/base --workers 3
+
+The netlist must hold `.subckt ldo` with the ports VIN VOUT VSENSE VREF VSS N2 PG. The benches
+run as sign-off runs them (`amatchsizer/benchrun.py`), each point in its own folder under the
+output folder, which must be new or empty. `--corners a,b` and `--only GROUP` (repeatable) cut
+the run down. `--hold NODE` (repeatable, for example `--hold x1.qg`) adds the start-up bench at
+100 pF with every named node started at its voltage at the end of a supply sweep, so that a
+quasi-floating gate starts at its bias instead of at zero.
+
+| Group | Points at each corner | Table |
+|---|---|---|
+| loop | 1.8 and 3.3 V, 0, 0.1 and 10 mA, 10 and 100 pF | least margin at each probe, with its crossover |
+| loadstep | 1.8 and 3.3 V, 10, 50 and 100 pF | under- and overshoot, settling, ringing after each edge |
+| linestep | 0.1 and 10 mA, 10, 50 and 100 pF | peak, least value, deviation, settling and ringing after each edge |
+| startup | 1.8 and 3.3 V, zero load, 10, 50 and 100 pF | peak, end value, pass-off margin |
+| startdip | 1.8 and 3.3 V, 0 and 10 mA, 100 pF, at 120 C only | as startup, the margin at zero load only |
+| dc | 1.8 and 3.3 V, zero load | quiescent current, VOUT |
+
+Each cell of `table.md` is the worst value over a corner's points and the point where it lies,
+and the last row is the worst over all corners. `vout_end` and `vout` are worst where they lie
+furthest from 1.2 V. `figures.csv` holds every figure of every point. A point that fails is
+`fail` in both files, with its message below the table, and the script then exits with 1.
+
+`base/` holds the run on the chapter 4 netlist, the baseline that the fast-path attempts are
+compared with.
