@@ -74,10 +74,11 @@ def _positive(row, key, where, whole=False):
 
 
 def check_sizes(sizes, source):
-    missing = [name for name in topology.DEVICES if name not in sizes]
+    circuit = topology.devices(sizes)
+    missing = [name for name in circuit if name not in sizes]
     if missing:
         raise SchematicError(f"{source}: no size for device {', '.join(missing)}")
-    unknown = [name for name in sizes if name not in topology.DEVICES]
+    unknown = [name for name in sizes if name not in circuit]
     if unknown:
         raise SchematicError(f"{source}: device {', '.join(map(str, unknown))} is not in the topology")
     for name, row in sizes.items():
@@ -139,8 +140,9 @@ def _label_turn(dx, dy):
 
 
 def _part(element):
-    name = element.name if element.name in topology.DEVICES else element.name.rsplit("_", 1)[0]
-    return topology.DEVICES[name][2]
+    circuit = {**topology.DEVICES, **topology.FAST_PATH}
+    name = element.name if element.name in circuit else element.name.rsplit("_", 1)[0]
+    return circuit[name][2]
 
 
 def _element_properties(element):

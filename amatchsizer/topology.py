@@ -62,6 +62,41 @@ DEVICES = {
     "CC": (CMIM, ("N2", "VOUT"), "compensation"),
 }
 
+# the qfg variant's fast paths, on one quasi-floating gate qg
+FAST_PATH = {
+    # bias replica, and the pseudo-resistor that holds qg at its voltage
+    "MFB": (PMOS, ("vqn", "vbp", "VIN", "VIN"), "fast path"),
+    "MFR": (NMOS, ("vqn", "vqn", "VSS", "VSS"), "fast path"),
+    "MFP": (PMOS, ("qg", "VSS", "vqn", "vqn"), "fast path"),
+    "CQ": (CMIM, ("qg", "VOUT"), "fast path"),
+    # overshoot: the detector's excess over the bleed, mirrored into the pull-up of N2
+    "MFD": (NMOS, ("xo", "qg", "VSS", "VSS"), "fast path"),
+    "MFL": (PMOS, ("xo", "vbp", "VIN", "VIN"), "fast path"),
+    "MFM": (PMOS, ("xo", "xo", "VIN", "VIN"), "fast path"),
+    "MFU": (PMOS, ("N2", "xo", "VIN", "VIN"), "fast path"),
+    "MFS": (NMOS, ("VOUT", "qg", "VSS", "VSS"), "fast path"),
+    # undershoot: the reference's excess over the detector, mirrored into a pull-down of N2
+    "MFE": (NMOS, ("xu", "qg", "VSS", "VSS"), "fast path"),
+    "MFQ": (PMOS, ("xu", "vbp", "VIN", "VIN"), "fast path"),
+    "MFN": (NMOS, ("xu", "xu", "VSS", "VSS"), "fast path"),
+    "MFW": (NMOS, ("N2", "xu", "VSS", "VSS"), "fast path"),
+    # start-up hold: nh follows VIN while ns holds the core, then falls slowly and opens MFG
+    "MFI": (PMOS, ("nsb", "ns", "VIN", "VIN"), "fast path"),
+    "MFJ": (NMOS, ("nsb", "ns", "VSS", "VSS"), "fast path"),
+    "MFH": (PMOS, ("nh", "nsb", "VIN", "VIN"), "fast path"),
+    "MFK": (NMOS, ("nh", "vbn", "VSS", "VSS"), "fast path"),
+    "CH": (CMIM, ("nh", "VSS"), "fast path"),
+    "MFG": (NMOS, ("qg", "nh", "vqn", "VSS"), "fast path"),
+}
+
+
+def devices(sizes):
+    """The topology that a set of device rows sizes: the chapter 4 circuit, and the fast paths
+    when any of their devices is sized."""
+    if any(name in sizes for name in FAST_PATH):
+        return {**DEVICES, **FAST_PATH}
+    return DEVICES
+
 
 @dataclass(frozen=True)
 class Element:
@@ -84,7 +119,7 @@ def elements(sizes):
     kit's mismatch models draw each unit apart and no element carries m > 1.
     """
     found = []
-    for name, (device, nets, _part) in DEVICES.items():
+    for name, (device, nets, _part) in devices(sizes).items():
         row = sizes[name]
         count = int(row["instances"])
         terminals = dict(zip(TERMINALS[device], nets))
