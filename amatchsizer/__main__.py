@@ -11,7 +11,10 @@ STEPS = {
     "tables": "table file -> folder for the device tables and their plots",
     "tables-check": "case files, folder of the device tables",
     "resistor-mismatch": "-> table file of rppd and rhigh mismatch from kit Monte Carlo",
-    "sizing": "design file, folder of the device tables -> folder for sizing.json and sizing.md",
+    "released": "design file; prints the name of the variant that CI signs off",
+    "variants": "design file; prints every variant's name, one a line",
+    "sizing": "design file, folder of the device tables -> folder for sizing.json and sizing.md, "
+              "for the variant that --variant names (default: the released one)",
     "mc-stage1": "sizing.json -> folder for the first stage's Monte Carlo runs and report",
     "mc-long": "sizing.json, limits file, mc bench netlist, regulator netlist -> folder for the "
                "regulator's Monte Carlo runs, clean and with the pair quartered, and their report",
@@ -35,8 +38,8 @@ STEPS = {
 
 # how many paths each step takes; tables-check takes one or more case files before its folder
 BENCH_STEPS = ("loop-bench", "loadstep-bench", "startup-bench", "linestep-bench", "psrr-bench", "noise-bench")
-PATHS = {"resistor-mismatch": 1, "sizing": 3, "bench": 3, "dc-start": 3, "noise-estimate": 3, "proof": 6, "mc-long": 5,
-         **{step: 1 for step in BENCH_STEPS}}
+PATHS = {"resistor-mismatch": 1, "released": 1, "variants": 1, "sizing": 3, "bench": 3, "dc-start": 3,
+         "noise-estimate": 3, "proof": 6, "mc-long": 5, **{step: 1 for step in BENCH_STEPS}}
 AT_LEAST = {"tables-check": 2}
 
 
@@ -52,7 +55,8 @@ def cell_step(step, source, outdir):
         outdir.mkdir(parents=True, exist_ok=True)
         for array in arrays:
             path = outdir / f"{array.cell}.spice"
-            path.write_text(netlist.array_subckt(array, source))
+            # the file's name alone, so that every variant's build writes the same netlist
+            path.write_text(netlist.array_subckt(array, Path(source).name))
             print(path)
     else:
         from .checks import structure
@@ -102,14 +106,23 @@ def resistor_mismatch_step(outfile, workers):
     return 0
 
 
-def sizing_step(source, tables_folder, outdir):
+def variants_step(step, source):
+    from . import design
+
+    released, found = design.variants(source)
+    print(released if step == "released" else "\n".join(found))
+    return 0
+
+
+def sizing_step(source, tables_folder, outdir, name):
     import json
 
-    from . import devicecheck, regulator, sizing, spice
+    from . import design, devicecheck, regulator, sizing, spice
     from .lookup import Tables
 
+    variant = design.variant(source, name)
     tables = Tables(tables_folder)
-    result = sizing.size(source, tables, spice.models_dir())
+    result = sizing.size(source, tables, spice.models_dir(), variant)
     for path in sizing.write(result, outdir, source):
         print(path)
     faults = result.summary(source)["offset"]["faults"]
@@ -127,7 +140,8 @@ def sizing_step(source, tables_folder, outdir):
     results = devicecheck.check_sized(devices, tables, outdir / "devices",
                                       {(name, figure) for name, figure, _ in listed})
     text = devicecheck.sized_report(devices, results, listed)
-    (outdir / "devices.md").write_text(f"<!-- written by python -m amatchsizer sizing {source} -->\n"
+    (outdir / "devices.md").write_text(f"<!-- written by python -m amatchsizer sizing {source} "
+                                       f"--variant {variant.name} -->\n"
                                        "# Sized devices against direct runs at tt, 27 C\n\n" + text)
     print(text, end="")
     faults += [f"{r.point} {r.figure}: table {r.table:.4g}, direct {r.direct:.4g} ({100 * r.error:.1f} %, "
@@ -260,6 +274,8 @@ def main(argv=None):
                         "mc-stage1, mc-long, dc-start and proof (default: every CPU that this process may use)")
     parser.add_argument("--samples", type=int, default=300,
                         help="Monte Carlo samples of mc-stage1 and mc-long (default 300)")
+    parser.add_argument("--variant", help="variant of the design file that sizing sizes "
+                        "(default: the one that the design file names as released)")
     args = parser.parse_args(argv)
     count = PATHS.get(args.step, 2)
     if args.step in AT_LEAST:
@@ -269,12 +285,16 @@ def main(argv=None):
         parser.error(f"{args.step} takes {count} path{'s' if count > 1 else ''}, got {len(args.paths)}")
     if args.workers is not None and args.workers < 1:
         parser.error("--workers must be at least 1")
+    if args.variant is not None and args.step != "sizing":
+        parser.error("--variant is an option of sizing only")
 
     try:
         if args.step == "resistor-mismatch":
             return resistor_mismatch_step(Path(args.paths[0]), args.workers)
+        if args.step in ("released", "variants"):
+            return variants_step(args.step, args.paths[0])
         if args.step == "sizing":
-            return sizing_step(args.paths[0], Path(args.paths[1]), Path(args.paths[2]))
+            return sizing_step(args.paths[0], Path(args.paths[1]), Path(args.paths[2]), args.variant)
         if args.step == "bench":
             return bench_step(Path(args.paths[0]), Path(args.paths[1]), Path(args.paths[2]))
         if args.step in BENCH_STEPS:

@@ -1,5 +1,6 @@
 """Design targets read from designs/*.toml."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -89,6 +90,70 @@ def arrays(data, source="design"):
     if len(set(names)) != len(names):
         raise DesignError(f"{source}: a device name is used in two arrays ({', '.join(names)})")
     return found
+
+
+# ---------------------------------------------------------------- variants
+
+@dataclass(frozen=True)
+class Variant:
+    """One variant of the regulator that the design file lists, and its options."""
+
+    name: str
+    fast_path: bool
+
+
+VARIANT_OPTIONS = ("fast_path",)
+
+
+def _variant(name, options, path):
+    where = f"{path} [variants] {name}"
+    if not isinstance(options, dict):
+        raise DesignError(f"{where}: must be a table of options, got {options!r}")
+    unknown = sorted(set(options) - set(VARIANT_OPTIONS))
+    if unknown:
+        raise DesignError(f"{where}: unknown option {', '.join(unknown)}; the options are "
+                          f"{', '.join(VARIANT_OPTIONS)}")
+    if "fast_path" not in options:
+        raise DesignError(f"{where}: no fast_path (true or false)")
+    if not isinstance(options["fast_path"], bool):
+        raise DesignError(f"{where}: fast_path must be true or false, got {options['fast_path']!r}")
+    return Variant(name, options["fast_path"])
+
+
+def variants(path):
+    """The released variant's name and every listed variant by name, in file order."""
+    data = read_toml(path, DesignError, "design file")
+    listed = data.get("variants")
+    if not isinstance(listed, dict) or not listed:
+        raise DesignError(f"{path}: no [variants] table naming the variants and their options")
+
+    # a name ends up in build and cells folders and in signoff's $variant
+    found = {}
+    for name, options in listed.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise DesignError(f"{path} [variants]: {name!r} is no plain lower-case name")
+        found[name] = _variant(name, options, path)
+
+    released = data.get("released")
+    if released is None:
+        raise DesignError(f"{path}: no released key naming the variant that CI signs off")
+    if not isinstance(released, str) or released not in found:
+        raise DesignError(f"{path}: released = {released!r} is not a variant of [variants] "
+                          f"({', '.join(found)})")
+    return released, found
+
+
+def variant(path, name=None):
+    """A variant's options from the design file; the released one where name is None."""
+    released, found = variants(path)
+    name = released if name is None else name
+    if name not in found:
+        raise DesignError(f"{path}: no variant {name!r} in [variants] ({', '.join(found)})")
+    return found[name]
+
+
+def released(path):
+    return variants(path)[0]
 
 
 def _sizing(path):

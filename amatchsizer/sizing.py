@@ -614,7 +614,9 @@ class Result:
     def summary(self, source):
         targets = self.targets
         return {
-            "generator": f"python -m amatchsizer sizing {source}",
+            "generator": f"python -m amatchsizer sizing {source} --variant {self.variant.name}",
+            "variant": self.variant.name,
+            "fast_path": self.variant.fast_path,
             "kit": targets.kit,
             "offset_corner": targets.offset_corner, "offset_temp": targets.offset_temp,
             "vin_typical_v": targets.vin_typical_v, "vref_v": targets.vref_v,
@@ -635,8 +637,9 @@ class Result:
         }
 
 
-def size(source, tables, models_dir):
-    """Targets from a design file, searched against the tables and the kit's mismatch.
+def size(source, tables, models_dir, variant):
+    """Targets from a design file, searched against the tables and the kit's mismatch,
+    for one variant of the design (a design.Variant).
 
     The matched first stage comes first, and the rest of the regulator is sized
     around it.
@@ -644,6 +647,17 @@ def size(source, tables, models_dir):
     targets = load(source)
     resistor = resmismatch.load(targets.divider.table)[targets.divider.device]
     result = search(tables, targets, models_dir, resistor)
+    result.variant = variant
+    size_regulator(result, source, tables, variant)
+    return result
+
+
+def size_regulator(result, source, tables, variant):
+    """Everything around the matched first stage: DC sizing, stability search and supply.
+
+    The variant's options reach the regulator's sizing here. Both variants size the
+    chapter 4 circuit so far.
+    """
     plan = regulator.load(source)
     goals = stability.load_targets(source, plan)
     found = stability.size(plan, result.summary(source), tables, regulator.passives(), goals)
@@ -651,7 +665,6 @@ def size(source, tables, models_dir):
     result.stability = stability.summary(*found, goals)
     result.stability["faults"] = stability.faults(found[2], goals, plan)
     result.supply = supply.run(found[0], goals)
-    return result
 
 
 def write(result, outdir, source):
@@ -676,7 +689,7 @@ def report(summary):
                    if "headroom_v" in row})
     lines = [
         f"<!-- written by {summary['generator']} -->",
-        "# First-stage sizing",
+        f"# First-stage sizing of variant {summary['variant']}",
         "",
         f"Offset figures at {summary['offset_corner']}, {summary['offset_temp']:g} C. "
         f"gm1 = {summary['gm1_s'] * 1e6:.1f} uS.",

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from amatchsizer import mismatch, resmismatch, sizing, spice
+from amatchsizer import design, mismatch, resmismatch, sizing, spice
 from amatchsizer.sizing import Budget, SizingError
 
 from conftest import CASES, ROOT, TABLES, edited_copy
@@ -140,7 +140,7 @@ def test_a_missing_resistor_table_fails(tmp_path, device_tables):
     path = edited(tmp_path, 'mismatch_table = "resistor_mismatch.toml"',
                   'mismatch_table = "no_such_table.toml"')
     with pytest.raises(resmismatch.MismatchError, match="cannot read"):
-        sizing.size(path, device_tables, spice.models_dir())
+        sizing.size(path, device_tables, spice.models_dir(), design.variant(DESIGN))
 
 
 def test_a_missing_kit_mismatch_file_fails(tmp_path, device_tables, targets):
@@ -150,6 +150,7 @@ def test_a_missing_kit_mismatch_file_fails(tmp_path, device_tables, targets):
 
 # ---------------------------------------------------------------- the sized first stage
 
+@pytest.mark.variant
 def test_the_sizing_meets_its_three_rules(sizing_summary):
     offset = sizing_summary["offset"]
     assert offset["faults"] == []
@@ -200,6 +201,7 @@ def test_quartering_the_pair_about_doubles_its_sigma(sizing_summary):
     assert quartered["divider"] == clean["divider"]
 
 
+@pytest.mark.variant
 def test_every_sized_device_keeps_its_headroom(sizing_summary):
     rooms = {name: row["headroom_v"] for name, row in sizing_summary["devices"].items()
              if "headroom_v" in row}

@@ -1,0 +1,6 @@
+kit = "ihp-sg13g2"
+released = "base"
+
+[variants]
+base = {fast_path = false}
+qfg = {}
