@@ -1,4 +1,4 @@
-* ldo_fold: written by amatchsizer.netlist from build/ldo/sizing.json
+* ldo_fold: written by amatchsizer.netlist from sizing.json
 .subckt ldo_fold s da db ga gb
 XM4_1 da ga s s sg13_hv_nmos w=9.5u l=10u ng=1 m=1
 XM4_2 da ga s s sg13_hv_nmos w=9.5u l=10u ng=1 m=1

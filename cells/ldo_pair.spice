@@ -1,4 +1,4 @@
-* ldo_pair: written by amatchsizer.netlist from build/ldo/sizing.json
+* ldo_pair: written by amatchsizer.netlist from sizing.json
 .subckt ldo_pair s da db ga gb
 XM2_1 da ga s s sg13_hv_pmos w=7.25u l=0.8u ng=1 m=1
 XM2_2 da ga s s sg13_hv_pmos w=7.25u l=0.8u ng=1 m=1

@@ -3,7 +3,7 @@
 Run from the project's root after make sizing:
     python studies/loop_on_transistors/probe_schematic.py FOLDER
 
-Each point runs four ngspice AC analyses of cells/ldo.spice (a series voltage source
+Each point runs four ngspice AC analyses of cells/base/ldo.spice (a series voltage source
 and a shunt current source at each probe, one at a time, as the model injects), in
 FOLDER, one ngspice process and one thread at a time, and prints the least phase
 margin and its crossover at both probes beside the model's at the same corner, load
@@ -30,7 +30,7 @@ def deck(process, temp, vin, load, cl, active):
              f".lib {models / 'cornerMOShv.lib'} mos_{process}",
              f".lib {models / 'cornerRES.lib'} res_{sec}",
              f".lib {models / 'cornerCAP.lib'} cap_{sec}",
-             f".include {ROOT / 'cells' / 'ldo.spice'}",
+             f".include {ROOT / 'cells' / 'base' / 'ldo.spice'}",
              f".temp {temp:g}",
              f"Vin vin 0 {vin:g}", "Vref vref 0 0.6",
              "X1 vin vout vsense vref 0 n2 pg ldo",
@@ -61,7 +61,7 @@ def run(folder, process, temp, vin, load, cl):
     tb = loop.loop_gain(c("vb", 3), c("vb", 4), c("ib", 5))
     return f, ta, tb
 
-sz = json.load(open(ROOT / "build/ldo/sizing.json"))
+sz = json.load(open(ROOT / "build/base/ldo/sizing.json"))
 first = {k: v for k, v in sz.items() if k not in ("regulator", "stability")}
 ch = sz["stability"]["choice"]
 choice = regulator.Choice(ch["input_ratio"], ch["mirror_ratio"], ch["common_gate_ratio"], ch["feed_forward_units"], ch["cm_f"], ch["ct_f"], ch["cc_f"])

@@ -3,7 +3,7 @@
 Run from the project's root after make sizing:
     python studies/stability_search/scan.py [WORKERS]
 
-It sizes the regulator around build/ldo/sizing.json's first stage for every
+It sizes the regulator around build/base/ldo/sizing.json's first stage for every
 combination of the lists below, places Cm and Ct, and prints, for each, the
 least phase margin at both probes on the screening set, the load-step estimate of
 both edges (the largest over slow_hot 1.8 V and fast_hot 3.3 V, CL 10, 50 and
@@ -36,7 +36,7 @@ PASS_W_UM = 1200.0
 def one(op):
     ir, k, cr, units = op
     tables = Tables(ROOT / "build" / "tables")
-    summary = json.loads((ROOT / "build" / "ldo" / "sizing.json").read_text())
+    summary = json.loads((ROOT / "build" / "base" / "ldo" / "sizing.json").read_text())
     first = {key: value for key, value in summary.items() if key != "regulator"}
     plan = regulator.load(DESIGN)
     targets = stability.load_targets(DESIGN, plan)

@@ -3,7 +3,7 @@
 The sizing judges stability on its small-signal model (`amatchsizer/loop.py`). This
 study asks whether the model reads what the transistors read, before the loop bench
 and the proof exist. It runs Middlebrook's double injection at both probes on the
-committed netlist `cells/ldo.spice`, four AC runs a point, with the injections where
+committed netlist `cells/base/ldo.spice`, four AC runs a point, with the injections where
 the model puts them (VOUT to VSENSE, and N2 to PG), and prints each probe's least
 phase margin and crossover beside the model's.
 

@@ -8,13 +8,13 @@ edges, the quiescent current and the MIM area.
 
     python studies/stability_search/scan.py [WORKERS]
 
-It reads `build/ldo/sizing.json` for the first stage, so run `make sizing` first.
+It reads `build/base/ldo/sizing.json` for the first stage, so run `make sizing` first.
 Nothing in it is random.
 
 `scan_1200um.md` is the output of one run, before two later changes to the sizing:
 the pass device was held at 1200 um for every candidate, and the second stage's
 currents were whole multiples of IB rather than each mirror's copy at its own VDS.
-Its figures therefore differ from `build/ldo/sizing.md` by a few degrees and a few
+Its figures therefore differ from `build/base/ldo/sizing.md` by a few degrees and a few
 microamperes, and the table is kept for the trade it shows, not for its values.
 
 What the run shows:
