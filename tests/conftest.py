@@ -9,9 +9,20 @@ from amatchsizer import design, layout
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+DESIGN = ROOT / "designs" / "ldo.toml"
+
+# the released variant's build, or the one that AMATCHSIZER_VARIANT names
+VARIANT = design.variant(DESIGN, os.environ.get("AMATCHSIZER_VARIANT") or None).name
+BUILD = ROOT / "build" / VARIANT
+CELLS = ROOT / "cells" / VARIANT
+SIZING = BUILD / "ldo" / "sizing.json"
+NETLIST = BUILD / "netlist" / "ldo.spice"
+BENCHES = BUILD / "benches"
 
 
-SIZING = ROOT / "build" / "ldo" / "sizing.json"
+def pytest_configure(config):
+    config.addinivalue_line("markers", "variant: reads the built sizing or schematic of the variant under test; "
+                            "CI runs these for every variant that it does not sign off")
 
 
 def patched_copy(folder, patch, extra=()):
@@ -40,7 +51,7 @@ def chosen_regulator(sizing_summary, tables, pass_w_um=None):
     pass width it chooses its own."""
     from amatchsizer import regulator, stability
 
-    reg = stability.chosen(sizing_summary, ROOT / "designs" / "ldo.toml", tables)
+    reg = stability.chosen(sizing_summary, DESIGN, tables)
     return regulator.Regulator(reg.plan, reg.first, tables, reg.passives, reg.choice, pass_w_um)
 
 

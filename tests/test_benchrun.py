@@ -6,6 +6,8 @@ import pytest
 
 from amatchsizer import benchrun, loop, regulator
 
+from conftest import BENCHES, NETLIST
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
@@ -304,13 +306,12 @@ def test_spice_numbers(word, value):
 
 def test_loop_bench_on_the_schematic(tmp_path):
     """One point of the loop bench from the supply sweep to both probes' figures."""
-    bench = ROOT / "build" / "benches" / "loop.spice"
-    netlist = ROOT / "build" / "netlist" / "ldo.spice"
-    if not bench.is_file() or not netlist.is_file():
+    bench = BENCHES / "loop.spice"
+    if not bench.is_file() or not NETLIST.is_file():
         pytest.fail("make benches must run before the tests")
     corner = {c.name: c for c in regulator.limits_corners(LIMITS)}["slow_cold"]
     header = benchrun.header(corner, {"iload": 1e-4, "cload": 100e-12})
-    result = benchrun.run(bench, header, netlist, tmp_path)
+    result = benchrun.run(bench, header, NETLIST, tmp_path)
     assert abs(result.swept["vout"] - 1.2) < 0.01
     figures = benchrun.loop_figures(*benchrun.loop_gains(result))
     assert 30.0 < figures["pm_deg"] < 90.0 and 1e5 < figures["crossover_hz"] < 2e6

@@ -1,14 +1,18 @@
 import copy
 import json
+import re
+import subprocess
+import sys
 
 import pytest
 
 from amatchsizer import design
 from amatchsizer.kit import KitError
 
-from conftest import CASES, SIZING
+from conftest import CASES, DESIGN, ROOT, SIZING, TABLES, VARIANT
 
 
+@pytest.mark.variant
 def test_sized_regulator_loads(regulator, sizing_summary):
     assert list(regulator) == ["kit", "pair", "fold", "mirror"]
     pair, fold, mirror = (regulator[key] for key in design.ARRAYS)
@@ -85,3 +89,77 @@ def test_odd_unit_count_loads_but_has_no_common_centroid():
     pair = design.load(CASES / "design_odd_units.toml")["pair"]
     with pytest.raises(PatternError, match="common centroid"):
         common_centroid({name: pair.units for name in pair.names}, pair.rows)
+
+
+# ---------------------------------------------------------------- variants
+
+def test_a_good_file_reads_both_variants():
+    path = CASES / "variants_good.toml"
+    assert design.variant(path) == design.Variant("base", fast_path=False)
+    assert design.variant(path, "base") == design.Variant("base", fast_path=False)
+    assert design.variant(path, "qfg") == design.Variant("qfg", fast_path=True)
+    assert design.released(path) == "base"
+
+
+def test_the_design_file_releases_one_of_its_variants():
+    released, found = design.variants(DESIGN)
+    assert released in found
+    assert {name: variant.fast_path for name, variant in found.items()} == {"base": False, "qfg": True}
+
+
+@pytest.mark.parametrize("case, name, words", [
+    ("variants_no_released.toml", None, "no released key"),
+    ("variants_released_unlisted.toml", None, r"released = 'dense' is not a variant of \[variants\] \(base, qfg\)"),
+    ("variants_good.toml", "dense", r"no variant 'dense' in \[variants\] \(base, qfg\)"),
+    ("variants_no_fast_path.toml", "base", r"\[variants\] qfg: no fast_path"),
+    ("variants_fast_path_yes.toml", "base", "qfg: fast_path must be true or false, got 'yes'"),
+    ("variants_fast_path_one.toml", "base", "qfg: fast_path must be true or false, got 1"),
+    ("variants_unknown_option.toml", "base", "qfg: unknown option fast_paths"),
+    ("variants_none.toml", None, r"no \[variants\] table"),
+    ("design_garbled.toml", None, "not valid TOML"),
+])
+def test_a_bad_variant_fails_naming_the_file(case, name, words):
+    with pytest.raises(design.DesignError, match=f"^{re.escape(str(CASES / case))}.*{words}"):
+        design.variant(CASES / case, name)
+
+
+def amatchsizer(*words):
+    return subprocess.run([sys.executable, "-m", "amatchsizer", *map(str, words)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_command_prints_the_released_variant_and_every_variant():
+    released = amatchsizer("released", CASES / "variants_good.toml")
+    assert (released.returncode, released.stdout) == (0, "base\n")
+    listed = amatchsizer("variants", CASES / "variants_good.toml")
+    assert (listed.returncode, listed.stdout) == (0, "base\nqfg\n")
+
+
+def test_command_fails_on_a_file_without_released():
+    run = amatchsizer("released", CASES / "variants_no_released.toml")
+    assert (run.returncode, run.stdout) == (2, "")
+    assert "variants_no_released.toml: no released key" in run.stderr
+
+
+def test_make_stops_on_a_design_file_without_released():
+    run = subprocess.run(["make", "-n", "sizing", f"DESIGN={CASES / 'variants_no_released.toml'}"], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "no released key" in run.stderr and "make: no released variant" in run.stderr
+    assert "amatchsizer sizing" not in run.stdout
+
+
+def test_sizing_refuses_an_unknown_variant_before_it_starts(tmp_path):
+    run = amatchsizer("sizing", DESIGN, TABLES, tmp_path / "out", "--variant", "dense")
+    assert run.returncode == 2
+    assert "no variant 'dense'" in run.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.variant
+def test_the_sizing_names_its_variant(sizing_summary):
+    chosen = design.variant(DESIGN, VARIANT)
+    assert (sizing_summary["variant"], sizing_summary["fast_path"]) == (chosen.name, chosen.fast_path)
+    assert sizing_summary["generator"].endswith(f"--variant {VARIANT}")
+    lines = (SIZING.parent / "sizing.md").read_text().splitlines()
+    assert lines[1] == f"# First-stage sizing of variant {VARIANT}"

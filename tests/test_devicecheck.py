@@ -256,6 +256,7 @@ def test_table_agrees_between_grid_values_with_a_fresh_simulation(second_simulat
 
 # ---------------------------------------------------------------- sized devices
 
+@pytest.mark.variant
 def test_sized_devices_are_every_mos_device_with_an_operating_point(sizing_summary):
     summary = sizing_summary["regulator"]
     found = {d.point.name: d for d in devicecheck.sized_devices(summary, "tt", 27.0)}

@@ -109,11 +109,12 @@ def test_nmos_netlist_ties_the_bulk_to_the_source():
     assert units[-1] == "XM5_4 db gb s s sg13_hv_nmos w=5u l=4u ng=1 m=1"
 
 
+@pytest.mark.variant
 @pytest.mark.parametrize("key", design.ARRAYS)
 def test_committed_netlists_are_the_generated_ones(regulator, key):
     array = regulator[key]
     committed = ROOT / "cells" / f"{array.cell}.spice"
-    assert committed.read_text() == netlist.array_subckt(array, "build/ldo/sizing.json")
+    assert committed.read_text() == netlist.array_subckt(array, "sizing.json")
 
 
 def test_drawn_centroids_coincide(pair):

@@ -11,11 +11,10 @@ import pytest
 from amatchsizer import mclong, regulator
 from amatchsizer.mclong import MonteCarloError
 
-from conftest import ROOT, SIZING, patched_copy
+from conftest import BENCHES, NETLIST, ROOT, SIZING, patched_copy
 
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
-BENCH = ROOT / "build" / "benches" / "mc.spice"
-NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
+BENCH = BENCHES / "mc.spice"
 SAMPLES = 40
 
 

@@ -9,11 +9,9 @@ import pytest
 
 from amatchsizer import benchrun, noise, regulator
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+from conftest import BENCHES, CASES, NETLIST, ROOT, SIZING
+
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
-NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
-SIZING = ROOT / "build" / "ldo" / "sizing.json"
 
 # the sources of the case file add up to its onoise_total
 CASE_TOTAL_V = 7.616758e-05
@@ -206,7 +204,7 @@ def test_unreachable_drain_current_fails(tmp_path):
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
     """One run of the noise bench at the typical corner, 0.1 mA, 50 pF."""
-    bench = ROOT / "build" / "benches" / "noise.spice"
+    bench = BENCHES / "noise.spice"
     if not bench.is_file() or not NETLIST.is_file():
         pytest.fail("make benches must run before the tests")
     header = benchrun.header(corner("typical"), {"iload": 1e-4, "cload": 50e-12})

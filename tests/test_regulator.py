@@ -7,9 +7,7 @@ from amatchsizer import dcstart, regulator, spice, topology
 from amatchsizer.regulator import Regulator, RegulatorError
 from amatchsizer.tables import TableError
 
-from conftest import CASES, ROOT, chosen_regulator, edited_copy
-
-DESIGN = ROOT / "designs" / "ldo.toml"
+from conftest import CASES, CELLS, DESIGN, ROOT, VARIANT, chosen_regulator, edited_copy
 
 
 @pytest.fixture(scope="module")
@@ -169,17 +167,20 @@ def test_a_missing_kit_file_fails(tmp_path):
 
 # ---------------------------------------------------------------- the sized regulator
 
+@pytest.mark.variant
 def test_every_topology_device_is_sized(sized):
     assert set(sized["devices"]) == set(topology.DEVICES)
     assert len(topology.elements(sized["devices"])) > len(topology.DEVICES)
 
 
+@pytest.mark.variant
 def test_every_device_keeps_a_saturation_margin(sized):
     for name in sized["devices"]:
         if name in sized["typical"]["devices"]:
             assert regulator.worst_margin(sized["grid"], name)[0] > 0, name
 
 
+@pytest.mark.variant
 def test_quiescent_current_adds_up_from_its_branches(sized, sizing_summary):
     """Hand sum: 7 IB in the bias, cascode bias and first stage, the second stage's and the
     feed-forward branch's own currents, and 1.2 V over the 240 kOhm divider."""
@@ -205,6 +206,7 @@ def test_mim_area_by_hand(sized):
                                                       for c in sized["capacitors"].values()))
 
 
+@pytest.mark.variant
 def test_floor_margin_from_its_parts(sized):
     for row in sized["floors"]:
         assert row["margin_v"] == pytest.approx(row["gate_v"] - row["floor_v"])
@@ -212,6 +214,7 @@ def test_floor_margin_from_its_parts(sized):
     assert sized["budgets"]["floor"]["figure"] == worst["margin_v"]
 
 
+@pytest.mark.variant
 def test_the_budgets_hold(sized):
     assert all(row["met"] for row in sized["budgets"].values()), sized["budgets"]
 
@@ -223,8 +226,8 @@ def typical_bench():
     """The dc bench on the committed schematic at the typical corner and its own 2.5 V."""
     import subprocess
 
-    run = subprocess.run(["signoff", "sim", "signoff/ldo.toml", "dc", "--schematic", "--corner", "typical",
-                          "--at", "vdd=2.5"], cwd=ROOT, capture_output=True, text=True)
+    run = subprocess.run(["signoff", "sim", "signoff/ldo.toml", "dc", "-D", f"variant={VARIANT}", "--schematic",
+                          "--corner", "typical", "--at", "vdd=2.5"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     lines = [line for line in run.stdout.splitlines() if line.startswith("dc typical vdd=2.5:")]
     assert len(lines) == 1, run.stdout[-2000:]
@@ -238,10 +241,11 @@ def test_predicted_output_and_quiescent_current_against_the_dc_bench(sized, typi
     assert typical_bench["gate_10ma_v"] == pytest.approx(sized["typical"]["gate_full_v"], rel=0.03)
 
 
+@pytest.mark.variant
 def test_predicted_bias_current_against_ngspice_at_the_typical_corner(sized, kit, tmp_path):
     """IB is v(nr) over RB at the typical corner and 2.5 V, zero load."""
     corner = dcstart.corners(ROOT / "signoff" / "ldo.limits.toml")[0]
-    deck = dcstart.deck(ROOT / "cells" / "ldo.spice", corner, 2.5, False)
+    deck = dcstart.deck(CELLS / "ldo.spice", corner, 2.5, False)
     deck = deck.replace(".save v(vout)", ".save v(x1.nr) v(vout)")
     raw = spice.run(deck, tmp_path, "bias", init=(dcstart.OPTRAN,))
     core = sized["devices"]["RB"]
@@ -249,19 +253,21 @@ def test_predicted_bias_current_against_ngspice_at_the_typical_corner(sized, kit
     assert ib == pytest.approx(sized["typical"]["ib_a"], rel=0.03)
 
 
+@pytest.mark.variant
 def test_predicted_full_load_gate_against_ngspice(sized, tmp_path):
     corner = dcstart.corners(ROOT / "signoff" / "ldo.limits.toml")[0]
-    deck = dcstart.deck(ROOT / "cells" / "ldo.spice", corner, 2.5, False, load_a=0.01)
+    deck = dcstart.deck(CELLS / "ldo.spice", corner, 2.5, False, load_a=0.01)
     raw = spice.run(deck, tmp_path, "gate", init=(dcstart.OPTRAN,))
     assert float(raw["v(pg)"][-1]) == pytest.approx(sized["typical"]["gate_full_v"], abs=0.05)
 
 
+@pytest.mark.variant
 def test_second_stage_operating_point_against_ngspice(sized, kit, tmp_path):
     """At slow_hot, 1.8 V and 10 mA: IB, M10's gm/ID, and M14's VDS and Vdsat, the tightest margin."""
     corner = next(c for c in dcstart.corners(ROOT / "signoff" / "ldo.limits.toml") if c.name == "slow_hot")
     saves = ("v(x1.nr) @n.x1.xm14.nsg13_hv_nmos[vds] @n.x1.xm14.nsg13_hv_nmos[vdss] "
              "@n.x1.xm10.nsg13_hv_pmos[gm] @n.x1.xm10.nsg13_hv_pmos[ids]")
-    deck = dcstart.deck(ROOT / "cells" / "ldo.spice", corner, 1.8, False, load_a=0.01)
+    deck = dcstart.deck(CELLS / "ldo.spice", corner, 1.8, False, load_a=0.01)
     deck = deck.replace(".save v(vout)", f".save {saves} v(vout)")
     raw = spice.run(deck, tmp_path, "point", init=(dcstart.OPTRAN,))
     row = next(r for r in sized["limits"] if r["name"] == "slow_hot" and r["vin"] == 1.8)

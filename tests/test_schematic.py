@@ -9,7 +9,7 @@ import pytest
 from amatchsizer import schematic, spice, topology
 from amatchsizer.schematic import SchematicError
 
-from conftest import CASES, ROOT
+from conftest import BUILD, CASES, CELLS, DESIGN, ROOT
 
 SIZES = CASES / "regulator_sizes.json"
 FILES = ("ldo.sch", "ldo.sym", "ldo.spice")
@@ -171,3 +171,32 @@ def test_dc_bench_regulates_at_the_typical_corner(built, tmp_path):
     assert 1.176 <= figures["vout"] <= 1.224
     assert 5 <= figures["iq_ua"] <= 80
     assert 0 <= figures["loadreg_mv_per_ma"] <= 0.5
+
+
+# ---------------------------------------------------------------- committed copies
+
+@pytest.mark.variant
+@pytest.mark.parametrize("name, built", [("ldo.sch", "schematic"), ("ldo.sym", "schematic"),
+                                         ("ldo.spice", "netlist")])
+def test_committed_copy_is_the_built_one(name, built):
+    path = BUILD / built / name
+    if not path.is_file():
+        pytest.fail("make schematic must run before the tests")
+    assert (CELLS / name).read_text() == path.read_text(), f"renew {CELLS / name} from {path}"
+
+
+def test_every_variant_has_its_committed_schematic():
+    from amatchsizer import design
+
+    _, found = design.variants(DESIGN)
+    for variant in found:
+        for name in FILES:
+            assert (ROOT / "cells" / variant / name).is_file(), f"cells/{variant}/{name}"
+
+
+def test_every_committed_cell_names_its_generator():
+    paths = sorted(path for path in (ROOT / "cells").rglob("*") if path.is_file())
+    assert paths
+    for path in paths:
+        first = path.read_text().splitlines()[0]
+        assert re.search(r"(generated|written) by (python -m )?amatchsizer", first), f"{path.relative_to(ROOT)}: {first}"

@@ -157,6 +157,7 @@ def test_the_full_check_covers_every_load_point(chosen, targets, device_tables, 
         {(c, t) for c in table.corners for t in table.temps}
 
 
+@pytest.mark.variant
 def test_the_schematic_takes_the_chosen_capacitors(sizing_summary):
     devices = sizing_summary["regulator"]["devices"]
     choice = sizing_summary["stability"]["choice"]

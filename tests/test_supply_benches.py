@@ -7,13 +7,13 @@ import pytest
 
 from amatchsizer import benchrun, regulator
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import BENCHES, NETLIST, ROOT
+
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
-NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
 
 
 def built(name):
-    bench = ROOT / "build" / "benches" / f"{name}.spice"
+    bench = BENCHES / f"{name}.spice"
     if not bench.is_file() or not NETLIST.is_file():
         pytest.fail("make benches must run before the tests")
     return bench
