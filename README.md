@@ -16,6 +16,23 @@ The tests read the device tables, the sizing, the schematic and the benches, so 
 
 The environment goes to `$HOME/.cache/amatchsizer/venv` unless `VENV` names another folder. CI runs `.ci/run`, which installs what it needs, runs the tests, builds everything from source, runs sign-off and prints the open items.
 
+## Variants
+
+The design file `designs/ldo.toml` lists the regulator's variants under `[variants]` with their options, and names the one that CI signs off as `released`:
+
+| Variant | `fast_path` | Circuit |
+|---|---|---|
+| `base` | false | the chapter 4 circuit |
+| `qfg` | true | the chapter 4 circuit with the quasi-floating-gate fast paths, which are not designed yet, so it builds the same circuit as `base` |
+
+`python -m amatchsizer released designs/ldo.toml` prints the released variant, and `variants` prints them all. Every make target takes `VARIANT`, which defaults to the released one, and builds under `build/VARIANT`. The device tables (`build/tables`) and the resistor mismatch table (`build/mismatch`) are shared. To build, test and sign off another variant:
+
+    make sizing schematic VARIANT=qfg
+    make test VARIANT=qfg
+    make signoff VARIANT=qfg
+
+`make test` runs the whole suite for the released variant. For another one it runs only the tests marked `variant`, which read that variant's sizing and schematic (`AMATCHSIZER_VARIANT=qfg pytest -m variant` does the same without the build). `make signoff` runs `signoff run signoff/ldo.toml -D variant=VARIANT`, and `signoff/ldo-VARIANT.toml` adds the cells and faults that only that variant has. CI signs off the released variant whole and builds every other one through its sizing and schematic with the marked tests, because two whole sign-off runs do not fit in its time. `make proof` writes `doc/ldo_proof.rst` for the released variant only, and leaves another variant's report in `build/VARIANT/proof/report.rst`.
+
 ## Tools
 
 The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
@@ -39,14 +56,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `ldo_fold` | folding sinks M4 and M5, sg13_hv_nmos, 4 units of W = 9.5 um, L = 10 um each | one row ABABBABA, a dummy at each end, hv ptap ring tied to the source node (VSS) |
 | `ldo_mirror` | mirror load M8 and M9, sg13_hv_pmos, 2 units of W = 6 um, L = 10 um each | one row ABBA, a dummy at each end, own n-well tied to the source node (VIN), ntap ring |
 
-Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `da`, `db` (drains of the first and second device) and `ga`, `gb` (their gates), labelled on Metal3. The parent ties `ga` to `gb` where the gates are common. The sizes are the matching sizer's, from `build/ldo/sizing.json`. The committed netlists `cells/CELL.spice` are written by `python -m amatchsizer netlist`, with one instance for every unit, and sign-off holds each equal to the copy that the build writes under `build/netlist`.
+Every cell has the ports `s` (common source, tie ring and, for PMOS, n-well), `da`, `db` (drains of the first and second device) and `ga`, `gb` (their gates), labelled on Metal3. The parent ties `ga` to `gb` where the gates are common. The sizes are the matching sizer's, from `build/VARIANT/ldo/sizing.json`. The committed netlists `cells/CELL.spice` are written by `python -m amatchsizer netlist`, with one instance for every unit, and sign-off holds each equal to the copy that the build writes under `build/VARIANT/netlist`. Both variants draw these cells alike, so they are committed once.
 
 ## Regulator schematic
 
-`python -m amatchsizer schematic` draws every device of `amatchsizer/topology.py` as a kit symbol instance, one instance for every unit, on a grid grouped by part, with a net label on every pin. It also writes a plain box symbol with the ports VIN, VOUT, VSENSE, VREF, VSS, N2 and PG, in that order, and netlists the schematic with xschem as `.subckt ldo`. The sizes are read from `regulator.devices` in the sizing file. Sign-off holds the committed copies `cells/ldo.sch`, `cells/ldo.sym` and `cells/ldo.spice` equal to the built ones, so after a change of the sizing they are renewed with:
+`python -m amatchsizer schematic` draws every device of `amatchsizer/topology.py` as a kit symbol instance, one instance for every unit, on a grid grouped by part, with a net label on every pin. It also writes a plain box symbol with the ports VIN, VOUT, VSENSE, VREF, VSS, N2 and PG, in that order, and netlists the schematic with xschem as `.subckt ldo`. The sizes are read from `regulator.devices` in the sizing file. Each variant has its own committed copies `cells/VARIANT/ldo.sch`, `ldo.sym` and `ldo.spice`, which sign-off and the tests hold equal to the built ones, so after a change of the sizing they are renewed with:
 
-    make schematic
-    cp build/schematic/ldo.sch build/schematic/ldo.sym build/netlist/ldo.spice cells/
+    make schematic VARIANT=base
+    cp build/base/schematic/ldo.sch build/base/schematic/ldo.sym build/base/netlist/ldo.spice cells/base/
 
 The committed copies are written from the sizing of `designs/ldo.toml`. The tests of the schematic step use the fixed sizes in `tests/cases/regulator_sizes.json`.
 
@@ -69,15 +86,15 @@ The start-up benches begin at VIN = 0, where the operating point is trivial, so 
 
 Mismatch and noise have two more benches. `benches/mc.sch` is a plain deck: it sweeps the supply down like the dc bench and prints VOUT once as `vout_mv`, and signoff runs it for the vout_mismatch row at the typical corner with the kit's mismatch sections and seeds 1 to 40, at 0 and 10 mA. `benches/noise.sch` runs as the command bench `noise-bench`: ngspice's noise analysis at VOUT with VIN as the input, 10 Hz to 1 MHz at 20 points a decade, from the sweep's node sets. It prints `noise_uvrms`, our own integral of the written density, which must agree with ngspice's own total and with the sum of its per-source integrals within 2 %, and it lists the five largest contributors by device as plain lines. `python -m amatchsizer noise-estimate` gives the hand estimate of the output noise from the input pair, the folding sinks and the mirror, each device's drain-current noise taken from a one-transistor run of the kit's models at its sized bias.
 
-signoff simulates the netlists under `build/netlist`, which `make netlist` and `make schematic` write, so that a fault whose build rewrites the schematic is what its samples run. `[[rebuilt]]` entries hold the committed copies under `cells` equal to them.
+signoff simulates the netlists under `build/VARIANT/netlist`, which `make netlist` and `make schematic` write, so that a fault whose build rewrites the schematic is what its samples run. `[[rebuilt]]` entries hold the committed copies under `cells` equal to them.
 
 ## DC sizing
 
-`make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a copy of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor (V(nt) from the operating point plus M14's saturation voltage at its boosted current), or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. A lookup outside the tables' axes fails, except where the sizing evaluates each device's row; there it is taken at the edge of the axis, and `build/ldo/sizing.md` lists every such lookup of the chosen design. After sizing, every MOS device with an operating point is run once directly in ngspice at one unit's W, L and fingers and its own bias at tt, 27 C, and the pass device again at 10 mA. `make sizing` prints the table's ID/W, gm/ID and Cgg/W beside the direct figures (also in `build/ldo/devices.md`) and fails when ID/W or gm/ID differs by more than 10 %, unless a `[[listed_device_miss]]` entry in the design file names the device, the figure and its error. The stability sizing comes last. The small-signal model (`amatchsizer/loop.py`) builds the regulator's network device by device from the operating points, with the pass device's gate capacitances at each load, and reads the loop gain at two probes by Middlebrook double injection: between VOUT and VSENSE, and between N2 and PG. It also counts right-half-plane poles of the closed loop and of each probe's open system, and gives the closed forms of the thesis's section 4.1.2. A reduced large-signal model (`amatchsizer/loadstep.py`) estimates both edges of the 0.1 to 10 mA load step. The search (`amatchsizer/stability.py`) takes the second stage's currents, M21's units and Cc from the lists in `designs/ldo.toml`, cheapest quiescent current first, places Cm and Ct (p1 = 2 GBW, p2 = 4 GBW at zero load and 100 pF), and keeps the first candidate that holds, at zero and 25 log-spaced loads from 1 uA to 10 mA, CL of 10, 50 and 100 pF, 1.8 and 3.3 V and every table corner, both placement ratios, at least 45 degrees at both probes, no closed-loop right-half-plane pole, both load-step edges under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V, the quiescent current and the MIM area. It prints its time, and `make sizing` fails on a missed constraint unless a `[[listed_stability_miss]]` entry names it with its best figure. The same model also takes VIN as an input (`supply_network` in `amatchsizer/loop.py`, with the bias core's nodes live), and `amatchsizer/supply.py` prints its PSRR at 1 kHz to 1 MHz at every one of those load points and names the supply path whose removal lowers VOUT/VIN most at 100 kHz. The regulator's design note, sections Small-signal model and pole placement and Stability sizing, gives the result, and its section Loop measurement gives the benches and the proof. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
+`make sizing` then sizes the rest of the regulator from the tables (the constant-gm bias and its start-up branch, the cascode bias, the second stage, the feed-forward device, the pass device and the MIM capacitors), with every branch current a copy of the bias current. It solves the bias current at every table corner and temperature with that corner's rppd, follows the node voltages device by device, and reports each device's current, gm/ID and saturation margin at every limits corner and at 1.8 and 3.3 V, 0 and 10 mA. It fails when the quiescent current passes 80 uA at a limits corner, when the 10 mA pass gate lies less than 0.15 V above the second stage's floor (V(nt) from the operating point plus M14's saturation voltage at its boosted current), or when the MIM area passes its budget, unless `listed_misses` in the design file names the miss. A lookup outside the tables' axes fails, except where the sizing evaluates each device's row; there it is taken at the edge of the axis, and `build/VARIANT/ldo/sizing.md` lists every such lookup of the chosen design. After sizing, every MOS device with an operating point is run once directly in ngspice at one unit's W, L and fingers and its own bias at tt, 27 C, and the pass device again at 10 mA. `make sizing` prints the table's ID/W, gm/ID and Cgg/W beside the direct figures (also in `build/VARIANT/ldo/devices.md`) and fails when ID/W or gm/ID differs by more than 10 %, unless a `[[listed_device_miss]]` entry in the design file names the device, the figure and its error. The stability sizing comes last. The small-signal model (`amatchsizer/loop.py`) builds the regulator's network device by device from the operating points, with the pass device's gate capacitances at each load, and reads the loop gain at two probes by Middlebrook double injection: between VOUT and VSENSE, and between N2 and PG. It also counts right-half-plane poles of the closed loop and of each probe's open system, and gives the closed forms of the thesis's section 4.1.2. A reduced large-signal model (`amatchsizer/loadstep.py`) estimates both edges of the 0.1 to 10 mA load step. The search (`amatchsizer/stability.py`) takes the second stage's currents, M21's units and Cc from the lists in `designs/ldo.toml`, cheapest quiescent current first, places Cm and Ct (p1 = 2 GBW, p2 = 4 GBW at zero load and 100 pF), and keeps the first candidate that holds, at zero and 25 log-spaced loads from 1 uA to 10 mA, CL of 10, 50 and 100 pF, 1.8 and 3.3 V and every table corner, both placement ratios, at least 45 degrees at both probes, no closed-loop right-half-plane pole, both load-step edges under 150 mV at slow_hot 1.8 V and fast_hot 3.3 V, the quiescent current and the MIM area. It prints its time, and `make sizing` fails on a missed constraint unless a `[[listed_stability_miss]]` entry names it with its best figure. The same model also takes VIN as an input (`supply_network` in `amatchsizer/loop.py`, with the bias core's nodes live), and `amatchsizer/supply.py` prints its PSRR at 1 kHz to 1 MHz at every one of those load points and names the supply path whose removal lowers VOUT/VIN most at 100 kHz. The regulator's design note, sections Small-signal model and pole placement and Stability sizing, gives the result, and its section Loop measurement gives the benches and the proof. `make dc-start` holds the bias core at zero current at every limits corner and requires it to start. The regulator's design note, section DC sizing, gives the result.
 
 ## Matching sizer
 
-`make sizing` sizes the input pair, the folding sinks, the mirror load and the feedback divider together, for the least drawn area whose output error from device mismatch meets the budget in `designs/ldo.toml` (3 sigma of 9 mV or less at VOUT, the pair carrying at least 80 % of the variance, and at least 16 mV with the pair area quartered), with the pair, tail and cascode headroom held at 1.8 V at every corner of the device tables. The MOS mismatch coefficients are read from the kit's mismatch libraries at run time. It writes `build/ldo/sizing.json`, which the layout and netlist steps read, and the report `build/ldo/sizing.md` with each contributor's share. `make mc-stage1` runs a 300-sample ngspice Monte Carlo of the sized first stage, clean and with the pair quartered, and compares its input-referred sigma with the prediction; the tests run the same bench with 40 samples. The regulator's design note, section Matching sizer, gives the result.
+`make sizing` sizes the input pair, the folding sinks, the mirror load and the feedback divider together, for the least drawn area whose output error from device mismatch meets the budget in `designs/ldo.toml` (3 sigma of 9 mV or less at VOUT, the pair carrying at least 80 % of the variance, and at least 16 mV with the pair area quartered), with the pair, tail and cascode headroom held at 1.8 V at every corner of the device tables. The MOS mismatch coefficients are read from the kit's mismatch libraries at run time. It writes `build/VARIANT/ldo/sizing.json`, which the layout and netlist steps read, and the report `build/VARIANT/ldo/sizing.md` with each contributor's share. `make mc-stage1` runs a 300-sample ngspice Monte Carlo of the sized first stage, clean and with the pair quartered, and compares its input-referred sigma with the prediction; the tests run the same bench with 40 samples. The regulator's design note, section Matching sizer, gives the result.
 
 ## Resistor mismatch
 
@@ -90,18 +107,18 @@ The sizer takes the mismatch of rppd and rhigh from the committed table `designs
 | `tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into `build/tables`, with plots, and prints the build time and size on disk |
 | `tables-check` | runs the tables' bias points afresh in ngspice, on the grid and between grid values, and prints each figure against the table |
 | `resistor-mismatch` | runs the resistor Monte Carlo and writes the fitted laws to `build/mismatch/resistor_mismatch.toml` (`WORKERS=N` caps the parallel ngspice runs) |
-| `sizing` | sizes the first stage's matched devices and the divider, then every other device, into `build/ldo/sizing.json` and `build/ldo/sizing.md`, and runs every sized device directly against the tables |
+| `sizing` | sizes the first stage's matched devices and the divider, then every other device, into `build/VARIANT/ldo/sizing.json` and `sizing.md`, which record the variant, and runs every sized device directly against the tables |
 | `mc-stage1` | runs 300 Monte Carlo samples of the sized first stage, clean and with the pair quartered, against the prediction (outside CI) |
 | `mc-long` | runs 300 samples of the mc bench on the whole regulator at the typical corner and zero load, clean and with each pair unit at a quarter of its width, and holds each sigma to the sizing's prediction within 10 %, with a 90 % interval on each (outside CI; the tests run 40) |
-| `layout` | draws every cell with Magic into `build/layout` |
-| `netlist` | writes every cell's schematic netlist into `build/netlist` |
-| `schematic` | draws the whole regulator as an xschem schematic and symbol into `build/schematic` from `build/ldo/sizing.json`, and writes its xschem netlist to `build/netlist/ldo.spice` |
-| `benches` | netlists the testbenches under `benches` with xschem into `build/benches`, against the symbol in `build/schematic` |
+| `layout` | draws every cell with Magic into `build/VARIANT/layout` |
+| `netlist` | writes every cell's schematic netlist into `build/VARIANT/netlist` |
+| `schematic` | draws the whole regulator as an xschem schematic and symbol into `build/VARIANT/schematic` from the variant's sizing, and writes its xschem netlist to `build/VARIANT/netlist/ldo.spice` |
+| `benches` | netlists the testbenches under `benches` with xschem into `build/VARIANT/benches`, against the symbol in `build/VARIANT/schematic` |
 | `check` | runs the structure check on every drawn cell (end dummies on every row, one centroid for both devices) |
 | `dc-start` | holds the regulator's bias core at zero current at every limits corner, at 1.8 and 3.3 V, and fails unless it starts |
-| `proof` | runs the loop bench and the small-signal model at 0, 0.1 and 10 mA, 10 and 100 pF, at the typical, slow_cold and fast_hot corners, holds crossover, phase margin, gain margin and the -180 degree frequency of both probes to each other, holds the closed forms and the load-step estimate to ngspice and the model's PSRR at 100 kHz to the psrr bench, and on a pass writes the tables to `doc/ldo_proof.rst` (`WORKERS=N` caps the parallel ngspice runs) |
-| `test` | builds the tables, the sizing, the schematic and the benches, then runs the tests with pytest |
-| `signoff` | builds the cells, netlists, regulator schematic, benches and resistor table, then runs `signoff run signoff/ldo.toml` |
+| `proof` | runs the loop bench and the small-signal model at 0, 0.1 and 10 mA, 10 and 100 pF, at the typical, slow_cold and fast_hot corners, holds crossover, phase margin, gain margin and the -180 degree frequency of both probes to each other, holds the closed forms and the load-step estimate to ngspice and the model's PSRR at 100 kHz to the psrr bench, and on a pass writes the tables to `doc/ldo_proof.rst` for the released variant (`WORKERS=N` caps the parallel ngspice runs) |
+| `test` | builds the tables, the sizing, the schematic and the benches, then runs the tests with pytest (another variant's run takes the tests marked `variant`) |
+| `signoff` | builds the cells, netlists, regulator schematic, benches and resistor table, then runs `signoff run signoff/ldo.toml -D variant=VARIANT` |
 
 ## Design notes
 
