@@ -1,4 +1,4 @@
-.. written by python -m amatchsizer proof designs/ldo.toml build/ldo/sizing.json build/tables build/benches build/netlist/ldo.spice build/proof
+.. written by python -m amatchsizer proof designs/ldo.toml build/base/ldo/sizing.json build/tables build/base/benches build/base/netlist/ldo.spice build/base/proof
 
 =============================  ===========  =====================  =====================  ===================  ====================  =============  ======
 Point                          Probe        Model: margin          ngspice: margin        Model: gain margin   ngspice: gain margin  Open-loop RHP  Result
