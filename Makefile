@@ -25,9 +25,11 @@ MISMATCH_SOURCES := amatchsizer/resmismatch.py amatchsizer/spice.py amatchsizer/
 SIZING := $(B)/ldo/sizing.json
 SIZING_SOURCES := $(DESIGN) designs/resistor_mismatch.toml amatchsizer/design.py amatchsizer/sizing.py amatchsizer/regulator.py \
 	amatchsizer/topology.py amatchsizer/mismatch.py amatchsizer/resmismatch.py amatchsizer/lookup.py \
-	amatchsizer/stability.py amatchsizer/loop.py amatchsizer/loadstep.py amatchsizer/devicecheck.py amatchsizer/supply.py \
+	amatchsizer/stability.py amatchsizer/fastpath.py amatchsizer/loop.py amatchsizer/loadstep.py amatchsizer/devicecheck.py amatchsizer/supply.py \
 	signoff/ldo.limits.toml $(TABLES)
 BENCHES := dc mc loop loadstep startup startslow startdip startzero linestep psrr noise
+# benches of the fast path, which only a variant with it can run
+BENCHES_qfg := mcfast
 
 # a step that fails, such as a sizing that misses a budget, leaves no target behind
 .DELETE_ON_ERROR:
@@ -61,7 +63,7 @@ schematic: $(SIZING)
 	mv $(B)/schematic/ldo.spice $(B)/netlist/ldo.spice
 
 benches: schematic
-	@for bench in $(BENCHES); do \
+	@for bench in $(BENCHES) $(BENCHES_$(VARIANT)); do \
 		$(PYTHON) -m amatchsizer bench benches/$$bench.sch $(B)/schematic $(B)/benches || exit 1; \
 	done
 
@@ -113,7 +115,7 @@ mc-long: schematic benches
 # the released variant's whole suite; another variant's run takes the tests marked variant,
 # which read its sizing and schematic
 test: tables sizing benches
-	AMATCHSIZER_VARIANT=$(VARIANT) $(PYTHON) -m pytest -q tests $(if $(filter $(RELEASED),$(VARIANT)),,-m variant)
+	AMATCHSIZER_VARIANT=$(VARIANT) $(PYTHON) -m pytest -q tests $(if $(filter $(RELEASED),$(VARIANT)),,-m "variant or fast_path")
 
 signoff: layout netlist resistor-mismatch schematic benches
 	signoff run signoff/ldo.toml -D variant=$(VARIANT)

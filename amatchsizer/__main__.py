@@ -130,10 +130,12 @@ def sizing_step(source, tables_folder, outdir, name):
     summary = written["regulator"]
     faults += regulator.budget_faults(summary)
     faults += written["stability"]["faults"]
+    if "fast_paths" in written:
+        faults += written["fast_paths"]["faults"]
 
     # every sized device once more, directly at its own width, fingers and bias
     listed = regulator.load(source).device_misses
-    devices = devicecheck.sized_devices(summary, "tt", 27.0)
+    devices = devicecheck.sized_devices(sizing.with_fast_path(written), "tt", 27.0)
     checked = {(d.point.name, figure) for d in devices for figure in devicecheck.SIZED_LIMITS}
     faults += [f"[[listed_device_miss]] {name} {figure} names no checked device and figure"
                for name, figure, _ in listed if (name, figure) not in checked]

@@ -100,9 +100,13 @@ class Variant:
 
     name: str
     fast_path: bool
+    stability_search: dict = None
+    listed_stability_miss: tuple = ()
 
 
-VARIANT_OPTIONS = ("fast_path",)
+# fast_path is required; the others replace the design file's [stability.search] lists and add
+# to its [[listed_stability_miss]] entries for this variant alone
+VARIANT_OPTIONS = ("fast_path", "stability_search", "listed_stability_miss")
 
 
 def _variant(name, options, path):
@@ -117,7 +121,13 @@ def _variant(name, options, path):
         raise DesignError(f"{where}: no fast_path (true or false)")
     if not isinstance(options["fast_path"], bool):
         raise DesignError(f"{where}: fast_path must be true or false, got {options['fast_path']!r}")
-    return Variant(name, options["fast_path"])
+    search = options.get("stability_search")
+    if search is not None and (not isinstance(search, dict) or not search):
+        raise DesignError(f"{where}: stability_search must be a table of search lists, got {search!r}")
+    listed = options.get("listed_stability_miss", [])
+    if not isinstance(listed, list) or not all(isinstance(entry, dict) for entry in listed):
+        raise DesignError(f"{where}: listed_stability_miss must be a list of tables, got {listed!r}")
+    return Variant(name, options["fast_path"], search, tuple(listed))
 
 
 def variants(path):

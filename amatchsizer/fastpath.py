@@ -32,6 +32,7 @@ class FastPathError(ValueError):
 @dataclass(frozen=True)
 class Plan:
     replica_ib: float
+    copy_l_um: float
     detector_l_um: float
     detector_gm_id: float
     detector_units: int
@@ -86,6 +87,7 @@ def load(path):
                 _number(table["pulldown"], "units", f"{where} pulldown", high=200, whole=True))
     plan = Plan(
         replica_ib=_number(table, "replica_ib", where, high=1.0),
+        copy_l_um=_number(table, "copy_l_um", where, high=10.0),
         detector_l_um=_number(table, "detector_l_um", where, high=10.0),
         detector_gm_id=_number(table, "detector_gm_id", where, high=40.0),
         detector_units=_number(table, "detector_units", where, high=50, whole=True),
@@ -129,15 +131,18 @@ def replica_point(tables, corner, temp, l_um, id_w):
 
 
 def sizes(plan, tables, bias_width_um, bias_l_um, ib_a, passives):
-    """Every fast-path device. The replica's width puts it at the design's gm/ID at tt, 27 C;
-    the PMOS sources copy IB through the bias core's MB4 (bias_width_um at bias_l_um)."""
+    """Every fast-path device. The replica's width puts it at the design's gm/ID at tt, 27 C.
+    The PMOS sources copy IB from the bias core's MB4 (bias_width_um at bias_l_um) by W/L, at
+    the longer copy_l_um, because a copy of a tenth of a micron would be too narrow for the
+    tables."""
     replica_a = plan.replica_ib * ib_a
     unit = tables.point(NMOS, "tt", 27.0, plan.detector_l_um, 0.6, 0.0, gm_id=plan.detector_gm_id)
     unit_w = round(replica_a / unit["id_w"], 2)
     if unit_w < device_info(NMOS).w_min_um:
         raise FastPathError(f"the replica comes to {unit_w:g} um at gm/ID {plan.detector_gm_id:g}, under the "
                             f"{NMOS} minimum")
-    copy = bias_width_um * plan.replica_ib
+    copy = bias_width_um * plan.replica_ib * plan.copy_l_um / bias_l_um
+    bias_l_um = plan.copy_l_um
     rest_a = replica_a * plan.detector_units
     side = passives.cmim_side_um(plan.coupling_f)
     hold_side = passives.cmim_side_um(plan.hold_f)
@@ -176,15 +181,19 @@ def sizes(plan, tables, bias_width_um, bias_l_um, ib_a, passives):
 
 # ---------------------------------------------------------------- figures
 
-def rest(plan, tables, found, corner, temp, ib_a, vin, vout):
+def rest(plan, tables, found, corner, temp, bias_vsg, vin, vout):
     """Currents of the fast path at rest at one corner and supply, from the tables.
 
-    The PMOS sources copy IB by their width. The detector, sink and undershoot detector sit at
-    the replica's VGS, each at its own drain voltage.
+    The PMOS copies sit at MB4's source-gate voltage bias_vsg. The detector, sink and
+    undershoot detector sit at the replica's VGS, each at its own drain voltage.
     """
-    replica_a = plan.replica_ib * ib_a
+    def copy(name, vds):
+        row = found[name]
+        return tables.point(PMOS, corner, temp, row["l_um"], vds, 0.0, vgs=bias_vsg)["id_w"] * row["w_um"]
+
+    replica_a = copy("MFB", vin - 0.55)
     unit_w = found["MFR"]["w_um"]
-    point, vgs = replica_point(tables, corner, temp, plan.detector_l_um, replica_a / unit_w)
+    _, vgs = replica_point(tables, corner, temp, plan.detector_l_um, replica_a / unit_w)
 
     def at(vds):
         return tables.point(NMOS, corner, temp, plan.detector_l_um, vds, 0.0, vgs=vgs)
@@ -195,24 +204,25 @@ def rest(plan, tables, found, corner, temp, ib_a, vin, vout):
         "replica": replica_a,
         "detector": detector["id_w"] * found["MFD"]["w_um"],
         "sink": sink["id_w"] * found["MFS"]["w_um"],
-        "undershoot reference": replica_a * plan.undershoot_reference,
+        "undershoot reference": copy("MFQ", vin - DEAD_ZONE_VDS_V),
     }
     gate_f = sum(at(vds)["cgg_w"] * found[name]["w_um"]
                  for name, vds in (("MFD", vin - DEAD_ZONE_VDS_V), ("MFS", vout), ("MFE", DEAD_ZONE_VDS_V)))
     return {"vgs_v": vgs, "gm_id": float(detector["gm_id"]), "detector_a": parts["detector"],
-            "gate_f": gate_f, "parts": parts, "total_a": sum(parts.values())}
+            "bleed_a": copy("MFL", DEAD_ZONE_VDS_V + 0.5), "gate_f": gate_f, "parts": parts,
+            "total_a": sum(parts.values())}
 
 
 def trigger(plan, state, coupling_f):
     """VOUT step at which the pull-up's output reaches TRIGGER_A, from the subthreshold law.
 
-    The detector carries I0 exp(gm/ID dVg) with dVg the gate's share of the step; the bleed
-    takes bleed_ratio I0 first, and the mirror multiplies the excess by its units.
+    The detector carries I0 exp(gm/ID dVg) with dVg the gate's share of the step; the bleed's
+    current goes first, and the mirror multiplies the excess by its units.
     """
     units = plan.pullup[2]
     i0 = state["detector_a"]
     share = coupling_f / (coupling_f + state["gate_f"])
-    gate = math.log(TRIGGER_A / (units * i0) + plan.bleed_ratio) / state["gm_id"]
+    gate = math.log((TRIGGER_A / units + state["bleed_a"]) / i0) / state["gm_id"]
     return {"gate_v": gate, "vout_v": gate / share, "share": share, "rest_a": i0}
 
 
@@ -221,7 +231,8 @@ def summary(plan, tables, found, limits_rows, vout, passives):
     trigger at TRIGGER_CORNERS."""
     rows, triggers, faults = [], {}, []
     for row in limits_rows:
-        state = rest(plan, tables, found, row["corner"], row["temp"], row["ib_a"], row["vin"], vout)
+        state = rest(plan, tables, found, row["corner"], row["temp"], row["devices"]["zero"]["MB4"]["vgs_v"],
+                     row["vin"], vout)
         total = row["iq"]["total"] + state["total_a"]
         rows.append({"name": row["name"], "vin": row["vin"], "parts": state["parts"],
                      "fast_path_a": state["total_a"], "regulator_a": row["iq"]["total"], "total_a": total})
@@ -251,17 +262,16 @@ def iq_faults(fast, limit_a):
     return []
 
 
-def typical_points(plan, tables, found, vin, ib_a, vout):
+def typical_points(plan, tables, found, vin, bias_vsg, vout):
     """Bias of each fast-path device that carries its current in saturation at rest, at tt,
     27 C, for the direct device check. The others sit in triode or off at rest."""
-    replica_a = plan.replica_ib * ib_a
-    _, vgs = replica_point(tables, "tt", 27.0, plan.detector_l_um, replica_a / found["MFR"]["w_um"])
-    source = tables.point(PMOS, "tt", 27.0, found["MFB"]["l_um"], vin - vgs, 0.0,
-                          id_w=replica_a / found["MFB"]["w_um"])
+    state = rest(plan, tables, found, "tt", 27.0, bias_vsg, vin, vout)
+    vgs = state["vgs_v"]
     return {"MFR": {"vgs_v": vgs, "vds_v": vgs, "vsb_v": 0.0},
             "MFD": {"vgs_v": vgs, "vds_v": vin - DEAD_ZONE_VDS_V, "vsb_v": 0.0},
             "MFS": {"vgs_v": vgs, "vds_v": vout, "vsb_v": 0.0},
-            "MFB": {"vgs_v": float(source["vgs"]), "vds_v": vin - vgs, "vsb_v": 0.0}}
+            "MFB": {"vgs_v": bias_vsg, "vds_v": vin - vgs, "vsb_v": 0.0},
+            "MFQ": {"vgs_v": bias_vsg, "vds_v": vin - DEAD_ZONE_VDS_V, "vsb_v": 0.0}}
 
 
 def report(fast):
@@ -286,3 +296,90 @@ def report(fast):
     if fast["faults"]:
         lines += ["", "Misses:", ""] + [f"- {fault}" for fault in fast["faults"]]
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- direct run of the trigger
+
+# the gate's offset is swept this far above its rest in steps of GATE_STEP_V
+GATE_SPAN_V = 0.15
+GATE_STEP_V = 2e-4
+# the share of a VOUT step that reaches the gate is read at this frequency
+SHARE_HZ = 1e5
+# the pull-up's output is held at VIN less this
+OUTPUT_DROP_V = 1.0
+
+
+def _instances(name, row, nets):
+    device = row["device"]
+    count = int(row["instances"])
+    width = row["w_um"] / count
+    names = [name] if count == 1 else [f"{name}_{k}" for k in range(1, count + 1)]
+    return [f"X{n} {' '.join(nets)} {device} w={width:.6g}u l={row['l_um']:.6g}u ng=1 m=1" for n in names]
+
+
+def trigger_decks(fast_rows, bias_row, header, vin, ib_a):
+    """Two decks of the fast path alone, fed by a copy of MB4 at the corner's IB: the gate
+    forced above its rest, and VOUT driving the gate through CQ."""
+    common = [header.rstrip("\n"),
+              f"Vin vin 0 {vin:g}",
+              f"Ib vbp 0 {ib_a:.6g}",
+              *_instances("MB4", bias_row, ("vbp", "vbp", "vin", "vin")),
+              *_instances("MFB", fast_rows["MFB"], ("vqn", "vbp", "vin", "vin")),
+              *_instances("MFR", fast_rows["MFR"], ("vqn", "vqn", "0", "0")),
+              *_instances("MFP", fast_rows["MFP"], ("qg", "0", "vqn", "vqn")),
+              *_instances("MFD", fast_rows["MFD"], ("xo", "qg", "0", "0")),
+              *_instances("MFL", fast_rows["MFL"], ("xo", "vbp", "vin", "vin")),
+              *_instances("MFM", fast_rows["MFM"], ("xo", "xo", "vin", "vin")),
+              *_instances("MFU", fast_rows["MFU"], ("n2", "xo", "vin", "vin")),
+              *_instances("MFS", fast_rows["MFS"], ("vout", "qg", "0", "0")),
+              *_instances("MFE", fast_rows["MFE"], ("xu", "qg", "0", "0")),
+              *_instances("MFQ", fast_rows["MFQ"], ("xu", "vbp", "vin", "vin")),
+              *_instances("MFN", fast_rows["MFN"], ("xu", "xu", "0", "0")),
+              f"Vn2 n2 0 {vin - OUTPUT_DROP_V:g}"]
+    side = fast_rows["CQ"]["w_um"]
+    forced = common + ["Vout vout 0 1.2", "Vg qg 0 0.5",
+                       ".control", "optran 1 1 1 0 10u 0", "op", "let vrest = v(vqn)",
+                       f"let vtop = vrest + {GATE_SPAN_V:g}", "set gate0 = $&vrest",
+                       f"dc vg $&vrest $&vtop {GATE_STEP_V:g}",
+                       "let offset = v(qg) - $gate0", "let output = i(vn2)",
+                       "wrdata trigger_gate.txt offset output", ".endc", ".end", ""]
+    coupled = common + [f"XCQ qg vout cap_cmim w={side:.6g}u l={side:.6g}u m=1", "Vout vout 0 dc 1.2 ac 1",
+                        ".control", "optran 1 1 1 0 10u 0", f"ac lin 1 {SHARE_HZ:g} {SHARE_HZ:g}",
+                        "let share = mag(v(qg))", "wrdata trigger_share.txt share", ".endc", ".end", ""]
+    return "\n".join(forced), "\n".join(coupled)
+
+
+def _columns(path, count):
+    import numpy as np
+
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FastPathError(f"{path}: not a table of numbers ({error})") from None
+    if data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
+        raise FastPathError(f"{path}: expected {count} finite columns of ngspice's wrdata")
+    return [data[:, 2 * k + 1] for k in range(count)]
+
+
+def direct_trigger(fast_rows, bias_row, header, vin, ib_a, folder, executable="ngspice"):
+    """The trigger of the fast path alone in ngspice: the gate's offset at which the pull-up
+    sources TRIGGER_A into N2, over the share of a VOUT step that reaches the gate."""
+    import numpy as np
+
+    from .benchrun import ngspice
+
+    forced, coupled = trigger_decks(fast_rows, bias_row, header, vin, ib_a)
+    ngspice(forced, folder, "trigger_gate", executable)
+    ngspice(coupled, folder, "trigger_share", executable)
+    offset, output = _columns(f"{folder}/trigger_gate.txt", 2)
+    # the pull-up's current enters Vn2 at its positive node, which ngspice counts as positive
+    above = np.flatnonzero(output >= TRIGGER_A)
+    if output[0] >= TRIGGER_A or above.size == 0:
+        raise FastPathError(f"{folder}: the pull-up's output does not cross {TRIGGER_A * 1e6:g} uA over the "
+                            f"sweep ({output[0] * 1e6:.3g} to {output[-1] * 1e6:.3g} uA)")
+    k = above[0]
+    gate = float(np.interp(TRIGGER_A, output[k - 1:k + 1], offset[k - 1:k + 1]))
+    (share,) = _columns(f"{folder}/trigger_share.txt", 1)
+    if not 0.0 < share[0] <= 1.0:
+        raise FastPathError(f"{folder}: the gate's share of a VOUT step reads {share[0]:.4g}")
+    return {"gate_v": gate, "share": float(share[0]), "vout_v": gate / float(share[0])}

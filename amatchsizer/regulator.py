@@ -101,6 +101,23 @@ SEARCH = {"input_ratio": "M10's current in IB (gm2)",
           "cc_pf": "Cc (pF)"}
 
 
+def search_lists(lists, where, keys=SEARCH):
+    """The stability search's candidate lists, each sorted."""
+    unknown = sorted(set(lists) - set(SEARCH))
+    if unknown:
+        raise RegulatorError(f"{where}: unknown search list {', '.join(unknown)}")
+    search = {}
+    for key in keys:
+        values = lists.get(key)
+        if not isinstance(values, list) or not values or any(
+                isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0
+                or (key == "feed_forward_units" and v != int(v)) for v in values):
+            kind = "whole numbers" if key == "feed_forward_units" else "numbers"
+            raise RegulatorError(f"{where}: {key} must be a list of positive {kind}, got {values!r}")
+        search[key] = tuple(sorted(int(v) if key == "feed_forward_units" else float(v) for v in values))
+    return search
+
+
 def _section(data, key, path):
     value = data.get(key)
     if not isinstance(value, dict):
@@ -149,17 +166,7 @@ def load(path):
     caps = _section(data, "compensation", path)
     budget = _section(data, "budget", path)
     stability = _section(data, "stability", path)
-    search = {}
-    where = f"{path} [stability.search]"
-    lists = _section(stability, "search", f"{path} [stability]")
-    for key in SEARCH:
-        values = lists.get(key)
-        if not isinstance(values, list) or not values or any(
-                isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0
-                or (key == "feed_forward_units" and v != int(v)) for v in values):
-            kind = "whole numbers" if key == "feed_forward_units" else "numbers"
-            raise RegulatorError(f"{where}: {key} must be a list of positive {kind}, got {values!r}")
-        search[key] = tuple(sorted(int(v) if key == "feed_forward_units" else float(v) for v in values))
+    search = search_lists(_section(stability, "search", f"{path} [stability]"), f"{path} [stability.search]")
 
     where = f"{path} [startup]"
     sizes = {}

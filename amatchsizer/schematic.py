@@ -62,6 +62,11 @@ def load_sizes(path):
     sizes = regulator.get("devices") if isinstance(regulator, dict) else None
     if not isinstance(sizes, dict):
         raise SchematicError(f"{path}: holds no regulator devices (regulator.devices)")
+    if "fast_paths" in summary:
+        fast = summary["fast_paths"].get("devices") if isinstance(summary["fast_paths"], dict) else None
+        if not isinstance(fast, dict):
+            raise SchematicError(f"{path}: its fast_paths hold no devices (fast_paths.devices)")
+        sizes = {**sizes, **fast}
     check_sizes(sizes, path)
     return sizes
 

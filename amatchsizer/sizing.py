@@ -2,12 +2,12 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, regulator, resmismatch, stability, supply
+from . import fastpath, mismatch, regulator, resmismatch, stability, supply
 from .files import read_toml
 from .kit import check_kit, device_info
 
@@ -655,16 +655,53 @@ def size(source, tables, models_dir, variant):
 def size_regulator(result, source, tables, variant):
     """Everything around the matched first stage: DC sizing, stability search and supply.
 
-    The variant's options reach the regulator's sizing here. Both variants size the
-    chapter 4 circuit so far.
+    A variant may search its own neighbourhood and list its own stability misses, and one
+    with the fast path adds its devices around the chosen regulator.
     """
     plan = regulator.load(source)
     goals = stability.load_targets(source, plan)
-    found = stability.size(plan, result.summary(source), tables, regulator.passives(), goals)
+    where = f"{source} [variants] {variant.name}"
+    if variant.stability_search is not None:
+        plan = replace(plan, search=regulator.search_lists(variant.stability_search,
+                                                           f"{where} stability_search"))
+    if variant.listed_stability_miss:
+        goals = replace(goals, listed={**goals.listed, **stability.listed_misses(
+            variant.listed_stability_miss, f"{where} listed_stability_miss")})
+    kit = regulator.passives()
+    found = stability.size(plan, result.summary(source), tables, kit, goals)
     result.regulator = found[0].summary()
     result.stability = stability.summary(*found, goals)
     result.stability["faults"] = stability.faults(found[2], goals, plan)
     result.supply = supply.run(found[0], goals)
+    result.fast_path = None
+    if variant.fast_path:
+        result.fast_path = add_fast_path(result.regulator, fastpath.load(source), tables, kit, plan,
+                                         result.summary(source)["vout_v"])
+
+
+def add_fast_path(summary, fast, tables, kit, plan, vout):
+    """The fast path's devices, their rest bias at the typical corner, and their figures."""
+    bias = summary["devices"]["MB4"]
+    typical = summary["typical"]
+    rows = fastpath.sizes(fast, tables, bias["w_um"], bias["l_um"], plan.ib_a, kit)
+    found = fastpath.summary(fast, tables, rows, summary["limits"], vout, kit)
+    found["faults"] += fastpath.iq_faults(found, plan.iq_max_a)
+    found["devices"] = rows
+    found["typical"] = fastpath.typical_points(fast, tables, rows, typical["vin_v"],
+                                               typical["devices"]["MB4"]["vgs_v"], vout)
+    return found
+
+
+def with_fast_path(summary):
+    """The regulator's rows with the fast path's devices and typical bias added, where the
+    sizing has a fast path."""
+    fast = summary.get("fast_paths")
+    regulator_rows = summary["regulator"]
+    if fast is None:
+        return regulator_rows
+    return {**regulator_rows, "devices": {**regulator_rows["devices"], **fast["devices"]},
+            "typical": {**regulator_rows["typical"],
+                        "devices": {**regulator_rows["typical"]["devices"], **fast["typical"]}}}
 
 
 def write(result, outdir, source):
@@ -674,11 +711,15 @@ def write(result, outdir, source):
     summary["regulator"] = result.regulator
     summary["stability"] = result.stability
     summary["supply"] = result.supply
+    fast = getattr(result, "fast_path", None)
+    if fast is not None:
+        summary["fast_paths"] = fast
     json_path = outdir / "sizing.json"
     json_path.write_text(json.dumps(summary, indent=1) + "\n")
     md_path = outdir / "sizing.md"
     md_path.write_text(report(summary) + "\n" + regulator.report(result.regulator) + "\n"
-                       + stability.report(result.stability) + "\n" + supply.report(result.supply))
+                       + stability.report(result.stability) + "\n" + supply.report(result.supply)
+                       + ("\n" + fastpath.report(fast) if fast is not None else ""))
     return json_path, md_path
 
 

@@ -65,6 +65,20 @@ def _number(table, key, where, low=0.0, high=math.inf):
     return float(value)
 
 
+def listed_misses(entries, where):
+    """Constraint name to its best figure, from a list of tables of constraint and best."""
+    if not isinstance(entries, (list, tuple)):
+        raise StabilityError(f"{where}: must be a list of tables")
+    listed = {}
+    for entry in entries:
+        if not isinstance(entry, dict) or entry.get("constraint") not in CONSTRAINTS \
+                or isinstance(entry.get("best"), bool) or not isinstance(entry.get("best"), (int, float)):
+            raise StabilityError(f"{where}: each needs a constraint among "
+                                 f"{', '.join(CONSTRAINTS)} and its best figure")
+        listed[entry["constraint"]] = float(entry["best"])
+    return listed
+
+
 def load_targets(path, plan):
     data = read_toml(path, StabilityError, "design file")
     table = data.get("stability")
@@ -86,16 +100,7 @@ def load_targets(path, plan):
             not isinstance(p, dict) or p.get("corner") not in names
             or isinstance(p.get("vin"), bool) or not isinstance(p.get("vin"), (int, float)) for p in points):
         raise StabilityError(f"{where}: step_points must list tables of a limits corner and a vin")
-    listed = {}
-    entries = data.get("listed_stability_miss", [])
-    if not isinstance(entries, list):
-        raise StabilityError(f"{path}: listed_stability_miss must be a list of tables")
-    for entry in entries:
-        if not isinstance(entry, dict) or entry.get("constraint") not in CONSTRAINTS \
-                or isinstance(entry.get("best"), bool) or not isinstance(entry.get("best"), (int, float)):
-            raise StabilityError(f"{path} [[listed_stability_miss]]: each needs a constraint among "
-                                 f"{', '.join(CONSTRAINTS)} and its best figure")
-        listed[entry["constraint"]] = float(entry["best"])
+    listed = listed_misses(data.get("listed_stability_miss", []), f"{path} [[listed_stability_miss]]")
     return Targets(
         p1_gbw=_number(table, "p1_gbw", where, high=100.0),
         p2_gbw=_number(table, "p2_gbw", where, high=100.0),

@@ -23,6 +23,20 @@ BENCHES = BUILD / "benches"
 def pytest_configure(config):
     config.addinivalue_line("markers", "variant: reads the built sizing or schematic of the variant under test; "
                             "CI runs these for every variant that it does not sign off")
+    config.addinivalue_line("markers", "fast_path: reads the fast path of the variant under test, and runs "
+                            "only for a variant with the fast path")
+
+
+def pytest_collection_modifyitems(config, items):
+    """A variant without the fast path leaves out the tests of its built fast path, by name."""
+    if design.variant(DESIGN, VARIANT).fast_path:
+        return
+    left = [item for item in items if item.get_closest_marker("fast_path")]
+    if left:
+        config.hook.pytest_deselected(items=left)
+        items[:] = [item for item in items if not item.get_closest_marker("fast_path")]
+        print(f"\nvariant {VARIANT} has no fast path, so these run with its fast-path variant instead: "
+              + ", ".join(item.name for item in left))
 
 
 def patched_copy(folder, patch, extra=()):

@@ -163,3 +163,36 @@ def test_the_sizing_names_its_variant(sizing_summary):
     assert sizing_summary["generator"].endswith(f"--variant {VARIANT}")
     lines = (SIZING.parent / "sizing.md").read_text().splitlines()
     assert lines[1] == f"# First-stage sizing of variant {VARIANT}"
+
+
+@pytest.mark.parametrize("options, message", [
+    ('stability_search = "narrow"', "stability_search must be a table of search lists"),
+    ("stability_search = {}", "stability_search must be a table of search lists"),
+    ('listed_stability_miss = "overshoot"', "listed_stability_miss must be a list of tables"),
+    ("listed_stability_miss = [3]", "listed_stability_miss must be a list of tables"),
+])
+def test_a_garbled_search_option_fails(tmp_path, options, message):
+    path = tmp_path / "design.toml"
+    path.write_text('released = "base"\n[variants.base]\nfast_path = false\n'
+                    f"[variants.qfg]\nfast_path = true\n{options}\n")
+    with pytest.raises(design.DesignError, match=message):
+        design.variants(path)
+
+
+def test_the_fast_path_variant_searches_its_own_neighbourhood():
+    qfg = design.variant(DESIGN, "qfg")
+    assert qfg.fast_path and qfg.stability_search["input_ratio"] == [1.0]
+    assert [entry["constraint"] for entry in qfg.listed_stability_miss] == ["overshoot"]
+    assert design.variant(DESIGN, "base").stability_search is None
+
+
+@pytest.mark.parametrize("lists, message", [
+    ({"input_ratio": [0.0]}, "input_ratio must be a list of positive numbers"),
+    ({"input_ratio": [1.0], "gain": [2.0]}, "unknown search list gain"),
+    ({"feed_forward_units": [20.5]}, "feed_forward_units must be a list of positive whole numbers"),
+])
+def test_a_garbled_variant_search_list_fails(lists, message):
+    from amatchsizer import regulator
+
+    with pytest.raises(regulator.RegulatorError, match=message):
+        regulator.search_lists(lists, "qfg stability_search", keys=tuple(lists))

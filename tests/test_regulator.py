@@ -288,7 +288,7 @@ def design_with(tmp_path, entry):
     """The design file with its limits file by absolute path and entry ahead of its first table."""
     limits = 'limits = "../signoff/ldo.limits.toml"'
     path = edited_copy(DESIGN, tmp_path, limits, f'limits = "{ROOT / "signoff" / "ldo.limits.toml"}"')
-    return edited_copy(path, tmp_path, "\n[variants]\n", f"\n{entry}\n[variants]\n")
+    return edited_copy(path, tmp_path, "\n[variants.base]\n", f"\n{entry}\n[variants.base]\n")
 
 
 def test_the_design_lists_no_device_miss_unless_it_says_so(plan, tmp_path):

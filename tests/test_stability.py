@@ -121,8 +121,8 @@ def test_a_listed_miss_must_name_a_constraint(tmp_path, plan):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("cc_pf = [", "cc_pf = [-1.0, ", "cc_pf"),
-    ("feed_forward_units = [", "feed_forward_units = [2.5, ", "whole numbers"),
+    ("\ncc_pf = [", "\ncc_pf = [-1.0, ", "cc_pf"),
+    ("\nfeed_forward_units = [", "\nfeed_forward_units = [2.5, ", "whole numbers"),
     ("[stability.search]", "[stability.seek]", "no \\[search\\]"),
 ])
 def test_broken_search_lists_fail(tmp_path, old, new, words):
