@@ -32,7 +32,7 @@ C {code_shown.sym} -450 220 0 0 {name=control only_toplevel=true value="
 .control
 optran 1 1 1 0 10u 0
 * the pull-up's output units, as the design file's [fast_path] pullup gives them
-let pullup_units = 40
+let pullup_units = 30
 let supply = @vin[dc]
 let top = 3.3
 if supply > top

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import pytest
 from conftest import DESIGN, ROOT, SIZING, edited_copy
@@ -23,21 +24,22 @@ def plan():
 # reader
 
 def test_the_design_file_reads(plan):
-    assert plan.detector_units == 4
+    assert plan.detector_units == 3
     assert plan.bleed_ratio == 2.0
-    assert plan.pullup == (1.0, 1.0, 40)
+    assert plan.pullup == (1.0, 1.0, 30)
+    assert plan.pulldown == (1.0, 1.0, 20)
     assert plan.coupling_f == pytest.approx(1e-12)
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("[fast_path]\n", "[fast_path_off]\n", "no [fast_path] table"),
-    ("detector_units = 4", 'detector_units = "four"', "detector_units must be a whole number"),
-    ("detector_units = 4", "detector_units = 4.5", "detector_units must be a whole number"),
+    ("detector_units = 3", 'detector_units = "three"', "detector_units must be a whole number"),
+    ("detector_units = 3", "detector_units = 3.5", "detector_units must be a whole number"),
     ("bleed_ratio = 2.0", "bleed_ratio = 1.0", "bleed_ratio must be a number above 1"),
     ("undershoot_reference = 1.0", "undershoot_reference = 2.0", "on at rest"),
-    ("pullup = {w_um = 1.0, l_um = 1.0, units = 40}", "pullup = {w_um = 1.0, l_um = 1.0, units = 0}",
+    ("pullup = {w_um = 1.0, l_um = 1.0, units = 30}", "pullup = {w_um = 1.0, l_um = 1.0, units = 0}",
      "units must be a whole number"),
-    ("pullup = {w_um = 1.0, l_um = 1.0, units = 40}", "pullup = {w_um = 1.0, units = 40}", "l_um must be"),
+    ("pullup = {w_um = 1.0, l_um = 1.0, units = 30}", "pullup = {w_um = 1.0, units = 30}", "l_um must be"),
     ("pseudo_resistor = {w_um = 0.3, l_um = 50.0}", "pseudo_resistor = {w_um = 0.1, l_um = 50.0}",
      "under the sg13_hv_pmos minimum"),
     ("trigger_max_mv = 60.0", "trigger_max_mv = 15.0", "trigger_max_mv must lie above"),
@@ -69,12 +71,12 @@ def test_sizes_at_the_design_point(plan, tables):
     rows = fastpath.sizes(plan, tables, 9.6, 2.0, 2e-6, regulator.passives())
     # 0.1 uA at gm/ID 24.5 and L = 2 um: 24.5 nA/um at tt, 27 C
     assert rows["MFR"]["w_um"] == pytest.approx(4.08, abs=0.05)
-    assert rows["MFD"]["instances"] == 4 and rows["MFD"]["w_um"] == pytest.approx(4 * rows["MFR"]["w_um"])
-    # copies of MB4 (9.6 um at 2 um) at 10 um: 0.05 IB, then times 4 units and the bleed ratio of 2
+    assert rows["MFD"]["instances"] == 3 and rows["MFD"]["w_um"] == pytest.approx(3 * rows["MFR"]["w_um"])
+    # copies of MB4 (9.6 um at 2 um) at 10 um: 0.05 IB, then times 3 units and the bleed ratio of 2
     assert rows["MFB"]["w_um"] == pytest.approx(2.4)
-    assert rows["MFL"]["w_um"] == pytest.approx(19.2)
+    assert rows["MFL"]["w_um"] == pytest.approx(14.4)
     assert rows["MFQ"]["w_um"] == pytest.approx(2.4)
-    assert rows["MFU"]["instances"] == 40 and rows["MFW"]["instances"] == 40
+    assert rows["MFU"]["instances"] == 30 and rows["MFW"]["instances"] == 20
     side = rows["CQ"]["w_um"]
     assert regulator.passives().cmim_f(side, side, "typ") == pytest.approx(1e-12, rel=0.01)
     assert set(rows) == set(topology.FAST_PATH)
@@ -87,19 +89,19 @@ def test_the_replica_carries_its_share_of_ib(plan, tables):
     state = fastpath.rest(plan, tables, rows, "tt", 27.0, vsg, 3.3, 1.2)
     replica = state["parts"]["replica"]
     assert replica == pytest.approx(0.1e-6, rel=0.15)
-    # the detector's drain sits near VIN, so drain-induced barrier lowering lifts it above four
+    # the detector's drain sits near VIN, so drain-induced barrier lowering lifts it above three
     # replicas, and the dead zone's ratio falls under the bleed_ratio of 2
-    assert 4 * replica < state["detector_a"] < 1.3 * 4 * replica
+    assert 3 * replica < state["detector_a"] < 1.3 * 3 * replica
     assert 1.5 < state["bleed_a"] / state["detector_a"] < 2.0
 
 
 def test_the_trigger_by_hand():
     state = {"detector_a": 400e-9, "bleed_a": 800e-9, "gm_id": 25.0, "gate_f": 0.25e-12}
     found = fastpath.trigger(fastpath.load(DESIGN), state, 1e-12)
-    # ln((1 uA / 40 + 800 nA) / 400 nA) / 25 = ln(2.0625) / 25, over a share of 1 / 1.25
-    assert found["gate_v"] == pytest.approx(0.028957, rel=1e-4)
+    # ln((1 uA / 30 + 800 nA) / 400 nA) / 25 = ln(2.0833) / 25, over a share of 1 / 1.25
+    assert found["gate_v"] == pytest.approx(0.029359, rel=1e-4)
     assert found["share"] == pytest.approx(0.8)
-    assert found["vout_v"] == pytest.approx(0.036196, rel=1e-4)
+    assert found["vout_v"] == pytest.approx(0.036698, rel=1e-4)
 
 
 # the sizing's new limits
@@ -188,3 +190,9 @@ def test_the_fast_path_keeps_the_quiescent_current_in_budget():
     fast = json.loads(SIZING.read_text())["fast_paths"]
     assert max(row["total_a"] for row in fast["iq"]) <= 80e-6
     assert fast["faults"] == []
+
+
+def test_the_mcfast_bench_counts_the_pull_up_units(plan):
+    text = (ROOT / "benches" / "mcfast.sch").read_text()
+    found = re.findall(r"^let pullup_units = (\d+)$", text, re.MULTILINE)
+    assert found == [str(plan.pullup[2])]

@@ -1,5 +1,5 @@
 """One design attempt of the fast paths: the qfg variant sized with the attempt's [fast_path]
-values, its netlist built, and run.py over it."""
+values, its netlist built and edited as the attempt says, and run.py over it."""
 
 import argparse
 import re
@@ -68,6 +68,20 @@ def main():
         ROOT)
     run([python, "-m", "amatchsizer", "schematic", build / "sizing.json", build / "schematic"], ROOT)
     netlist = build / "schematic" / "ldo.spice"
+    edits = spec.get("edit", [])
+    patterns = spec.get("sub", [])
+    if edits or patterns:
+        text = netlist.read_text()
+        for sub in patterns:
+            text, count = re.subn(sub["pattern"], sub["replace"], text, flags=re.MULTILINE)
+            if count == 0:
+                sys.exit(f"attempt.py: {netlist} holds no line that {sub['pattern']!r} matches")
+        for edit in edits:
+            if text.count(edit["old"]) != 1:
+                sys.exit(f"attempt.py: {netlist} holds {text.count(edit['old'])} copies of {edit['old']!r}")
+            text = text.replace(edit["old"], edit["new"])
+        netlist = build / "ldo_edited.spice"
+        netlist.write_text(text)
     removed = spec.get("remove", [])
     if removed:
         lines = netlist.read_text().splitlines()
@@ -76,8 +90,10 @@ def main():
             sys.exit(f"attempt.py: {netlist} lacks one of {removed}")
         netlist = build / "ldo_edited.spice"
         netlist.write_text("\n".join(kept) + "\n")
+    narrow = [word for group in spec.get("only", []) for word in ("--only", group)]
+    narrow += ["--corners", ",".join(spec["corners"])] if "corners" in spec else []
     run([python, ROOT / "studies" / "fast_paths" / "run.py", netlist, ROOT / "build" / "qfg" / "benches",
-         out / "run", "--workers", str(args.workers), "--hold", "x1.qg"], ROOT)
+         out / "run", "--workers", str(args.workers), "--hold", "x1.qg", *narrow], ROOT)
 
 
 if __name__ == "__main__":
