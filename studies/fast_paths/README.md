@@ -31,3 +31,17 @@ furthest from 1.2 V. `figures.csv` holds every figure of every point. A point th
 
 `base/` holds the run on the chapter 4 netlist, the baseline that the fast-path attempts are
 compared with.
+
+`attempt.py NAME OUTDIR` makes one design attempt of `attempts.toml`: it copies the design file
+with the attempt's `[fast_path]` values, sizes the qfg variant, builds its schematic netlist, edits
+the netlist as the attempt says (instances removed, lines replaced, patterns substituted) and runs
+`run.py` over it with `--hold x1.qg`, at every corner and crossing unless the attempt names fewer:
+
+    PYTHONPATH=$PWD python studies/fast_paths/attempt.py attempt1 build/study/attempt1 --workers 3
+
+Each attempt's `table.md` and `figures.csv` are committed in a folder of its name, and the first
+line of `table.md` names the command and the design file that made it. `attempt1` is the design
+file's own `[fast_path]`; `attempt2` and `attempt3` are stronger paths; `no_dead_zone` and
+`no_hold` are attempt 1 without its bleed and without its start-up hold; `hold_vout`, `hold_n1`
+and `limits` are prototypes of other holds and of current limits on the start-up, dip and
+load-step benches at four corners. The regulator's design note, section Fast paths, compares them.

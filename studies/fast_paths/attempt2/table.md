@@ -1,4 +1,4 @@
-<!-- written by PYTHONPATH=$PWD python studies/fast_paths/attempt.py attempt2 build/study/attempt2 --workers 3, which sizes the qfg variant with the attempt's [fast_path] values of attempts.toml on the design file of 893fdda and runs run.py over its netlist with --hold x1.qg -->
+<!-- written by PYTHONPATH=$PWD python studies/fast_paths/attempt.py attempt2 build/study/attempt2 --workers 3: the qfg variant sized on the design file of 893fdda with [fast_path] detector_units = 4, pullup units = 40 and pulldown units = 20, and run.py over its netlist with --hold x1.qg -->
 
 ## loop
 
