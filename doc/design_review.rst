@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of the regulator has had four design reviews, the first three before
+The plan of the regulator has had five design reviews, the first three before
 any regulator part was built. These tables name each finding, its severity, the fix now in the
 plan or the reason for none, and the test or run that covers it. Where a test
 belongs to a part that is not built yet, the row says so, and the case is on
@@ -415,3 +415,89 @@ committed schematic. That review gives no severities.
        listed. The model names M10's source injection as the dominant supply
        path at 100 kHz at all 2340 load points, which points at the same
        referencing. No design value was changed.
+
+Fifth design review
+-------------------
+
+One reviewer read the plan's section Fast paths, the variant mechanics of the
+sign-off and the CI budget, and ran small ngspice decks of a quasi-floating
+gate. That review gives no severities. The fast-path study is
+``studies/fast_paths`` (Capacitor-less LDO for the LNA supply, section Fast
+paths).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The fast paths hold VOUT low after power-up. VOUT's rise couples the
+       quasi-floating gate far above its bias, the pseudo-resistor holds it
+       there, and the detector pulls N2 to VIN.
+     - not graded
+     - The switch MFG holds the gate at its bias while ns holds the bias core,
+       and releases it about 30 us after the core starts (MFI and MFJ invert
+       ns, MFH lifts nh, MFK on vbn lets CH down). The study starts the gate at
+       zero and at its bias and runs the VIN dip at 120 C.
+     - ``studies/fast_paths``, attempt 1 against no_hold: without the hold, a start with the gate at its bias ends at 0.18 to 0.24 V at every corner and crossing. With the
+       hold, a start with the gate at its bias still ends at 1.068 V
+       (ss_bcs_hot, 1.8 V), and the dip at 10 mA ends at -0.276 V
+       (ff_wcs_hot, 1.8 V), because a timed release cannot follow VOUT;
+       listed under ``ldo-qfg``. The prototypes hold_vout, hold_n1 and limits
+       of other holds did not mend it (Capacitor-less LDO for the LNA supply, section Fast paths).
+   * - 23
+     - The option does not fit in the quiescent-current row: the dead zone
+       removes the mirrored current, not the detectors', the replica's or a
+       sink's.
+     - not graded
+     - The fast path has its own line in the sizing's quiescent current at
+       every limits corner and supply, ``make sizing`` fails when the total
+       passes 80 uA, and the qfg variant gives back one IB of M10 and half an
+       IB of M12's copy.
+     - ``make sizing VARIANT=qfg``: 2.05 uA of fast path and 76.0 uA in all at
+       fast_hot 3.3 V, against 78.6 uA of ``base``. The study's dc bench reads
+       77.2 uA at worst (ss_bcs_hot 3.3 V) against 80.1 uA of ``base`` there.
+       ``tests/test_fastpath.py`` holds the limit just past it in both
+       directions and the largest total in both orders.
+   * - 24
+     - The variant mechanics failed CI: both variants wrote the same built and
+       committed files, and a fault built under one variant rebuilt the other.
+     - not graded
+     - Every path, bench command and fault carries ``$variant``, each variant
+       builds under ``build/VARIANT`` with its committed copies under
+       ``cells/VARIANT``, ``signoff/ldo-VARIANT.toml`` adds what differs (for
+       qfg, the mcfast bench and its row), and ``name = "ldo-$variant"``.
+     - ``tests/test_design.py`` holds the reader of ``released`` and
+       ``[variants]``, and ``tests/test_schematic.py`` each variant's committed
+       copies against its build. ``signoff run --only rebuilt`` passed 7 of 7
+       for each variant, and two faults run under ``-D variant=qfg`` were caught
+       on qfg's own build.
+   * - 25
+     - Two whole sign-off runs do not fit in CI's 60 minutes.
+     - not graded
+     - CI signs off the released variant whole and builds every other one
+       through its sizing and schematic with the tests marked ``variant`` or
+       ``fast_path``. ``make signoff VARIANT=qfg`` runs the other whole.
+     - ``.ci/run``: CI_ROW
+   * - 26
+     - The option's checks look only where it is switched off: the loop rows
+       run at rest, where the dead zone takes the path out, and the mc bench
+       printed only VOUT.
+     - not graded
+     - The load- and line-step benches print the ringing after each edge, the
+       study runs them at the cold corners and crossings, and the mcfast bench
+       prints the pull-up's mirrored excess at rest for each of 40 mismatch
+       samples against the qfg row fast_path_rest_excess (100 nA). The model's
+       loop at triggered operating points is not built.
+     - ``tests/test_benchrun.py`` holds the ringing figures on made-up
+       waveforms. The study reads up to 180 mV of ringing after the rising
+       line edge at slow_cold in attempt 1 and 652 mV in attempt 3, listed, and
+       without the dead zone both probes read negative margins at zero load at
+       every corner. ``make signoff VARIANT=qfg`` reads at most 2.3 pA of mirrored
+       excess at rest in the mcfast row's 40 samples. The model's triggered
+       points are on the pending list.
+

@@ -22,6 +22,12 @@ with the loop bench on transistors (section Proof of the model). Of its cells
 the input pair (``ldo_pair``), the folding sinks (``ldo_fold``) and the first
 stage's mirror load (``ldo_mirror``) are drawn; the other layout cells are not.
 
+A second variant of the same design file, ``qfg``, adds quasi-floating-gate
+fast paths (section Fast paths). It lowers the 10 pF overshoot at the slow
+corners and the quiescent current, and keeps both loop probes above 48
+degrees, but it misses start-up rows that the chapter 4 circuit meets, so the
+chapter 4 circuit (``base``) is the variant that CI signs off.
+
 Ports
 -----
 
@@ -44,9 +50,11 @@ where the loop bench puts its second probe.
 Circuit
 -------
 
-The schematic is ``cells/ldo.sch``, written by ``python -m amatchsizer
-schematic`` from the sizes in ``build/ldo/sizing.json`` and the connections in
-``amatchsizer/topology.py``, and netlisted by xschem into ``cells/ldo.spice``.
+The schematic of each variant is ``cells/VARIANT/ldo.sch`` (``cells/base`` for
+the chapter 4 circuit), written by ``python -m amatchsizer schematic`` from the
+sizes in ``build/VARIANT/ldo/sizing.json`` and the connections in
+``amatchsizer/topology.py``, and netlisted by xschem into
+``cells/VARIANT/ldo.spice``.
 Every device is a kit device (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim), and
 the block holds no ideal element. Its ports are those above plus the pass-gate
 line, brought out as N2 (the second stage's output) and PG (the pass device's
@@ -643,7 +651,7 @@ corners, each run by ``signoff run signoff/ldo.toml`` as a command bench
 (``python -m amatchsizer startup-bench``, ``linestep-bench`` and
 ``psrr-bench``), which reads its waveforms and prints the figures. Every
 figure below comes from the spec check of that run on the committed schematic
-(``cells/ldo.spice``, unchanged since the stability sizing), unless it names
+(``cells/base/ldo.spice``, unchanged since the stability sizing), unless it names
 another run.
 
 ==========  ========================================================================
@@ -718,7 +726,7 @@ network is linear, so each path's share adds up to the whole, and the path
 whose removal lowers the magnitude of VOUT/VIN most, with every other path on, dominates.
 
 ``make sizing`` prints PSRR at 1 kHz, 10 kHz, 100 kHz and 1 MHz at all 2340
-load points and the dominant path at each (``build/ldo/sizing.md``, section
+load points and the dominant path at each (``build/VARIANT/ldo/sizing.md``, section
 Supply rejection). M10 dominates at all 2340. At 100 kHz Cm holds n1 to VOUT,
 so M10's source sees the whole of VIN against a quiet gate, and its current
 reaches the pass gate through nm and M13. With M10's injection off, the model
@@ -820,7 +828,7 @@ as the dc bench does, and prints VOUT in mV once per run. For the
 vout_mismatch row, signoff runs it at the typical corner with the kit's
 mismatch sections and seeds 1 to 40, at 0 and 10 mA, and judges the sigma of
 the samples against 4 mV. The configuration names the built netlists under
-``build/netlist``, so a fault whose build rewrites the schematic is what the
+``build/VARIANT/netlist``, so a fault whose build rewrites the schematic is what the
 samples run, and ``[[rebuilt]]`` holds the committed copies under ``cells``
 equal to them (design review finding 17).
 
@@ -909,14 +917,264 @@ the bench's total and 1.18 of the bench's own figure for the same six devices
 under the total because it leaves out the divider. ``tests/test_noise.py``
 holds both ratios within a factor of 1.5.
 
+Fast paths
+----------
+
+The variant ``qfg`` adds the quasi-floating-gate detectors of the thesis's
+chapter 3 (Capacitor-less LDO Design Techniques for Portable Applications in
+Nanometer CMOS, chapter 3, section Transient response) to the chapter 4
+circuit, as the option that the specification names. It is sized and built
+beside ``base`` from the same design file, and ``base`` stays the released
+variant, because ``qfg`` misses start-up rows that ``base`` meets (below).
+
+Circuit
+~~~~~~~
+
+One gate ``qg`` carries the whole fast path. CQ couples it to VOUT, and a
+pseudo-resistor holds it at the voltage of a replica that carries a copy of
+IB, so that it sits just below threshold at every corner.
+
+========  =======================================  =============================================
+Devices   Connection                               Function
+========  =======================================  =============================================
+MFB, MFR  PMOS copy of MB4 into an NMOS diode      replica at 0.05 IB, gm/ID 24.5 at tt, 27 C,
+                                                   node vqn
+MFP       PMOS from vqn to qg, gate at VSS         pseudo-resistor, 0.3/50 um
+CQ        MIM from qg to VOUT                      1 pF coupling
+MFD       NMOS on qg, three replica units          overshoot detector, drain xo
+MFL       PMOS copy of MB4 into xo                 bleed of twice the detector's rest current
+MFM, MFU  PMOS mirror from xo, 30 output units     the detector's excess over the bleed, into N2
+MFS       NMOS on qg, ten replica units            sink at VOUT
+MFE, MFQ  NMOS on qg, two units, against a PMOS    undershoot detector against a reference of
+          copy of MB4                              one replica current, node xu
+MFN, MFW  NMOS mirror from xu, 20 output units     the reference's excess over the detector,
+                                                   out of N2
+MFI, MFJ  inverter of ns                           nsb high once the bias core runs
+MFH, MFK  PMOS pull-up on nsb, NMOS on vbn into    nh at VIN while ns holds the core, falling
+          CH (0.33 pF)                             about 30 us after it starts
+MFG       NMOS from qg to vqn, gate nh             start-up hold (design review, finding 22)
+========  =======================================  =============================================
+
+At rest the detector carries less than the bleed, so xo sits near VIN and
+the pull-up is off. The undershoot detector carries twice its reference, so
+xu sits near VSS and the pull-down is off. Both paths add no transconductance
+to either probe's loop at rest, and they fire only when VOUT moves far
+enough for the gate to cross its dead zone. The pseudo-resistor is one PMOS
+with its gate at VSS: two PMOS in anti-series, the plan's first choice, left
+the gate without a DC path that ngspice could solve at the cold corners, and
+the operating point failed.
+
+Sizing
+~~~~~~
+
+``make sizing VARIANT=qfg`` takes the replica's width from the tables at its
+gm/ID, copies IB into the replica, the bleed and the undershoot reference
+through PMOS of 10 um length (a copy of 0.05 IB at MB4's 2 um would be 0.48 um
+wide, and the direct device check read it 20.7 % off the tables), and reads
+every rest current from the tables at the replica's VGS and each device's own
+drain voltage. The detector's drain sits near VIN, so drain-induced barrier
+lowering lifts it to 3.5 replica currents and the dead zone's ratio to its
+bleed falls from 2 to 1.66 at 3.3 V. The variant searches its own
+neighbourhood of the stability sizing: M10 at one IB instead of 1.5, which
+takes half an IB out of M12's copy as well, so that the fast path pays for
+its own current (design review, finding 23). The overshoot estimate of that
+choice is 198.1 mV, listed, because the estimate does not carry the fast
+path.
+
+==========  =======  ==========  ===========  ==========  ====================
+Corner      VIN (V)  Fast path   Regulator    Total       ``base`` (uA)
+                     (uA)        (uA)         (uA)
+==========  =======  ==========  ===========  ==========  ====================
+typical     3.3      1.44        54.53        56.0        57.9
+slow_cold   3.3      1.11        43.66        44.8        46.3
+slow_hot    3.3      1.61        57.03        58.6        60.6
+fast_hot    3.3      2.05        73.92        76.0        78.6
+fast_cold   3.3      1.41        56.43        57.8        59.8
+==========  =======  ==========  ===========  ==========  ====================
+
+The sink takes 1.35 uA of the fast path's 2.05 uA at fast_hot. The trigger
+is the VOUT step at which the pull-up's output reaches 1 uA, from the
+subthreshold law: the detector's current grows as exp(gm/ID dVg), the bleed
+takes its share first, and the mirror multiplies the rest. ``make sizing``
+holds it between 15 mV (three sigma of the detector against its replica is
+about 8 mV at the gate) and 60 mV. ``tests/test_fastpath.py`` runs the fast
+path alone in ngspice, its gate swept above its rest for the pull-up's output
+and an AC run for the share of a VOUT step that reaches the gate:
+
+==========  =======  ===============  ===============  ==========
+Corner      VIN (V)  Gate share,      Trigger, hand    Trigger,
+                     hand / direct    (mV)             direct (mV)
+==========  =======  ===============  ===============  ==========
+slow_cold   3.3      0.826 / 0.819    20.5             22.9
+fast_hot    3.3      0.788 / 0.779    41.0             42.5
+==========  =======  ===============  ===============  ==========
+
+The hand calculation reads 10 and 4 % low, inside the test's 20 %. The
+direct device check of the sizing covers the fast-path devices that carry
+their current in saturation at rest (MFB, MFR, MFD, MFS, MFQ); the others sit
+in triode or off at rest, where the tables have no point.
+
+Study on transistors
+~~~~~~~~~~~~~~~~~~~~
+
+``studies/fast_paths`` puts each attempt through the loop bench at both
+probes, the load step at 10, 50 and 100 pF with the ringing after each edge,
+both line-step edges, start-up with the gate starting at zero and at its
+bias, the VIN dip at 120 C and the dc bench, at the five corners and the
+crossings ss_bcs_hot, ff_wcs_hot, ss_bcs_cold and ff_wcs_cold, 322 points an
+attempt. Each attempt's table and figures are in its own folder there, with
+the command that made it. Worst values over every corner and crossing:
+
+================================  =======  =========  =========  =========  ============  =======
+Figure                            base     attempt 1  attempt 2  attempt 3  no dead zone  no hold
+================================  =======  =========  =========  =========  ============  =======
+VOUT-VSENSE margin (deg)          61.8     62.1       61.9       61.9       -179.5        62.1
+N2-PG margin (deg)                46.2     48.7       48.4       48.4       -17.4         48.7
+Load-step undershoot (mV)         82.4     85.6       85.6       85.7       89.5          85.6
+Load-step overshoot (mV)          164.0    134.9      134.5      134.8      84.3          134.9
+Line-step peak (V)                2.308    1.727      1.776      1.784      1.715         1.657
+Line-step least VOUT (V)          -0.026   -0.041     -0.043     -0.060     -0.002        -0.041
+Ringing, rising line edge (mV)    0.1      180.3      329.8      651.5      153.5         198.9
+Settling, falling line edge (mV)  0.0      163.1      319.1      330.8      11.7          0.0
+Start-up peak (V)                 1.427    1.684      1.798      1.799      1.762         1.601
+Start-up end, gate at bias (V)    not run  1.068      0.894      0.901      0.536         0.176
+Dip end at 10 mA, 120 C (V)       1.200    -0.276     -0.320     -0.314     -0.358        -0.455
+Quiescent current (uA)            80.1     77.2       77.3       77.3       64.3          77.2
+================================  =======  =========  =========  =========  ============  =======
+
+What each taught:
+
+- Attempt 1 cuts the 10 pF overshoot at slow_hot, 1.8 V, from 164.0 to
+  116.0 mV and at ff_wcs_hot from 162.1 to 114.9 mV, gives back 2.9 uA at
+  ss_bcs_hot and holds both probes above 48 degrees. At fast_hot and
+  ss_bcs_hot the same overshoot rises from 105.7 and 105.8 mV to 131.3 and
+  134.9 mV, because the variant's M12 carries half an IB less and the
+  detector's subthreshold slope is at its flattest there, so the trigger is
+  41 mV at fast_hot against 20.5 mV at slow_cold.
+- Attempts 2 and 3 buy less than 1 mV at the hot corners for a third more
+  detector and pull-up, and ring more after the rising line edge (330 and
+  652 mV peak to peak at slow_cold, against 180 mV in attempt 1), with the
+  falling line edge still settling 319 and 331 mV away 10 us after it at
+  ff_wcs_hot. At -40 C a subthreshold detector's current grows about 40 times
+  for 100 mV, and the stronger path turns regenerative through N2 and Cc once
+  the pass device is cut off (design review, finding 26).
+- Without the dead zone (no_dead_zone), the overshoot falls to 84.3 mV, but
+  both probes read negative margins at zero load at every corner and crossing
+  (down to -179.5 degrees at VOUT-VSENSE and -17.4 degrees at N2-PG): the
+  detector's rest transconductance, mirrored into N2, closes a second loop
+  around the pass device. The bleed is what lets the path sit beside the
+  loop.
+- Without the start-up hold, a start with the gate at its bias never
+  reaches regulation: VOUT peaks at 0.50 to 0.91 V and ends at 0.18 to
+  0.24 V at every corner and crossing, the case of the review's finding 22.
+  With the hold it ends at 1.200 V at every corner and crossing but the hot
+  ones at 1.8 V (1.068 to 1.234 V).
+- The hold releases on a timer, so it cannot follow VOUT. When VOUT is held
+  below zero (the 10 mA load while VIN dips, or a start at 10 mA) or starts
+  with the gate at its bias, the gate comes back above its bias, the sink and
+  the pull-up hold VOUT down, and the start-up row fails at the hot corners at
+  1.8 V. Three prototypes of other holds, each at four corners on the start-up
+  benches, did not mend it. A second switch that holds the gate while VOUT
+  lies below an NMOS threshold (hold_vout) stops VOUT at that threshold, 0.64
+  V at ff_wcs_hot after the dip at 10 mA. One that holds the gate while M10
+  runs at twice its rest current (hold_n1) brings every start and dip to
+  1.200 V, but the loop drives M10 that hard at 10 mA as well, so the gate is
+  held through the falling load edge (136.3 mV at slow_hot, 3.3 V, 100 pF) and
+  through the dip's return (2.41 V peak at ff_wcs_hot). Limiting the replica,
+  the detector and the sink by NMOS on vbn (limits) brings the starts and the
+  dip to 1.200 V and the start-up peak to 1.511 V, and lets the overshoot grow
+  to 213.3 mV at slow_hot, 1.8 V, 10 pF.
+
+Every aim of the option is written down with its best figure over the three
+attempts:
+
+==============================================  ==============  ==========================  ======
+Aim                                             Limit           Best over attempts 1 to 3   Met
+==============================================  ==============  ==========================  ======
+Load-step over- and undershoot, 10 to 100 pF    100 mV          134.5 mV (attempt 2,        no
+                                                                ss_bcs_hot 1.8 V 10 pF)
+Line step, least VOUT                           1.0 V           -0.041 V (attempt 1)        no
+Line step, peak                                 1.4 V           1.727 V (attempt 1)         no
+Start-up peak                                   1.4 V           1.684 V (attempt 1)         no
+Start-up row, gate started at its bias          1.176 V         1.068 V (attempt 1)         no
+Quiescent current                               80 uA           77.2 uA (attempt 1,         yes
+                                                                ss_bcs_hot 3.3 V)
+Phase margin at both probes                     45 deg          62.1 / 48.7 deg (attempt    yes
+                                                                1)
+Ringing after each edge, cold corners           settling row    180 mV (attempt 1, rising   no
+                                                                line edge, slow_cold)
+==============================================  ==============  ==========================  ======
+
+The misses have one root. The quasi-floating gate remembers where VOUT stood
+when it was last held, and any event that moves VOUT by more than the fast
+path can answer (a line step of 1.5 V in 1 us, the VIN dip, a start under
+load) leaves it displaced for milliseconds at the cold corners, behind a
+pseudo-resistor that must stay slow for the 25 kHz corner at 120 C. The line
+step itself is set by n1 and N2 following VIN through Cm and Cc, which a
+detector on VOUT only answers after the fact. The chapter 4 circuit therefore
+stays released, and ``signoff/pending`` holds the rows that ``qfg`` misses
+under ``ldo-qfg``.
+
+Sign-off of both variants
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI signs off ``base`` whole (``signoff run signoff/ldo.toml -D variant=base``)
+and builds ``qfg`` through its sizing and schematic with the tests marked
+``variant`` or ``fast_path``. ``make signoff VARIANT=qfg`` runs ``qfg`` whole
+outside CI: on the tree of this section it took 8.5 minutes on eight cores
+and ended ``SIGNOFF OPEN ldo-qfg (not signed off): 5 passed; open: spec,
+faults``. The base column comes from ``make signoff VARIANT=base`` on the same
+tree, the run that ``.ci/run`` repeats on a clean clone, and the qfg column
+from that qfg run. Each figure is the row's worst value on the
+schematic over the row's points at the five corners.
+
+============================  ================  =======  ======
+Row, worst on the schematic   Limit             base     qfg
+============================  ================  =======  ======
+iq (uA)                       max 80            78.4     75.6
+phase_margin (deg)            min 45            61.8     62.1
+phase_margin_pass_gate (deg)  min 45            46.3     48.7
+load_step_undershoot (mV)     max 150           77.8     80.4
+load_step_overshoot (mV)      max 150           149.3    120.5
+load_step_undershoot_cl (mV)  max 150           82.4     85.6
+load_step_overshoot_cl (mV)   max 150           164.0    131.3
+startup (V)                   1.176 to 1.224    1.200    0.080
+startup_peak (V)              max 1.4           1.427    1.671
+startup_pass_off (mV)         min 0             47.4     -30.7
+startup_dip_end (V)           1.176 to 1.224    1.200    -0.260
+startup_dip_peak (V)          max 1.4           1.635    1.645
+startup_zero_peak (V)         max 1.4           2.185    2.165
+line_step_peak (V)            max 1.4           2.293    1.727
+line_step_min (V)             min 1.0           -0.012   -0.033
+vout_mismatch (mV)            sigma max 4       2.4      2.4
+noise (uVrms)                 stretch, max 100  117.5    109.6
+fast_path_rest_excess (nA)    max 100           not run  0.0023
+============================  ================  =======  ======
+
+
+``qfg`` meets every row that ``base`` meets except four start-up rows: the
+start under 10 mA at fast_hot 1.8 V (0.080 V), the pass-off margin at
+fast_cold 3.3 V (-30.7 mV), the end of the VIN dip at 10 mA at fast_hot
+(-0.260 V), and the 10 ms ramp, whose transient stops at slow_cold 1.8 V with
+ngspice's timestep too small. Its psrr bench finds no operating point at 7 of
+10 points, so the psrr_low_frequency row and the stretch row are not measured,
+and the clean commands of the no_startup_injector and drop_cgg faults fail for
+the same reason (dc-start and the proof's psrr run), so those faults cannot be
+judged on ``qfg``. It lowers the 50 pF overshoot from 149.3 to 120.5 mV, the 10
+pF overshoot from 164.0 to 131.3 mV and the quiescent current from 78.4 to
+75.6 uA, and raises the N2-PG margin from 46.3 to 48.7 degrees. The mcfast
+bench reads at most 2.3 pA of mirrored excess at rest over 40 mismatch samples
+at 1.8 and 3.3 V, 0 and 10 mA, so the dead zone holds in every sample. Every
+row that ``qfg`` misses is on ``signoff/pending`` under ``ldo-qfg``.
+
 Matching sizer
 --------------
 
 The offset of the regulator is set by the first stage's matched devices and the
 divider, so ``make sizing`` sizes them together rather than sizing the pair for
-gm and checking the offset afterwards. It writes ``build/ldo/sizing.json``,
+gm and checking the offset afterwards. It writes ``build/VARIANT/ldo/sizing.json``,
 which the layout and netlist steps draw from, and the report
-``build/ldo/sizing.md``.
+``build/VARIANT/ldo/sizing.md``.
 
 The output error is
 
@@ -1031,8 +1289,8 @@ DC sizing
 ---------
 
 ``make sizing`` sizes the rest of the regulator around the matched first
-stage, from the device tables, and adds it to ``build/ldo/sizing.json`` and
-``build/ldo/sizing.md``. Every branch current is set by a copy of IB, so
+stage, from the device tables, and adds it to ``build/VARIANT/ldo/sizing.json`` and
+``build/VARIANT/ldo/sizing.md``. Every branch current is set by a copy of IB, so
 the sizing first solves the constant-gm core, VGS(MB1) - VGS(MB2) = IB RB, from
 the tables at each corner and temperature with that corner's rppd. The rppd
 value comes from the kit's model file (sheet resistance of the section, width
@@ -1176,7 +1434,7 @@ The tables end at VDS = 0.1 V, and a lookup outside L, VDS or VSB fails. The
 sizing asks for a clamp only where it evaluates each device's row: a device
 pushed far out of saturation can leave the VDS axis, and its margin is then
 negative whatever Vdsat is. Each such lookup is kept with its device, corner,
-supply and load, and ``build/ldo/sizing.md`` lists those of the chosen design.
+supply and load, and ``build/VARIANT/ldo/sizing.md`` lists those of the chosen design.
 The present design has none. The pass-width search meets them in the widths it
 rejects: at 500 um the gate at ss, 120 C, 1.8 V and 10 mA falls to within a few
 millivolts of nt, and M14's VDS leaves the axis.
@@ -1190,7 +1448,7 @@ and 15 um fingers (the pass device). ``make sizing`` therefore runs every MOS
 device that has an operating point once more, directly in ngspice at one unit's
 W, L and fingers, at its VGS, VDS and VSB from the sizing at tt, 27 C, 2.5 V and
 zero load, and the pass device again at 10 mA. It prints the table's ID/W,
-gm/ID and Cgg/W beside the direct ones (``build/ldo/devices.md``) and fails when
+gm/ID and Cgg/W beside the direct ones (``build/VARIANT/ldo/devices.md``) and fails when
 ID/W or gm/ID differs by more than 10 %, unless the design file lists the miss
 with its figure under ``[[listed_device_miss]]``. The start-up switches have no
 operating point in the sizing and are not run.

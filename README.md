@@ -23,7 +23,7 @@ The design file `designs/ldo.toml` lists the regulator's variants under `[varian
 | Variant | `fast_path` | Circuit |
 |---|---|---|
 | `base` | false | the chapter 4 circuit |
-| `qfg` | true | the chapter 4 circuit with the quasi-floating-gate fast paths, which are not designed yet, so it builds the same circuit as `base` |
+| `qfg` | true | the chapter 4 circuit with the quasi-floating-gate fast paths of `[fast_path]`, and M10 at one IB less |
 
 `python -m amatchsizer released designs/ldo.toml` prints the released variant, and `variants` prints them all. Every make target takes `VARIANT`, which defaults to the released one, and builds under `build/VARIANT`. The device tables (`build/tables`) and the resistor mismatch table (`build/mismatch`) are shared. To build, test and sign off another variant:
 
@@ -31,7 +31,11 @@ The design file `designs/ldo.toml` lists the regulator's variants under `[varian
     make test VARIANT=qfg
     make signoff VARIANT=qfg
 
-`make test` runs the whole suite for the released variant. For another one it runs only the tests marked `variant`, which read that variant's sizing and schematic (`AMATCHSIZER_VARIANT=qfg pytest -m variant` does the same without the build). `make signoff` runs `signoff run signoff/ldo.toml -D variant=VARIANT`, and `signoff/ldo-VARIANT.toml` adds the cells and faults that only that variant has. CI signs off the released variant whole and builds every other one through its sizing and schematic with the marked tests, because two whole sign-off runs do not fit in its time. `make proof` writes `doc/ldo_proof.rst` for the released variant only, and leaves another variant's report in `build/VARIANT/proof/report.rst`.
+`make test` runs the whole suite for the released variant. For another one it runs only the tests marked `variant` or `fast_path`, which read that variant's sizing and schematic (`AMATCHSIZER_VARIANT=qfg pytest -m "variant or fast_path"` does the same without the build); a variant without the fast path leaves the `fast_path` tests out and names them. `make signoff` runs `signoff run signoff/ldo.toml -D variant=VARIANT`, and `signoff/ldo-VARIANT.toml` adds the cells, benches, rows and faults that only that variant has (for `qfg`, the mcfast bench and its row). CI signs off the released variant whole and builds every other one through its sizing and schematic with the marked tests, because two whole sign-off runs do not fit in its time. `make proof` writes `doc/ldo_proof.rst` for the released variant only, and leaves another variant's report in `build/VARIANT/proof/report.rst`.
+
+### Fast paths
+
+With `fast_path = true` the sizing adds the devices of `[fast_path]` around the chosen regulator: a bias replica, a quasi-floating gate coupled to VOUT through a MIM capacitor and held at the replica's voltage by a pseudo-resistor, the overshoot detector whose excess over a bleed is mirrored into the pull-up of N2, a sink at VOUT, the undershoot detector whose shortfall against a reference is mirrored into a pull-down of N2, and a start-up hold. Their sizes come from the tables, and `build/qfg/ldo/sizing.md` ends with the fast path's line of the quiescent current at every limits corner and supply and with the trigger (the VOUT step at which the pull-up's output reaches 1 uA) at slow_cold and fast_hot; `make sizing` fails when the total passes 80 uA or the trigger leaves its window. `[variants.qfg]` gives the variant its own neighbourhood of the stability search and lists the overshoot estimate, which does not carry the fast path. `studies/fast_paths/` holds the design attempts on transistors at every corner and crossing; the regulator's design note, section Fast paths, gives the result.
 
 ## Tools
 
