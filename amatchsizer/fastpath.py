@@ -24,6 +24,11 @@ DEAD_ZONE_VDS_V = 0.1
 # corners at which the sizing prints the trigger
 TRIGGER_CORNERS = ("slow_cold", "fast_hot")
 
+# The replica's copy of IB sees VIN less about the replica's VGS, and the bleed, once the
+# detector starts to pull xo down, about a PMOS threshold below VIN.
+REPLICA_GATE_V = 0.55
+BLEED_VDS_V = 0.6
+
 
 class FastPathError(ValueError):
     pass
@@ -133,8 +138,8 @@ def replica_point(tables, corner, temp, l_um, id_w):
 def sizes(plan, tables, bias_width_um, bias_l_um, ib_a, passives):
     """Every fast-path device. The replica's width puts it at the design's gm/ID at tt, 27 C.
     The PMOS sources copy IB from the bias core's MB4 (bias_width_um at bias_l_um) by W/L, at
-    the longer copy_l_um, because a copy of a tenth of a micron would be too narrow for the
-    tables."""
+    the longer copy_l_um, because a copy at MB4's own length would be under half a micron
+    wide, where a direct run reads 20 % off the tables."""
     replica_a = plan.replica_ib * ib_a
     unit = tables.point(NMOS, "tt", 27.0, plan.detector_l_um, 0.6, 0.0, gm_id=plan.detector_gm_id)
     unit_w = round(replica_a / unit["id_w"], 2)
@@ -142,26 +147,26 @@ def sizes(plan, tables, bias_width_um, bias_l_um, ib_a, passives):
         raise FastPathError(f"the replica comes to {unit_w:g} um at gm/ID {plan.detector_gm_id:g}, under the "
                             f"{NMOS} minimum")
     copy = bias_width_um * plan.replica_ib * plan.copy_l_um / bias_l_um
-    bias_l_um = plan.copy_l_um
+    copy_l = plan.copy_l_um
     rest_a = replica_a * plan.detector_units
     side = passives.cmim_side_um(plan.coupling_f)
     hold_side = passives.cmim_side_um(plan.hold_f)
     ldet = plan.detector_l_um
     (pw, pl, pu), (nw, nl, nu) = plan.pullup, plan.pulldown
     found = {
-        "MFB": _row(PMOS, copy, bias_l_um, current_a=replica_a),
+        "MFB": _row(PMOS, copy, copy_l, current_a=replica_a),
         "MFR": _row(NMOS, unit_w, ldet, current_a=replica_a),
         "MFP": _row(PMOS, *plan.pseudo),
         "CQ": _row(CMIM, round(side, 2), round(side, 2), c_f=plan.coupling_f),
         "MFD": _row(NMOS, unit_w * plan.detector_units, ldet, plan.detector_units, current_a=rest_a),
-        "MFL": _row(PMOS, copy * plan.detector_units * plan.bleed_ratio, bias_l_um,
+        "MFL": _row(PMOS, copy * plan.detector_units * plan.bleed_ratio, copy_l,
                     current_a=rest_a * plan.bleed_ratio),
         "MFM": _row(PMOS, pw, pl),
         "MFU": _row(PMOS, pw * pu, pl, pu),
         "MFS": _row(NMOS, unit_w * plan.sink_units, ldet, plan.sink_units, current_a=replica_a * plan.sink_units),
         "MFE": _row(NMOS, unit_w * plan.undershoot_units, ldet, plan.undershoot_units,
                     current_a=replica_a * plan.undershoot_units),
-        "MFQ": _row(PMOS, copy * plan.undershoot_reference, bias_l_um,
+        "MFQ": _row(PMOS, copy * plan.undershoot_reference, copy_l,
                     current_a=replica_a * plan.undershoot_reference),
         "MFN": _row(NMOS, nw, nl),
         "MFW": _row(NMOS, nw * nu, nl, nu),
@@ -191,7 +196,7 @@ def rest(plan, tables, found, corner, temp, bias_vsg, vin, vout):
         row = found[name]
         return tables.point(PMOS, corner, temp, row["l_um"], vds, 0.0, vgs=bias_vsg)["id_w"] * row["w_um"]
 
-    replica_a = copy("MFB", vin - 0.55)
+    replica_a = copy("MFB", vin - REPLICA_GATE_V)
     unit_w = found["MFR"]["w_um"]
     _, vgs = replica_point(tables, corner, temp, plan.detector_l_um, replica_a / unit_w)
 
@@ -209,7 +214,7 @@ def rest(plan, tables, found, corner, temp, bias_vsg, vin, vout):
     gate_f = sum(at(vds)["cgg_w"] * found[name]["w_um"]
                  for name, vds in (("MFD", vin - DEAD_ZONE_VDS_V), ("MFS", vout), ("MFE", DEAD_ZONE_VDS_V)))
     return {"vgs_v": vgs, "gm_id": float(detector["gm_id"]), "detector_a": parts["detector"],
-            "bleed_a": copy("MFL", DEAD_ZONE_VDS_V + 0.5), "gate_f": gate_f, "parts": parts,
+            "bleed_a": copy("MFL", BLEED_VDS_V), "gate_f": gate_f, "parts": parts,
             "total_a": sum(parts.values())}
 
 
@@ -239,7 +244,7 @@ def summary(plan, tables, found, limits_rows, vout, passives):
         if row["name"] in TRIGGER_CORNERS and row["vin"] == max(r["vin"] for r in limits_rows
                                                                  if r["name"] == row["name"]):
             side = found["CQ"]["w_um"]
-            coupling = passives.cmim_f(side, side, row["res"], row["temp"])
+            coupling = passives.cmim_f(side, side, row["cap"], row["temp"])
             triggers[row["name"]] = {"vin": row["vin"], **trigger(plan, state, coupling)}
     missing = [name for name in TRIGGER_CORNERS if name not in triggers]
     if missing:

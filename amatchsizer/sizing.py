@@ -673,9 +673,9 @@ def size_regulator(result, source, tables, variant):
     result.stability = stability.summary(*found, goals)
     result.stability["faults"] = stability.faults(found[2], goals, plan)
     result.supply = supply.run(found[0], goals)
-    result.fast_path = None
+    result.fast_paths = None
     if variant.fast_path:
-        result.fast_path = add_fast_path(result.regulator, fastpath.load(source), tables, kit, plan,
+        result.fast_paths = add_fast_path(result.regulator, fastpath.load(source), tables, kit, plan,
                                          result.summary(source)["vout_v"])
 
 
@@ -711,7 +711,7 @@ def write(result, outdir, source):
     summary["regulator"] = result.regulator
     summary["stability"] = result.stability
     summary["supply"] = result.supply
-    fast = getattr(result, "fast_path", None)
+    fast = result.fast_paths
     if fast is not None:
         summary["fast_paths"] = fast
     json_path = outdir / "sizing.json"

@@ -109,7 +109,7 @@ def test_the_trigger_by_hand():
 def _limits_rows(vsg=0.8):
     rows = []
     for name, corner, temp in (("slow_cold", "ss", -40.0), ("fast_hot", "ff", 120.0)):
-        rows.append({"name": name, "corner": corner, "temp": temp, "res": "typ", "vin": 3.3, "ib_a": 2e-6,
+        rows.append({"name": name, "corner": corner, "temp": temp, "res": "typ", "cap": "typ", "vin": 3.3, "ib_a": 2e-6,
                      "iq": {"total": 70e-6}, "devices": {"zero": {"MB4": {"vgs_v": vsg}}}})
     return rows
 
