@@ -964,6 +964,13 @@ with its gate at VSS: two PMOS in anti-series, the plan's first choice, left
 the gate without a DC path that ngspice could solve at the cold corners, and
 the operating point failed.
 
+At rest the pseudo-resistor conducts 0.76 nS at slow_cold and 3.41 nS at
+fast_hot (``studies/fast_paths/pseudo_resistor.py``, an operating point at zero
+load and 3.3 V), so its high-pass corner with the 1.27 pF on qg lies at 95 to
+427 Hz, far below the 25 kHz that a 40 us hold between load edges needs, and
+qg sits within 8.2 uV of vqn. The same conductance lets a displaced gate come
+back only over 0.4 to 1.7 ms (1.27 pF over 3.41 and 0.76 nS).
+
 Sizing
 ~~~~~~
 

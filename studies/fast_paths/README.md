@@ -45,3 +45,7 @@ file's own `[fast_path]`; `attempt2` and `attempt3` are stronger paths; `no_dead
 `no_hold` are attempt 1 without its bleed and without its start-up hold; `hold_vout`, `hold_n1`
 and `limits` are prototypes of other holds and of current limits on the start-up, dip and
 load-step benches at four corners. The regulator's design note, section Fast paths, compares them.
+
+`pseudo_resistor.py OUTDIR` reads the pseudo-resistor's conductance at rest and the gate's offset
+from vqn in an operating point of the built qfg regulator, and prints the high-pass corner that
+it makes with the capacitance on qg; `pseudo_resistor.md` holds its output.
