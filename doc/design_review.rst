@@ -482,7 +482,12 @@ paths).
      - CI signs off the released variant whole and builds every other one
        through its sizing and schematic with the tests marked ``variant`` or
        ``fast_path``. ``make signoff VARIANT=qfg`` runs the other whole.
-     - ``.ci/run``: CI_ROW
+     - ``.ci/run`` on a clean clone of main at 41e5f29, pinned to two cores,
+       took 1481 s, 24.7 of its 60 minutes: the base variant's 1104 tests in
+       263 s, its sign-off's rows in 677 s and faults in 220 s, and the qfg
+       variant's stability search in 34 s with its 23 marked tests in 6 s.
+       The whole run of ``make signoff VARIANT=qfg`` took 8.5 minutes on
+       eight cores outside CI and ended SIGNOFF OPEN.
    * - 26
      - The option's checks look only where it is switched off: the loop rows
        run at rest, where the dead zone takes the path out, and the mc bench
