@@ -212,25 +212,9 @@ def signoff_bench(kind, bench):
     if missing:
         raise benchrun.BenchError(f"{kind} runs under signoff, and {', '.join(missing)} is not set")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    text = Path(bench).read_text()
     cells = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]) / Path(bench).stem
-    lines = []
-    if kind == "startup-bench":
-        events = benchrun.start_events(text, benchrun.parameter(header, "vdd"))
-        figures = benchrun.start_figures(benchrun.run(bench, header, cells, folder, sweep=False), *events)
-    elif kind == "linestep-bench":
-        pulse = benchrun.supply_pulse(text)
-        figures = benchrun.line_figures(benchrun.run(bench, header, cells, folder, start_v=pulse.low), pulse)
-    elif kind == "psrr-bench":
-        figures = benchrun.psrr_figures(benchrun.run(bench, header, cells, folder))
-    elif kind == "noise-bench":
-        figures, lines = benchrun.noise_figures(benchrun.run(bench, header, cells, folder))
-    elif kind == "loop-bench":
-        figures = benchrun.loop_figures(*benchrun.loop_gains(benchrun.run(bench, header, cells, folder)))
-    else:
-        result = benchrun.run(bench, header, cells, folder)
-        figures = benchrun.step_figures(result, benchrun.load_pulse(text))
+    figures, lines = benchrun.bench_figures(kind.removesuffix("-bench"), bench, header, cells, folder)
     print(benchrun.printed(figures), end="")
     for note in lines + benchrun.notes(figures):
         print(note)

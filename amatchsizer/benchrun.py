@@ -459,6 +459,31 @@ def step_figures(result, pulse):
             "n2_min_v": float(np.min(gate))}
 
 
+# the command benches by kind; each runs its deck and reads its figures
+BENCH_KINDS = ("loop", "loadstep", "linestep", "startup", "psrr", "noise")
+
+
+def bench_figures(kind, bench, header_text, cells, folder):
+    """One run of a command bench of the given kind: its figures, and the plain lines that
+    only the noise bench prints."""
+    text = Path(bench).read_text()
+    if kind == "startup":
+        events = start_events(text, parameter(header_text, "vdd"))
+        return start_figures(run(bench, header_text, cells, folder, sweep=False), *events), []
+    if kind == "linestep":
+        pulse = supply_pulse(text)
+        return line_figures(run(bench, header_text, cells, folder, start_v=pulse.low), pulse), []
+    if kind == "psrr":
+        return psrr_figures(run(bench, header_text, cells, folder)), []
+    if kind == "noise":
+        return noise_figures(run(bench, header_text, cells, folder))
+    if kind == "loop":
+        return loop_figures(*loop_gains(run(bench, header_text, cells, folder))), []
+    if kind == "loadstep":
+        return step_figures(run(bench, header_text, cells, folder), load_pulse(text)), []
+    raise BenchError(f"no command bench of kind {kind!r}; the kinds are {', '.join(BENCH_KINDS)}")
+
+
 def printed(figures):
     return "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
 

@@ -165,19 +165,12 @@ def figures_of(point, benches, cells, outdir):
     text = bench.read_text()
     folder = point.folder(outdir)
     header = point.header()
-    if point.group == "loop":
-        return benchrun.loop_figures(*benchrun.loop_gains(benchrun.run(bench, header, cells, folder)))
-    if point.group == "loadstep":
-        return benchrun.step_figures(benchrun.run(bench, header, cells, folder), benchrun.load_pulse(text))
-    if point.group == "linestep":
-        pulse = benchrun.supply_pulse(text)
-        return benchrun.line_figures(benchrun.run(bench, header, cells, folder, start_v=pulse.low), pulse)
-    if point.group in ("startup", "startdip"):
-        if point.held:
-            result = held_start(point, bench, cells, folder)
-        else:
-            result = benchrun.run(bench, header, cells, folder, sweep=False)
-        return benchrun.start_figures(result, *benchrun.start_events(text, point.vdd))
+    if point.group in ("startup", "startdip") and point.held:
+        return benchrun.start_figures(held_start(point, bench, cells, folder),
+                                      *benchrun.start_events(text, point.vdd))
+    if point.group in ("loop", "loadstep", "linestep", "startup", "startdip"):
+        kind = "startup" if point.group == "startdip" else point.group
+        return benchrun.bench_figures(kind, bench, header, cells, folder)[0]
     result = benchrun.run(bench, header, cells, folder, sweep=False)
     return echoed((result.folder / "bench.log").read_text(), DC_FIGURES)
 
