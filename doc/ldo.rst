@@ -31,17 +31,18 @@ chapter 4 circuit (``base``) is the variant that CI signs off.
 Ports
 -----
 
-======  =========  ==================  ==========================================
+======  =========  ==================  ==================================================
 Port    Direction  Range               Meaning
-======  =========  ==================  ==========================================
-VIN     supply     1.8 to 3.3 V        input, a battery or I/O rail
+======  =========  ==================  ==================================================
+VIN     supply     1.8 to 3.3 V        input, a battery or I/O rail of negligible source
+                                       impedance (an ideal source in every bench)
 VOUT    output     1.20 V, 0 to 10 mA  regulated supply for the LNA
 VSENSE  input      tied to VOUT        top of the feedback divider
 VREF    input      0.6 V               reference, an ideal source in every bench
 VSS     ground     0 V                 substrate and return
 N2      output                         second stage's output, tied to PG by the parent
 PG      input                          pass device's gate, tied to N2 by the parent
-======  =========  ==================  ==========================================
+======  =========  ==================  ==================================================
 
 VSENSE is a port of its own so that a bench can break the loop there without
 touching the block. N2 and PG are the same kind of break for the pass-gate line,
@@ -536,7 +537,9 @@ fast_cold   45.7 mV             68.0 mV           47.9 mV (100 pF)       75.8 mV
 ==========  ==================  ================  =====================  =====================  ==========
 
 Every worst point is at 1.8 V. Both specification rows hold at every corner,
-the overshoot at slow_hot by only 0.7 mV. The project row of the overshoot at
+the overshoot at slow_hot by only 0.7 mV. These figures hold with VIN from an
+ideal source. Resistance in series with VIN adds to the overshoot, and with it
+the overshoot row fails at slow_hot 1.8 V. The project row of the overshoot at
 10 pF misses at slow_hot: 164.0 mV at 1.8 V and 158.8 mV at 3.3 V, against
 150 mV. It is listed as a miss on the pending list. The lever is the pull-up of
 the pass gate on the falling load edge (section Stability sizing), and the

@@ -73,7 +73,7 @@ The committed copies are written from the sizing of `designs/ldo.toml`. The test
 
 The testbench `benches/dc.sch` feeds VIN from `{vdd}` and VREF from an ideal 0.6 V source, ties VSENSE to VOUT and N2 to PG, and prints `vout` at the load `iload`, `iq_ua` at zero load, `loadreg_mv_per_ma` from a 0 to 10 mA load sweep, and the pass gate at 10 mA as `gate_10ma_v`. ngspice does not always find the bias point at 1.8 V directly, and its optran fallback would hand on a pseudo-transient state that has not settled, so the bench turns optran off and starts every sweep just above 3.3 V, following the supply down to `vdd`.
 
-The testbench `benches/loop.sch` breaks the loop twice, between VOUT and VSENSE and between N2 and PG, each with a series voltage source and a shunt current source, and `benches/loadstep.sch` steps the load from 0.1 to 10 mA and back with 1 us edges into `cload`. Their AC and transient runs need the operating point at 1.8 V, which a deck cannot take from its own DC sweep, so signoff runs them as command benches: `python -m amatchsizer loop-bench` and `loadstep-bench` sweep the supply down from 3.3 V, hand the last point on as node sets, run the bench and print its figures (both probes' phase margins, crossovers and gain margins; both edges' deviations, the settling error and the lowest pass gate). The command finds the virtual environment through `VENV`, or `$HOME/.cache/amatchsizer/venv` where that is unset.
+The testbench `benches/loop.sch` breaks the loop twice, between VOUT and VSENSE and between N2 and PG, each with a series voltage source and a shunt current source, and `benches/loadstep.sch` steps the load from 0.1 to 10 mA and back with 1 us edges into `cload`, with VIN from an ideal source. Their AC and transient runs need the operating point at 1.8 V, which a deck cannot take from its own DC sweep, so signoff runs them as command benches: `python -m amatchsizer loop-bench` and `loadstep-bench` sweep the supply down from 3.3 V, hand the last point on as node sets, run the bench and print its figures (both probes' phase margins, crossovers and gain margins; both edges' deviations, the settling error and the lowest pass gate). The command finds the virtual environment through `VENV`, or `$HOME/.cache/amatchsizer/venv` where that is unset.
 
 The supply side has its own benches, which also run as command benches (`startup-bench`, `linestep-bench` and `psrr-bench`):
 
